@@ -1,0 +1,76 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  Design review findings and their coverage
+.. ----------------------------------------------------------------------
+
+Design review of dais-stack
+===========================
+
+1 Findings
+----------
+
+The design of the library was reviewed for failures in ordinary operation, at its limits and mode changes, and against its budgets. Each finding below is named by its row identifier, and the table gives the failing case, the severity, the change that was made in the design (or the reason that none was made) and the test or run that must show the case to be handled. A row whose test is not written yet says so, and its test stands as a row of signoff/pending until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In receive, a stack NMOS whose gate sits at VDD while the pad is at 0 V conducts from VDD through the source-bias PMOS into the pad, at 121 to 367 uA for 1 um of source-bias PMOS against a 20 nA limit. A disabled segment with a stack of its own conducts in transmit as well.
+     - High
+     - The gate-control circuit makes TN follow the pad between VSS and VDD and TP between VDD and VDDH in receive. A single stack pair and a single source-bias pair are placed in dais_gatectl on the shared nodes A and B, and the segments contain function devices only.
+     - The leakage bench in receive with the pad at 0 V and at VDDH, transmit leakage and swing for every code, and the TP and TN fault. Not written yet (signoff/pending rows plan:bench:leakage and plan:fault:tp_tn_swap).
+   * - R2
+     - A level converter I that restores its low rail with an isolated-PWell NMOS whose source is YL forward-biases that diffusion when the input is at 0 V. YL then stays at 0.27 to 0.32 V and 75 to 198 uA flow from VDD into the input.
+     - High
+     - The low rail is restored by a PMOS keeper in the VDD NWell. Every cell obeys the two well rules, so the VDD NWell holds only PMOS with diffusions between VSS and VDD and the isolated PWell holds only NMOS with diffusions between VDD and VDDH.
+     - Logic of dais_lci_1 with YL below 0.1 VDD, the row-cell leakage limit of 1 nA, the forward-bias report of the stress analysis and the well-rule check of the domain deck. Not written yet (plan:cell:dais_lci_1, plan:bench:stress, plan:bench:leakage, plan:deck:domains).
+   * - R3
+     - A flip-flop made of split-rail NAND gates holds one state in each half. A data edge between the two sampling instants leaves QL and QH in disagreement for whole periods, so the next gates conduct from VDDH to VSS (50 to 156 uA each) and the two driver halves receive different codes.
+     - High
+     - The state is kept in the low domain only, and QH is made from QL by a level converter II inside dais_dff_1.
+     - The code bench, which checks the agreement of every Q, D and S rail pair while a tap edge is swept through the clock edge. Not written yet (plan:cell:dais_dff_1, plan:bench:code).
+   * - R4
+     - Three NOR4 gates of thermometer taps cannot encode the count, because S0 must be 1 on four separate intervals of the count, and a count of 8 does not fit in 3 bits.
+     - High
+     - The thermometer code is turned into a one-hot code by a NOR chain, and three dais_nor4_1 encode the one-hot code. A stage delay below T/2 makes a count of 8 impossible, and a base pair of function devices drives the pad at a count of 0.
+     - The code bench over the whole process, supply and temperature grid. Not written yet (plan:bench:code).
+   * - R5
+     - Each cell closes its own tub ring, so the isolated PWell of each cell is an island that no tap cell reaches. The high-half NMOS body floats and LVS fails for every gate and for the routed block.
+     - High
+     - Every cell ties its own isolated PWell to VDD with a ptap beside the high-half NMOS source and its own tub ring with an ntap. dais_tap ties only the substrate and the VDDH NWell.
+     - signoff lvs of every cell and of the routed block. Written for dais_inv_1 and dais_tap (signoff/dais.toml, check lvs). The routed block is not built yet (plan:block:central).
+   * - R6
+     - A cascode with its gate fixed at VDD holds about VDD plus its own gate-source voltage from drain to source as it starts to conduct. With both halves switching together this reached VDD + 0.50 to 0.56 V, and 1.75 to 2.31 V with light rail loads or a large driver, above the 1.5 V maximum drain-source voltage of the kit's lv model file.
+     - High
+     - One stress margin of 0.30 V above the run's VDD for every terminal pair, capped at 1.50 V from drain to source and 1.65 V across the gate. Every cascode output sequences its halves so that each function device turns on only after the opposite half's source-bias device, and the driver moves the pad to the middle before its function devices turn on.
+     - The stress bench on every extracted cell at both load extremes and both edge extremes, and on the driver for every code. The schematic-level sweep of dais_inv_1 (benches/inv_sweep, doc/inv_sweep.rst) is written. The bench on extracted netlists is not written yet (plan:bench:stress).
+   * - R7
+     - With the NAND's source-bias PMOS pair drawn in series, node B floats but is lifted by the stack NMOS to about VDD minus a threshold, so the transient peak stays within its limit and a transient-only check passes the fault.
+     - High
+     - A settled-state limit of VDD + 0.12 V for every pair after a dwell in every static state. The faulty NAND holds 1.50, 1.34 and 1.64 V at tt, ss and ff there.
+     - The series source-bias fault entry, judged by the settled headroom of the stress bench. Not written yet (plan:cell:dais_nand2_1, plan:fault:nand_series_bias).
+   * - R8
+     - If OE rises while the far end still holds the pad at VDDH, the stack NMOS holds 1.70 to 2.07 V for as long as the overlap lasts.
+     - High
+     - No change to the design. The datasheet states the bus turnaround rule, and contention is outside the specification.
+     - A bench case that measures the contention and reports it without judging it. Not written yet (plan:bench:contention).
+   * - R9
+     - The delay ratio of one chain across the full supply and temperature span is above 2, so no single period T keeps the total between T/2 and T over that span.
+     - High
+     - The window is judged at the tt and ss corners only. The code bench covers the whole grid, and a count of 0 at fast corners is served by the base pair.
+     - The chain bench at tt and ss and the code bench over the grid. Not written yet (plan:bench:chain, plan:bench:code).
+   * - R10
+     - Liberty at three corners with 5 by 5 grids and bisected constraints needs 2.3 to 8.8 CPU-hours for the flip-flop alone, against 2 CPU-hours of CI on 2 cores.
+     - High
+     - Liberty is written at tt and ss only, constraints use a 3 by 3 grid with at most 5 bisection runs per point, and every bench states its count of runs.
+     - The CI time on a 2-core machine and the run count printed by the harness. The wall time of each signoff check is recorded in doc/signoff_times.rst. The harness is not written yet (plan:harness:liberty).
+   * - R11
+     - The leakage limits passed only because ff was never simulated at 25 or 125 C. At ff the output stage alone leaks 37 to 65 nA at 25 C and 1.4 to 2.5 uA at 125 C.
+     - Medium
+     - The leakage bench runs at 25 and 125 C at every corner. The driver is held to 20 nA at 25 C and 2 uA at 125 C at tt and ss, and to 100 nA and 5 uA at ff. Every row cell is held to 1 nA per supply at tt and 25 C.
+     - The leakage bench at tt, ss and ff. Not written yet (plan:bench:leakage, plan:config:dais_ff).

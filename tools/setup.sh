@@ -1,0 +1,25 @@
+#!/bin/sh
+# ----------------------------------------------------------------------
+# setup.sh  Packages that the dais build and tests use
+# ----------------------------------------------------------------------
+set -eu
+cd "$(dirname "$0")/.."
+
+# Debian packages
+missing=""
+for package in make rsync patch; do
+    dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+    apt-get update -q
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -q $missing
+fi
+
+# Python packages
+python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+# Tools that come with the machine image
+for tool in klayout ngspice magic netgen signoff; do
+    command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the ihp-sg13g2 kit is not under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }

@@ -1,0 +1,45 @@
+# dais-stack
+
+dais-stack is a standard-cell library for IHP SG13G2 in which only 1.2 V sg13_lv devices carry 2.4 V signals. Every logic signal between 0 V and VDDH is carried as a pair of rails, a low rail between VSS and VDD and a high rail between VDD and VDDH, and each gate drives a full-swing cascode output as well. The library's product is a PVT-compensated 2.4 V pad driver built from its own row cells and blocks.
+
+## 1 Cells
+
+The cells below are built from source today. The remaining cells of the library stand in signoff/pending until they are built.
+
+| cell | function | layout | datasheet |
+|---|---|---|---|
+| dais_inv_1 | Y = !A on both rails and the full-swing output | cells/dais_inv_1/dais_inv_1.rb | cells/dais_inv_1/dais_inv_1.md |
+| dais_tap | substrate tie to VSS and VDDH NWell tie to VDDH | cells/dais_tap/dais_tap.rb | cells/dais_tap/dais_tap.md |
+
+## 2 Building and testing
+
+The main job sets up the machine and builds every view (GDS, LEF and Verilog):
+
+    sh tools/setup.sh && make views
+
+The tests are set up and run by:
+
+    sh tools/setup.sh && make test
+
+`.ci/run` runs both, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+
+## 3 Tools
+
+The project needs the following tools on the machine, which tools/setup.sh checks for but does not install: KLayout with its Python module, ngspice, Magic, Netgen, the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) and the sign-off command `signoff`. The Python packages are listed in requirements.txt and installed by tools/setup.sh.
+
+`signoff run signoff/dais.toml` is the sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed with their reasons in signoff/pending, and it is not signed off. A row whose reason starts with 'tool:' marks a place where the sign-off command cannot serve the design, and names the project's own check that stands in.
+
+## 4 Repository
+
+The repository is laid out as follows.
+
+| folder | contents |
+|---|---|
+| tech/ | template constants, the Ruby file generated from them, the site LEF |
+| cells/NAME/ | schematic (CDL), layout macro (KLayout Ruby) and datasheet source of each cell |
+| dais/ | Python package with the layout driver, the LEF writer, the stress analysis and the schematic sweep |
+| benches/ | ngspice decks and bench drivers |
+| signoff/ | sign-off configurations, the locked limits file and the pending list |
+| lef/, verilog/ | committed views, each with a header naming its generator |
+| doc/ | design review table, bench results and sign-off run times |
+| tests/ | pytest suites, own inputs in tests/cases/, files from elsewhere in tests/fixtures/, deliberate bug patches in tests/faults/ |

@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------
+# conftest.py  Shared fixtures of the dais tests
+# ----------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPOSITORY_ROOT = Path(__file__).resolve().parent.parent
+CASES           = REPOSITORY_ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def repository_root():
+    return REPOSITORY_ROOT
+
+
+@pytest.fixture
+def pdk_root():
+    # A missing kit fails the test, never skips it.
+    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    if not (root / "ihp-sg13g2").is_dir():
+        pytest.fail(f"the ihp-sg13g2 kit is not under {root}")
+    return root
+
+
+@pytest.fixture
+def run_module():
+    def run(module, *arguments, timeout=300):
+        return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
+                              cwd=REPOSITORY_ROOT, text=True, timeout=timeout,
+                              stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    return run

@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------
+# test_layout.py  Failure and success cases of the layout driver
+# ----------------------------------------------------------------------
+import shutil
+
+import klayout.db as db
+
+from conftest import CASES
+
+CELL = "dais_probe"
+
+
+def install(root, case):
+    folder = root / "cells" / CELL
+    folder.mkdir(parents=True)
+    if case is not None:
+        shutil.copy(CASES / "layout" / f"{case}.rb", folder / f"{CELL}.rb")
+    return root / "build" / "gds" / f"{CELL}.gds"
+
+
+def assert_failed(result, *words):
+    assert result.returncode != 0, result.stdout + result.stderr
+    assert CELL in result.stderr
+    for word in words:
+        assert word in result.stderr, result.stderr
+
+
+# ----------------------------------------------------------------------
+# Good macro
+# ----------------------------------------------------------------------
+def test_good_macro_writes_gds(tmp_path, run_module):
+    gds = install(tmp_path, "good")
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert [top.name for top in layout.top_cells()] == [CELL]
+    boundary = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(189, 0)))
+    assert boundary.bbox() == db.Box(0, 0, 480, 12600)
+
+
+# ----------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------
+def test_missing_macro_fails(tmp_path, run_module):
+    install(tmp_path, None)
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert_failed(result, "missing")
+
+
+def test_missing_klayout_fails(tmp_path, run_module):
+    install(tmp_path, "good")
+    result = run_module("dais.layout", "--root", tmp_path,
+                        "--klayout", tmp_path / "no-such-klayout", CELL)
+    assert_failed(result, "klayout")
+
+
+def test_raising_macro_fails(tmp_path, run_module):
+    install(tmp_path, "raises")
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert_failed(result, "klayout")
+
+
+def test_error_line_with_zero_exit_fails(tmp_path, run_module):
+    gds = install(tmp_path, "error_line")
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert_failed(result, "ERROR: probe device could not be placed")
+    assert gds.is_file()
+
+
+def test_macro_writing_nothing_fails(tmp_path, run_module):
+    install(tmp_path, "silent")
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert_failed(result, "did not write")
+
+
+def test_stale_gds_is_not_taken(tmp_path, run_module):
+    gds = install(tmp_path, "good")
+    assert run_module("dais.layout", "--root", tmp_path, CELL).returncode == 0
+
+    shutil.copy(CASES / "layout" / "silent.rb", tmp_path / "cells" / CELL / f"{CELL}.rb")
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert_failed(result, "did not write")
+    assert not gds.exists()
+
+
+def test_wrong_top_cell_fails(tmp_path, run_module):
+    install(tmp_path, "wrong_top")
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert_failed(result, "no top cell named")
+
+
+def test_second_top_cell_fails(tmp_path, run_module):
+    install(tmp_path, "two_tops")
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert_failed(result, "more than one top cell")
+
+
+def test_one_failure_fails_the_run(tmp_path, run_module):
+    install(tmp_path, "good")
+    result = run_module("dais.layout", "--root", tmp_path, CELL, "dais_absent")
+    assert result.returncode != 0
+    assert "dais_absent" in result.stderr
+    assert (tmp_path / "build" / "gds" / f"{CELL}.gds").is_file()
+
+
+def test_kit_environment_defaults(tmp_path, run_module, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setenv("KLAYOUT_PATH", str(tmp_path))
+    install(tmp_path, "environment")
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert result.returncode == 0, result.stdout + result.stderr

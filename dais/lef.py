@@ -1,0 +1,339 @@
+# ----------------------------------------------------------------------
+# lef.py  LEF abstracts and site LEF of the dais cells
+# ----------------------------------------------------------------------
+"""Write lef/CELL.lef from build/gds/CELL.gds and cells/CELL/CELL.cdl.
+
+    python3 -m dais.lef CELL [CELL ...]
+    python3 -m dais.lef --site
+"""
+
+import argparse
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+REPOSITORY_ROOT = Path(__file__).resolve().parent.parent
+GENERATOR       = "python3 -m dais.lef"
+
+# ----------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------
+PR_BOUNDARY     = (189, 0)
+METALS          = {
+    "Metal1": {"drawing": (8, 0),  "pin": (8, 2),  "label": (8, 25)},
+    "Metal2": {"drawing": (10, 0), "pin": (10, 2), "label": (10, 25)},
+}
+
+# ----------------------------------------------------------------------
+# Pin rules
+# ----------------------------------------------------------------------
+DIRECTIONS      = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLY_USE      = {"VSS": "GROUND", "VDD": "POWER", "VDDH": "POWER"}
+PIN_METAL       = {"VDD": "Metal2"}
+SIGNAL_METAL    = "Metal1"
+
+
+class LefError(Exception):
+    pass
+
+
+def microns(value):
+    sign = "-" if value < 0 else ""
+    whole, fraction = divmod(abs(value), 1000)
+    return f"{sign}{whole}.{fraction:03d}"
+
+
+def header(filename, description):
+    rule = "# " + "-" * 70
+    return [rule, f"# {filename}  {description}", rule,
+            "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+
+
+# ----------------------------------------------------------------------
+# Template and schematic
+# ----------------------------------------------------------------------
+def load_template(root):
+    path = Path(root) / "tech" / "template.py"
+    if not path.is_file():
+        raise LefError(f"template {path} is missing")
+    spec = importlib.util.spec_from_file_location("dais_template", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def read_ports(cdl, cell):
+    """Ports of CELL in .SUBCKT order, with their *.PININFO letters."""
+    if not cdl.is_file():
+        raise LefError(f"{cell}: schematic {cdl} is missing")
+
+    lines = []
+    for raw in cdl.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    ports = None
+    letters = {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].upper()
+        if keyword == ".SUBCKT" and len(words) > 1 and words[1] == cell:
+            ports = [word for word in words[2:] if "=" not in word]
+        elif keyword == "*.PININFO":
+            for item in words[1:]:
+                name, _, letter = item.rpartition(":")
+                if not name or letter.upper() not in DIRECTIONS:
+                    raise LefError(f"{cell}: cannot read '{item}' of *.PININFO in {cdl}")
+                letters[name] = letter.upper()
+
+    if ports is None:
+        raise LefError(f"{cell}: {cdl} has no .SUBCKT {cell}")
+    if not ports:
+        raise LefError(f"{cell}: .SUBCKT {cell} in {cdl} has no ports")
+    missing = [port for port in ports if port not in letters]
+    if missing:
+        raise LefError(f"{cell}: *.PININFO in {cdl} gives no direction for {' '.join(missing)}")
+    return [(port, letters[port]) for port in ports]
+
+
+# ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+def read_layout(gds, cell):
+    import klayout.db as db
+
+    if not gds.is_file():
+        raise LefError(f"{cell}: layout {gds} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{cell}: {gds} cannot be read ({str(error).strip()})") from None
+    if abs(layout.dbu - 0.001) > 1e-9:
+        raise LefError(f"{cell}: {gds} has a database unit of {layout.dbu} um, not 0.001 um")
+
+    top = layout.cell(cell)
+    if top is None:
+        raise LefError(f"{cell}: {gds} has no cell named {cell}")
+    return layout, top
+
+
+def region_of(layout, top, layer):
+    import klayout.db as db
+
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def labels_of(layout, top, layer):
+    import klayout.db as db
+
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    found = []
+    for shape in top.shapes(index).each(db.Shapes.STexts):
+        text = shape.text
+        found.append((text.string, db.Point(text.x, text.y)))
+    return found
+
+
+def pieces(polygon):
+    """Rectangles (and any non-rectangular trapezoids) of one polygon."""
+    import klayout.db as db
+
+    rects, others = [], []
+    for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+        if piece.is_box():
+            rects.append(piece.bbox())
+        else:
+            others.append(piece)
+    return rects, others
+
+
+def geometry_lines(layer, polygons, indent):
+    rects, others = [], []
+    for polygon in polygons:
+        more_rects, more_others = pieces(polygon)
+        rects += more_rects
+        others += more_others
+    rects.sort(key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+    lines = [f"{indent}LAYER {layer} ;"]
+    for box in rects:
+        lines.append(f"{indent}  RECT {microns(box.left)} {microns(box.bottom)} "
+                     f"{microns(box.right)} {microns(box.top)} ;")
+    for piece in others:
+        points = " ".join(f"{microns(point.x)} {microns(point.y)}" for point in piece.each_point())
+        lines.append(f"{indent}  POLYGON {points} ;")
+    return lines
+
+
+# ----------------------------------------------------------------------
+# Cell abstract
+# ----------------------------------------------------------------------
+def cell_lef(cell, gds, cdl, template):
+    ports = read_ports(cdl, cell)
+    layout, top = read_layout(gds, cell)
+
+    boundary = region_of(layout, top, PR_BOUNDARY)
+    if boundary.is_empty():
+        raise LefError(f"{cell}: {gds} has no prBoundary ({PR_BOUNDARY[0]}/{PR_BOUNDARY[1]})")
+    frame = boundary.bbox()
+    if frame.left != 0 or frame.bottom != 0:
+        raise LefError(f"{cell}: prBoundary starts at {microns(frame.left)} "
+                       f"{microns(frame.bottom)}, not at 0 0")
+
+    port_names = [name for name, _ in ports]
+    metal_polygons = {}
+    owners = {}
+    for metal, layers in METALS.items():
+        merged = (region_of(layout, top, layers["drawing"])
+                  + region_of(layout, top, layers["pin"])).merged()
+        metal_polygons[metal] = list(merged.each())
+        owners[metal] = [set() for _ in metal_polygons[metal]]
+
+    # Labels and the metal under them
+    labelled = set()
+    for metal, layers in METALS.items():
+        for text, point in labels_of(layout, top, layers["label"]):
+            if text not in port_names:
+                print(f"lef: note: {cell}: label '{text}' on {metal} is no port, left out",
+                      file=sys.stderr)
+                continue
+            wanted = PIN_METAL.get(text, SIGNAL_METAL)
+            if metal != wanted:
+                raise LefError(f"{cell}: port {text} is labelled on {metal}, "
+                               f"it must be on {wanted}")
+            hits = [i for i, polygon in enumerate(metal_polygons[metal]) if polygon.inside(point)]
+            if not hits:
+                raise LefError(f"{cell}: label {text} at {microns(point.x)} {microns(point.y)} "
+                               f"is not over any {metal}")
+            for i in hits:
+                owners[metal][i].add(text)
+            labelled.add(text)
+
+    missing = [name for name in port_names if name not in labelled]
+    if missing:
+        raise LefError(f"{cell}: no label for port {' '.join(missing)} in {gds}")
+    for metal in METALS:
+        for names in owners[metal]:
+            if len(names) > 1:
+                raise LefError(f"{cell}: ports {' '.join(sorted(names))} are labelled "
+                               f"on one {metal} shape")
+
+    # Macro
+    lines = header(f"{cell}.lef", f"Abstract of {cell} written by {GENERATOR}")
+    lines += [f"MACRO {cell}",
+              "  CLASS CORE ;",
+              "  ORIGIN 0 0 ;",
+              f"  FOREIGN {cell} 0 0 ;",
+              f"  SIZE {microns(frame.width())} BY {microns(frame.height())} ;",
+              "  SYMMETRY X Y ;",
+              f"  SITE {template.SITE_NAME} ;"]
+
+    for name, letter in ports:
+        metal = PIN_METAL.get(name, SIGNAL_METAL)
+        polygons = [polygon for polygon, names in zip(metal_polygons[metal], owners[metal])
+                    if name in names]
+        lines += [f"  PIN {name}",
+                  f"    DIRECTION {DIRECTIONS[letter]} ;",
+                  f"    USE {SUPPLY_USE.get(name, 'SIGNAL')} ;"]
+        if name in SUPPLY_USE:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        lines += geometry_lines(metal, polygons, "      ")
+        lines += ["    END", f"  END {name}"]
+
+    obstruction = []
+    for metal in METALS:
+        polygons = [polygon for polygon, names in zip(metal_polygons[metal], owners[metal])
+                    if not names]
+        if polygons:
+            obstruction += geometry_lines(metal, polygons, "    ")
+    if obstruction:
+        lines += ["  OBS"] + obstruction + ["  END"]
+
+    lines += [f"END {cell}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Site
+# ----------------------------------------------------------------------
+def site_lef(template):
+    width = round(template.SITE_WIDTH * 1000)
+    height = round(template.CELL_HEIGHT * 1000)
+    lines = header(f"{template.SITE_NAME}.lef", f"Row site written by {GENERATOR} --site")
+    lines += [f"SITE {template.SITE_NAME}",
+              "  CLASS CORE ;",
+              "  SYMMETRY Y ;",
+              f"  SIZE {microns(width)} BY {microns(height)} ;",
+              f"END {template.SITE_NAME}",
+              "",
+              "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR,
+                                     description="Write the LEF views of the cells.")
+    parser.add_argument("cells", nargs="*", metavar="CELL")
+    parser.add_argument("--site", action="store_true",
+                        help="write the site LEF (default tech/dais_site.lef)")
+    parser.add_argument("--root", default=str(REPOSITORY_ROOT),
+                        help="repository root (default: this checkout)")
+    parser.add_argument("--out", help="output folder (default lef/, and tech/ for the site)")
+    arguments = parser.parse_args(argv)
+    if not arguments.cells and not arguments.site:
+        parser.error("name at least one CELL or --site")
+
+    root = Path(arguments.root).resolve()
+    try:
+        template = load_template(root)
+    except LefError as error:
+        print(f"lef: FAILED {error}", file=sys.stderr)
+        return 1
+
+    failed = []
+    if arguments.site:
+        folder = Path(arguments.out) if arguments.out else root / "tech"
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{template.SITE_NAME}.lef"
+        path.write_text(site_lef(template))
+        print(f"lef: site {template.SITE_NAME} written to {path}")
+
+    for cell in arguments.cells:
+        gds = root / "build" / "gds" / f"{cell}.gds"
+        cdl = root / "cells" / cell / f"{cell}.cdl"
+        try:
+            text = cell_lef(cell, gds, cdl, template)
+        except LefError as error:
+            print(f"lef: FAILED {error}", file=sys.stderr)
+            failed.append(cell)
+            continue
+        folder = Path(arguments.out) if arguments.out else root / "lef"
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{cell}.lef"
+        path.write_text(text)
+        print(f"lef: {cell} written to {path}")
+
+    if failed:
+        print(f"lef: {len(failed)} of {len(arguments.cells)} cells failed: "
+              f"{' '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

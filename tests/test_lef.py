@@ -1,0 +1,275 @@
+# ----------------------------------------------------------------------
+# test_lef.py  LEF writer against tiny drawn cells
+# ----------------------------------------------------------------------
+import random
+import re
+
+import klayout.db as db
+import pytest
+
+CELL = "dais_probe"
+
+CDL = """\
+.SUBCKT dais_probe A Y VDD VDDH VSS
+*.PININFO A:I Y:O VDD:B VDDH:B VSS:B
+M1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ENDS
+"""
+
+# ----------------------------------------------------------------------
+# Probe cell, in microns
+# ----------------------------------------------------------------------
+BOUNDARY  = (0.0, 0.0, 1.44, 12.60)
+VSS_RAIL  = (0.0, -0.24, 1.44, 0.24)
+VDDH_RAIL = (0.0, 12.36, 1.44, 12.84)
+VDD_TRACK = (0.0, 6.06, 1.44, 6.54)
+A_SHAPE   = [(0.24, 1.68), (0.24, 4.20), (0.48, 4.20), (0.48, 2.10), (0.72, 2.10), (0.72, 1.68)]
+A_PIN     = (0.24, 1.68, 0.48, 1.90)
+Y_SHAPE   = (0.96, 1.26, 1.20, 10.92)
+M1_OTHER  = (0.60, 5.04, 0.80, 5.46)
+M2_OTHER  = (0.00, 8.00, 0.20, 9.00)
+
+LABELS = {
+    "VSS":  ((8, 25), (0.72, 0.0)),
+    "VDDH": ((8, 25), (0.72, 12.60)),
+    "VDD":  ((10, 25), (0.72, 6.30)),
+    "A":    ((8, 25), (0.36, 3.00)),
+    "Y":    ((8, 25), (1.08, 5.04)),
+}
+
+
+def dbu(value):
+    return round(value * 1000)
+
+
+def box(coordinates):
+    return db.Box(*map(dbu, coordinates))
+
+
+def draw(path, labels=LABELS, boundary=True, extra=()):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CELL)
+
+    def shapes(layer):
+        return top.shapes(layout.layer(*layer))
+
+    if boundary:
+        shapes((189, 0)).insert(box(BOUNDARY))
+    shapes((8, 0)).insert(box(VSS_RAIL))
+    shapes((8, 0)).insert(box(VDDH_RAIL))
+    shapes((10, 0)).insert(box(VDD_TRACK))
+    shapes((8, 0)).insert(db.Polygon([db.Point(dbu(x), dbu(y)) for x, y in A_SHAPE]))
+    shapes((8, 2)).insert(box(A_PIN))
+    shapes((8, 2)).insert(box(Y_SHAPE))
+    shapes((8, 0)).insert(box(M1_OTHER))
+    shapes((10, 0)).insert(box(M2_OTHER))
+    shapes((19, 0)).insert(box((0.10, 6.20, 0.29, 6.39)))
+    for layer, shape in extra:
+        shapes(layer).insert(shape)
+    for name, (layer, (x, y)) in labels.items():
+        shapes(layer).insert(db.Text(name, db.Trans(db.Vector(dbu(x), dbu(y)))))
+    layout.write(str(path))
+
+
+def make_root(tmp_path, cdl=CDL, **options):
+    (tmp_path / "build" / "gds").mkdir(parents=True)
+    (tmp_path / "cells" / CELL).mkdir(parents=True)
+    (tmp_path / "tech").mkdir()
+    (tmp_path / "cells" / CELL / f"{CELL}.cdl").write_text(cdl)
+    draw(tmp_path / "build" / "gds" / f"{CELL}.gds", **options)
+    return tmp_path
+
+
+@pytest.fixture
+def write_lef(run_module, repository_root):
+    def write(root):
+        template = repository_root / "tech" / "template.py"
+        (root / "tech" / "template.py").write_text(template.read_text())
+        result = run_module("dais.lef", "--root", root, CELL)
+        path = root / "lef" / f"{CELL}.lef"
+        return result, (path.read_text() if path.exists() else "")
+    return write
+
+
+# ----------------------------------------------------------------------
+# Reading the written LEF back
+# ----------------------------------------------------------------------
+def rect(coordinates):
+    return "RECT " + " ".join(f"{value:.3f}" for value in coordinates) + " ;"
+
+
+def parse(text):
+    pins, order, obstruction = {}, [], {}
+    current, layer = None, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "PIN":
+            current = {"lines": [], "rects": {}}
+            pins[words[1]] = current
+            order.append(words[1])
+        elif words[0] == "OBS":
+            current = {"lines": [], "rects": obstruction}
+        elif words[0] == "LAYER" and current is not None:
+            layer = words[1]
+            current["rects"].setdefault(layer, [])
+        elif words[0] in ("RECT", "POLYGON") and current is not None:
+            current["rects"][layer].append(line.strip())
+        elif words[0] == "END" and len(words) > 1 and words[1] in pins:
+            current = None
+        elif current is not None:
+            current["lines"].append(line.strip())
+    return pins, order, obstruction
+
+
+# ----------------------------------------------------------------------
+# Good cell
+# ----------------------------------------------------------------------
+def test_good_cell(tmp_path, write_lef):
+    result, text = write_lef(make_root(tmp_path))
+    assert result.returncode == 0, result.stderr
+
+    assert "dais.lef" in text.splitlines()[1]
+    assert re.search(r"^\s*SIZE 1\.440 BY 12\.600 ;$", text, re.M)
+    for line in ("CLASS CORE ;", "ORIGIN 0 0 ;", f"FOREIGN {CELL} 0 0 ;",
+                 "SYMMETRY X Y ;", "SITE dais_site ;", f"MACRO {CELL}", f"END {CELL}"):
+        assert re.search(rf"^\s*{re.escape(line)}$", text, re.M), line
+
+    pins, order, obstruction = parse(text)
+    assert order == ["A", "Y", "VDD", "VDDH", "VSS"]
+
+    assert pins["A"]["lines"] == ["DIRECTION INPUT ;", "USE SIGNAL ;", "PORT", "END"]
+    assert pins["Y"]["lines"] == ["DIRECTION OUTPUT ;", "USE SIGNAL ;", "PORT", "END"]
+    assert pins["VSS"]["lines"] == ["DIRECTION INOUT ;", "USE GROUND ;", "SHAPE ABUTMENT ;",
+                                    "PORT", "END"]
+    for name in ("VDD", "VDDH"):
+        assert pins[name]["lines"] == ["DIRECTION INOUT ;", "USE POWER ;", "SHAPE ABUTMENT ;",
+                                       "PORT", "END"]
+
+    assert pins["A"]["rects"] == {"Metal1": [rect((0.24, 1.68, 0.72, 2.10)),
+                                             rect((0.24, 2.10, 0.48, 4.20))]}
+    assert pins["Y"]["rects"] == {"Metal1": [rect(Y_SHAPE)]}
+    assert pins["VSS"]["rects"] == {"Metal1": [rect(VSS_RAIL)]}
+    assert pins["VDDH"]["rects"] == {"Metal1": [rect(VDDH_RAIL)]}
+    assert pins["VDD"]["rects"] == {"Metal2": [rect(VDD_TRACK)]}
+    assert obstruction == {"Metal1": [rect(M1_OTHER)], "Metal2": [rect(M2_OTHER)]}
+    assert "Via1" not in text
+
+
+def test_port_order_follows_schematic(tmp_path, write_lef):
+    cdl = CDL.replace("A Y VDD VDDH VSS", "VSS Y VDDH A VDD")
+    result, text = write_lef(make_root(tmp_path, cdl=cdl))
+    assert result.returncode == 0, result.stderr
+    assert parse(text)[1] == ["VSS", "Y", "VDDH", "A", "VDD"]
+
+
+def test_continued_pininfo(tmp_path, write_lef):
+    cdl = CDL.replace("*.PININFO A:I Y:O VDD:B VDDH:B VSS:B",
+                      "*.PININFO A:I Y:O\n*.PININFO VDD:B VDDH:B VSS:B")
+    cdl = cdl.replace(" VDD VDDH VSS\n", "\n+ VDD VDDH VSS\n", 1)
+    result, text = write_lef(make_root(tmp_path, cdl=cdl))
+    assert result.returncode == 0, result.stderr
+    assert parse(text)[1] == ["A", "Y", "VDD", "VDDH", "VSS"]
+
+
+def test_other_label_goes_to_obstruction(tmp_path, write_lef):
+    labels = dict(LABELS, n1=((8, 25), (0.70, 5.20)))
+    result, text = write_lef(make_root(tmp_path, labels=labels))
+    assert result.returncode == 0, result.stderr
+    assert "n1" in result.stderr
+    assert parse(text)[2]["Metal1"] == [rect(M1_OTHER)]
+
+
+def test_slanted_metal_is_written_as_polygon(tmp_path, write_lef):
+    slanted = db.Polygon([db.Point(600, 7000), db.Point(600, 7400),
+                          db.Point(800, 7600), db.Point(800, 7000)])
+    result, text = write_lef(make_root(tmp_path, extra=[((8, 0), slanted)]))
+    assert result.returncode == 0, result.stderr
+    assert "POLYGON 0.600 7.000 0.600 7.400 0.800 7.600 0.800 7.000 ;" in text
+
+
+# ----------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------
+def assert_failed(result, text, *words):
+    assert result.returncode != 0, text
+    assert text == ""
+    assert CELL in result.stderr
+    for word in words:
+        assert word in result.stderr, result.stderr
+
+
+def test_signal_pin_on_metal2_fails(tmp_path, write_lef):
+    labels = dict(LABELS, A=((10, 25), (0.10, 8.50)))
+    assert_failed(*write_lef(make_root(tmp_path, labels=labels)), "A", "Metal2")
+
+
+def test_vdd_on_metal1_fails(tmp_path, write_lef):
+    labels = dict(LABELS, VDD=((8, 25), (0.70, 5.20)))
+    assert_failed(*write_lef(make_root(tmp_path, labels=labels)), "VDD", "Metal1")
+
+
+def test_missing_pin_fails(tmp_path, write_lef):
+    labels = {name: label for name, label in LABELS.items() if name != "Y"}
+    assert_failed(*write_lef(make_root(tmp_path, labels=labels)), "no label", "Y")
+
+
+def test_label_off_metal_fails(tmp_path, write_lef):
+    labels = dict(LABELS, Y=((8, 25), (0.36, 9.00)))
+    assert_failed(*write_lef(make_root(tmp_path, labels=labels)), "not over any Metal1")
+
+
+def test_two_ports_on_one_shape_fail(tmp_path, write_lef):
+    labels = dict(LABELS, A=((8, 25), (1.08, 2.00)))
+    assert_failed(*write_lef(make_root(tmp_path, labels=labels)), "A Y")
+
+
+def test_missing_pr_boundary_fails(tmp_path, write_lef):
+    assert_failed(*write_lef(make_root(tmp_path, boundary=False)), "prBoundary")
+
+
+def test_missing_pininfo_fails(tmp_path, write_lef):
+    cdl = CDL.replace(" VSS:B", "")
+    assert_failed(*write_lef(make_root(tmp_path, cdl=cdl)), "PININFO", "VSS")
+
+
+def test_missing_subckt_fails(tmp_path, write_lef):
+    cdl = CDL.replace(".SUBCKT dais_probe", ".SUBCKT dais_other")
+    assert_failed(*write_lef(make_root(tmp_path, cdl=cdl)), ".SUBCKT")
+
+
+@pytest.mark.parametrize("content", ["random", "truncated", "empty"])
+def test_garbled_gds_fails(tmp_path, write_lef, content):
+    root = make_root(tmp_path)
+    gds = root / "build" / "gds" / f"{CELL}.gds"
+    if content == "random":
+        generator = random.Random(1)
+        gds.write_bytes(bytes(generator.randrange(256) for _ in range(4096)))
+    elif content == "truncated":
+        gds.write_bytes(gds.read_bytes()[:200])
+    else:
+        gds.write_bytes(b"")
+    assert_failed(*write_lef(root), str(gds))
+
+
+def test_missing_gds_fails(tmp_path, write_lef):
+    root = make_root(tmp_path)
+    (root / "build" / "gds" / f"{CELL}.gds").unlink()
+    assert_failed(*write_lef(root), "missing")
+
+
+# ----------------------------------------------------------------------
+# Site
+# ----------------------------------------------------------------------
+def test_site_lef_matches_template(tmp_path, run_module, repository_root):
+    result = run_module("dais.lef", "--site", "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "dais_site.lef").read_text()
+
+    body = [line.strip() for line in text.splitlines() if line and not line.startswith("#")]
+    assert body[body.index("SITE dais_site"):] == [
+        "SITE dais_site", "CLASS CORE ;", "SYMMETRY Y ;", "SIZE 0.480 BY 12.600 ;",
+        "END dais_site", "END LIBRARY"]
+    assert (repository_root / "tech" / "dais_site.lef").read_text() == text

@@ -41,3 +41,25 @@ NMOSI_C         = 0.39      # NWell to isolated Activ
 NMOSI_D         = 0.62      # NWell-and-nBuLay ring width
 NWELL_NBL_MIN_W = 3.00      # NWell width that generates nBuLay
 NWELL_NBL_INSET = 1.00      # generated nBuLay inset from its NWell edge
+
+# ----------------------------------------------------------------------
+# Kit layers, GDS layer and datatype
+# ----------------------------------------------------------------------
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "nSD":         (7, 0),
+    "Metal1":      (8, 0),
+    "Metal1_pin":  (8, 2),
+    "Metal1_text": (8, 25),
+    "pSD":         (14, 0),
+    "Via1":        (19, 0),
+    "Metal2":      (10, 0),
+    "Metal2_pin":  (10, 2),
+    "Metal2_text": (10, 25),
+    "NWell":       (31, 0),
+    "nBuLay":      (32, 0),
+    "PWell":       (46, 0),
+    "prBoundary":  (189, 0),
+}

@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------
+# template.rb  Row cell template, generated from template.py
+# ----------------------------------------------------------------------
+# Written by python3 tech/gen_template_rb.py; edit template.py instead.
+
+module DaisTemplate
+  SITE_NAME       = "dais_site"
+  SITE_WIDTH      = 0.48
+  CELL_HEIGHT     = 12.6
+  DBU             = 0.001
+  METAL1_PITCH    = 0.42
+  METAL2_PITCH    = 0.48
+  PIN_GRID_X      = 0.48
+  PIN_GRID_Y      = 0.42
+  RAIL_WIDTH      = 0.48
+  VSS_RAIL_Y      = 0.0
+  VDDH_RAIL_Y     = 12.6
+  VDD_TRACK_WIDTH = 0.48
+  VDD_TRACK_Y     = 6.3
+  NW_B1           = 1.8
+  NBL_C           = 3.2
+  NBL_D           = 2.2
+  NBL_E           = 1.0
+  NMOSI_B         = 1.24
+  NMOSI_C         = 0.39
+  NMOSI_D         = 0.62
+  NWELL_NBL_MIN_W = 3.0
+  NWELL_NBL_INSET = 1.0
+  LAYERS          = { "Activ" => [1, 0], "GatPoly" => [5, 0], "Cont" => [6, 0], "nSD" => [7, 0], "Metal1" => [8, 0], "Metal1_pin" => [8, 2], "Metal1_text" => [8, 25], "pSD" => [14, 0], "Via1" => [19, 0], "Metal2" => [10, 0], "Metal2_pin" => [10, 2], "Metal2_text" => [10, 25], "NWell" => [31, 0], "nBuLay" => [32, 0], "PWell" => [46, 0], "prBoundary" => [189, 0] }
+end

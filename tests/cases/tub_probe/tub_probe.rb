@@ -69,6 +69,9 @@ TOP.shapes(NBULAY).insert(OUTER)
 # ring tie in the right-hand side of the ring, 0.25 um from both ring edges
 place("ntap1", {"w" => 0.6e-6, "l" => 2.0e-6}, HOLE.right + 0.25, HOLE.bottom)
 
+# isolated PWell tie strapped to the ring tie, so the body sits on VDD
+draw(METAL1, 1.17, 0.35, 2.53, 0.65)
+
 # ----------------------------------------------------------------------
 # Substrate tie outside the tub
 # ----------------------------------------------------------------------
@@ -102,7 +105,6 @@ tie_x = HOLE.right + 0.25
 port("S",   0.07,         0.00, 0.23,         1.00)
 port("D",   0.58,         0.00, 0.74,         1.00)
 port("G",   0.255,        1.29, 0.555,        1.61)
-port("B",   1.17,         0.07, 1.33,         0.93)
 port("VDD", tie_x + 0.22, HOLE.bottom + 0.07, tie_x + 0.38, HOLE.top - 0.07)
 port("VSS", OUTER.left - 0.93, HOLE.bottom + 0.07, OUTER.left - 0.77, HOLE.top - 0.07)
 

@@ -74,3 +74,43 @@ The design of the library was reviewed for failures in ordinary operation, at it
      - Medium
      - The leakage bench runs at 25 and 125 C at every corner. The driver is held to 20 nA at 25 C and 2 uA at 125 C at tt and ss, and to 100 nA and 5 uA at ff. Every row cell is held to 1 nA per supply at tt and 25 C.
      - The leakage bench at tt, ss and ff. Not written yet (plan:bench:leakage, plan:config:dais_ff).
+
+2 Cases from the second review
+------------------------------
+
+A second reading of the plan raised the five cases below. Each was run with the shortest simulation that shows it where the part exists, and the table gives the case, the result, the change and the row that now holds it. Figures of the power-up bench come from `signoff sim signoff/dais.toml power_up --schematic` and a plain ngspice run of the same deck at ff and at other offsets, and figures of the chained inverter from `signoff sim signoff/dais.toml chain_stress --schematic` and the same deck on the earlier schematic, all run on 2026-12-22 at commit time of this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 25 15
+
+   * - Case
+     - Failing case
+     - Result
+     - Change
+     - Held by
+   * - C1
+     - Two inverters in series cancel each other's sequencing, because the first cell's YL and YH were its delayed cascode nodes B and A, so the second cell's halves started together.
+     - Held. With YL and YH taken from nodes B and A, the stack PMOS of the second inverter reached 1.91 V from drain to source at tt (20 fF on Y, 1 fF on the rails), 411 mV over the limit.
+     - YL and YH come from plain half inverters on AL and AH, apart from the delayed nodes A and B. The same chain then keeps 121 to 153 mV of headroom at tt and ss on the schematic.
+     - Row chain_stress_headroom of signoff/dais.toml, at both Y loads and both rail loads. The chained and rail-skew cases of the schematic sweep (doc/inv_sweep.rst).
+   * - C2
+     - In receive, current from the pad into VDD through a stack device that is not fully off cancels in a total summed over VDD, VDDH and the pad.
+     - Holds for the plan. The driver is not built yet.
+     - The receive leakage limits apply to the sum of the absolute currents of VDD, VDDH and the pad.
+     - signoff/pending rows plan:bench:leakage and plan:case:receive_leakage_abs.
+   * - C3
+     - With the shift buffer and B0 to B6 all one dais_buf_1, a tap reads 1 only with a delay between T/2 and T, so with 8d < T at ss the count never exceeds 4 and three of the seven segment units are never used.
+     - Holds for the plan. The detector is not built yet.
+     - The shift buffer is a chain of dais_buf_1 with a delay just below T/2 at ss, and the code bench requires a count of 7 at ss.
+     - signoff/pending rows plan:bench:code and plan:case:code_count_seven.
+   * - C4
+     - After a turnaround the released 10 pF pad still holds the far level when OE rises, so a function device turns on before TP or TN has reached VDD and the stack exceeds its drain-source limit.
+     - Holds for the plan. The driver is not built yet.
+     - The function devices' delay starts only when TP and TN have reached VDD, and the stress bench adds OE rising with the released load charged to each level.
+     - signoff/pending rows plan:bench:stress and plan:case:turnaround_charge.
+   * - C5
+     - With VDD up and VDDH at 0 V, node A joins an N+ drain in the isolated PWell at VDD and a P+ drain in the VDDH NWell, so one of the two junctions is forward-biased.
+     - Held. With VDDH 1.08 V below VDD the worst junction was forward-biased by 765 mV at tt, 663 mV at ss and 828 mV at ff. The suggested window of 0.3 V below VDD is not enough (327 mV at tt and 339 mV at ff with 0.2 V below).
+     - While VDD ramps, VDDH must stay between 0.1 V below and 0.3 V above VDD, and VDD falls only after VDDH has fallen back to it. The inverter's worst junction is then 250 mV at tt, 198 mV at ss and 260 mV at ff. The datasheets state the rule.
+     - Row power_up_forward of signoff/dais.toml, at offsets of -0.1 and +0.3 V. The window ends where both supplies fall to 0 V, because from there charge stranded on nodes whose devices are off leaves through a drain junction at nA, as in any CMOS gate.

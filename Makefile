@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CELLS   := dais_inv_1 dais_tap
 CORNERS := tt ss ff
 
-export PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 export PDK      := ihp-sg13g2
 
 GDS      := $(CELLS:%=build/gds/%.gds)

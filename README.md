@@ -25,7 +25,7 @@ The tests are set up and run by:
 
 ## 3 Tools
 
-The project needs the following tools on the machine, which tools/setup.sh checks for but does not install: KLayout with its Python module, ngspice, Magic, Netgen, the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) and the sign-off command `signoff`. The Python packages are listed in requirements.txt and installed by tools/setup.sh.
+The project needs the following tools on the machine, which tools/setup.sh checks for but does not install: KLayout with its Python module, ngspice, Magic, Netgen, the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`. The Python packages are listed in requirements.txt and installed by tools/setup.sh.
 
 `signoff run signoff/dais.toml` is the sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed with their reasons in signoff/pending, and it is not signed off. A row whose reason starts with 'tool:' marks a place where the sign-off command cannot serve the design, and names the project's own check that stands in.
 

@@ -65,7 +65,7 @@ The results of these runs are listed below.
 
    * - Check
      - Result
-   * - Kit KLayout DRC deck (maximal rule set, density rules off)
+   * - Kit KLayout DRC deck (main and maximal rule sets, density rules off)
      - 0 errors
    * - signoff drc
      - pass, no violation (antenna rules are not run)

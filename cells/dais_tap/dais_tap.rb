@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------
+# dais_tap.rb  Substrate and VDDH NWell tie cell
+# ----------------------------------------------------------------------
+
+raise "root is not given (-rd root=...)" unless $root
+raise "out is not given (-rd out=...)"   unless $out
+
+load File.join($root, "tech", "template.rb")
+include DaisTemplate
+
+# ----------------------------------------------------------------------
+# Cell geometry, in microns
+# ----------------------------------------------------------------------
+# Every tie shape keeps half of its spacing rule from the left and right
+# edges, so any neighbour that does the same abuts cleanly. With that
+# inset a tie does not fit one site, so the cell is two sites wide.
+WIDTH          = 2 * SITE_WIDTH
+
+TIE_ACTIV_X    = 0.24      # NWell enclosure of the ntap (NW.e)
+TIE_ACTIV_H    = 0.30
+CONT_SIZE      = 0.16
+PSD_INSET_X    = 0.165     # half the pSD spacing (pSD.b), on grid
+PSD_HALF_H     = 0.21      # pSD area of at least 0.25 um2 (pSD.k)
+NWELL_ENCLOSE  = 0.24      # NWell enclosure of the ntap (NW.e)
+
+# ----------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------
+LAYOUT = RBA::Layout.new
+LAYOUT.dbu = DBU
+LAYOUT.technology_name = "sg13g2"
+TOP = LAYOUT.create_cell("dais_tap")
+
+LAYER = {}
+LAYERS.each { |name, (number, datatype)| LAYER[name] = LAYOUT.layer(number, datatype) }
+
+def draw(name, x1, y1, x2, y2)
+  TOP.shapes(LAYER[name]).insert(RBA::DBox.new(x1, y1, x2, y2))
+end
+
+def label(name, text, x, y)
+  TOP.shapes(LAYER[name]).insert(RBA::DText.new(text, RBA::DTrans.new(x, y)))
+end
+
+def port(metal, text, x1, y1, x2, y2)
+  draw(metal, x1, y1, x2, y2)
+  draw("#{metal}_pin", x1, y1, x2, y2)
+  label("#{metal}_text", text, (x1 + x2) / 2, (y1 + y2) / 2)
+end
+
+# tie Activ with one contact, centred on a rail at height y
+def tie(y)
+  x = WIDTH / 2
+  draw("Activ", TIE_ACTIV_X, y - TIE_ACTIV_H / 2, WIDTH - TIE_ACTIV_X, y + TIE_ACTIV_H / 2)
+  draw("Cont",  x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
+end
+
+# ----------------------------------------------------------------------
+# Frame
+# ----------------------------------------------------------------------
+draw("prBoundary", 0.0, 0.0, WIDTH, CELL_HEIGHT)
+
+port("Metal1", "VSS",  0.0, VSS_RAIL_Y - RAIL_WIDTH / 2,  WIDTH, VSS_RAIL_Y + RAIL_WIDTH / 2)
+port("Metal1", "VDDH", 0.0, VDDH_RAIL_Y - RAIL_WIDTH / 2, WIDTH, VDDH_RAIL_Y + RAIL_WIDTH / 2)
+port("Metal2", "VDD",  0.0, VDD_TRACK_Y - VDD_TRACK_WIDTH / 2, WIDTH, VDD_TRACK_Y + VDD_TRACK_WIDTH / 2)
+
+# ----------------------------------------------------------------------
+# Substrate tie under the VSS rail
+# ----------------------------------------------------------------------
+tie(VSS_RAIL_Y)
+draw("pSD", PSD_INSET_X, VSS_RAIL_Y - PSD_HALF_H, WIDTH - PSD_INSET_X, VSS_RAIL_Y + PSD_HALF_H)
+
+# ----------------------------------------------------------------------
+# VDDH NWell tie under the VDDH rail
+# ----------------------------------------------------------------------
+# The NWell spans the full width, so it merges with the VDDH NWell of
+# band 4 on both sides. It starts no lower than its tie needs, which
+# keeps it clear of the neighbours' tubs whatever their band 4 height.
+tie(VDDH_RAIL_Y)
+nwell_bottom = VDDH_RAIL_Y - TIE_ACTIV_H / 2 - NWELL_ENCLOSE
+nwell_top    = VDDH_RAIL_Y + TIE_ACTIV_H / 2 + NWELL_ENCLOSE
+draw("NWell", 0.0, nwell_bottom, WIDTH, nwell_top)
+
+LAYOUT.write($out)

@@ -13,10 +13,12 @@ include DaisTemplate
 # ----------------------------------------------------------------------
 # Every tie shape keeps half of its spacing rule from the left and right
 # edges, so any neighbour that does the same abuts cleanly. With that
-# inset a tie does not fit one site, so the cell is two sites wide.
+# inset a tie does not fit one site, so the cell is two sites wide. The
+# width also keeps the notch that the tap leaves between the taller VDDH
+# NWells of its neighbours above NW.b (0.62 um).
 WIDTH          = 2 * SITE_WIDTH
 
-TIE_ACTIV_X    = 0.24      # NWell enclosure of the ntap (NW.e)
+TIE_ACTIV_X    = 0.24      # tie Activ inset, NWell enclosure at the sides (NW.e)
 TIE_ACTIV_H    = 0.30
 CONT_SIZE      = 0.16
 PSD_INSET_X    = 0.165     # half the pSD spacing (pSD.b), on grid

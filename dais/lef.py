@@ -21,8 +21,13 @@ GENERATOR       = "python3 -m dais.lef"
 # ----------------------------------------------------------------------
 PR_BOUNDARY     = (189, 0)
 METALS          = {
-    "Metal1": {"drawing": (8, 0),  "pin": (8, 2),  "label": (8, 25)},
-    "Metal2": {"drawing": (10, 0), "pin": (10, 2), "label": (10, 25)},
+    "Metal1":    {"drawing": (8, 0),   "pin": (8, 2),   "label": (8, 25)},
+    "Metal2":    {"drawing": (10, 0),  "pin": (10, 2),  "label": (10, 25)},
+    "Metal3":    {"drawing": (30, 0),  "pin": (30, 2),  "label": (30, 25)},
+    "Metal4":    {"drawing": (50, 0),  "pin": (50, 2),  "label": (50, 25)},
+    "Metal5":    {"drawing": (67, 0),  "pin": (67, 2),  "label": (67, 25)},
+    "TopMetal1": {"drawing": (126, 0), "pin": (126, 2), "label": (126, 25)},
+    "TopMetal2": {"drawing": (134, 0), "pin": (134, 2), "label": (134, 25)},
 }
 
 # ----------------------------------------------------------------------
@@ -132,6 +137,12 @@ def region_of(layout, top, layer):
     return db.Region(top.begin_shapes_rec(index))
 
 
+def region_of_polygon(polygon):
+    import klayout.db as db
+
+    return db.Region(polygon)
+
+
 def labels_of(layout, top, layer):
     import klayout.db as db
 
@@ -146,32 +157,46 @@ def labels_of(layout, top, layer):
 
 
 def pieces(polygon):
-    """Rectangles (and any non-rectangular trapezoids) of one polygon."""
+    """Rectangles of a Manhattan polygon, or the polygon itself."""
     import klayout.db as db
 
+    if polygon.is_rectilinear():
+        traps = polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)
+        return [trap.bbox() for trap in traps], []
+    if polygon.holes() == 0:
+        return [], [polygon]
+
+    # LEF has no holes. Horizontal cuts through a 45 degree edge stay on the grid.
     rects, others = [], []
-    for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
-        if piece.is_box():
-            rects.append(piece.bbox())
+    for trap in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+        if trap.is_box():
+            rects.append(trap.bbox())
         else:
-            others.append(piece)
+            others.append(db.Polygon(trap))
     return rects, others
 
 
-def geometry_lines(layer, polygons, indent):
+def geometry_lines(cell, layer, polygons, indent):
     rects, others = [], []
     for polygon in polygons:
+        if not polygon.is_halfmanhattan():
+            corner = polygon.bbox()
+            raise LefError(f"{cell}: {layer} near {microns(corner.left)} "
+                           f"{microns(corner.bottom)} has an edge that is neither Manhattan "
+                           f"nor 45 degrees, which LEF cannot hold")
         more_rects, more_others = pieces(polygon)
         rects += more_rects
         others += more_others
     rects.sort(key=lambda box: (box.bottom, box.left, box.top, box.right))
+    others.sort(key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
 
     lines = [f"{indent}LAYER {layer} ;"]
     for box in rects:
         lines.append(f"{indent}  RECT {microns(box.left)} {microns(box.bottom)} "
                      f"{microns(box.right)} {microns(box.top)} ;")
-    for piece in others:
-        points = " ".join(f"{microns(point.x)} {microns(point.y)}" for point in piece.each_point())
+    for polygon in others:
+        points = " ".join(f"{microns(point.x)} {microns(point.y)}"
+                          for point in polygon.each_point_hull())
         lines.append(f"{indent}  POLYGON {points} ;")
     return lines
 
@@ -191,20 +216,40 @@ def cell_lef(cell, gds, cdl, template):
         raise LefError(f"{cell}: prBoundary starts at {microns(frame.left)} "
                        f"{microns(frame.bottom)}, not at 0 0")
 
+    # Frame against the site
+    site_width = round(template.SITE_WIDTH / template.DBU)
+    cell_height = round(template.CELL_HEIGHT / template.DBU)
+    if frame.height() != cell_height:
+        raise LefError(f"{cell}: prBoundary is {microns(frame.height())} high, "
+                       f"the site {template.SITE_NAME} is {microns(cell_height)}")
+    if frame.width() <= 0 or frame.width() % site_width:
+        raise LefError(f"{cell}: prBoundary is {microns(frame.width())} wide, not a multiple "
+                       f"of the site width {microns(site_width)}")
+
+    # Metal, and which of it carries pin shapes
     port_names = [name for name, _ in ports]
     metal_polygons = {}
+    carries_pin = {}
     owners = {}
     for metal, layers in METALS.items():
-        merged = (region_of(layout, top, layers["drawing"])
-                  + region_of(layout, top, layers["pin"])).merged()
+        pins = region_of(layout, top, layers["pin"])
+        merged = (region_of(layout, top, layers["drawing"]) + pins).merged()
         metal_polygons[metal] = list(merged.each())
+        carries_pin[metal] = [not (region_of_polygon(polygon) & pins).is_empty()
+                              for polygon in metal_polygons[metal]]
         owners[metal] = [set() for _ in metal_polygons[metal]]
 
     # Labels and the metal under them
     labelled = set()
     for metal, layers in METALS.items():
+        pin_layer = "{}/{}".format(*layers["pin"])
         for text, point in labels_of(layout, top, layers["label"]):
+            hits = [i for i, polygon in enumerate(metal_polygons[metal]) if polygon.inside(point)]
+            where = f"{microns(point.x)} {microns(point.y)}"
             if text not in port_names:
+                if any(carries_pin[metal][i] for i in hits):
+                    raise LefError(f"{cell}: label '{text}' at {where} marks a {metal} pin "
+                                   f"({pin_layer}), but {text} is no port of the schematic")
                 print(f"lef: note: {cell}: label '{text}' on {metal} is no port, left out",
                       file=sys.stderr)
                 continue
@@ -212,10 +257,11 @@ def cell_lef(cell, gds, cdl, template):
             if metal != wanted:
                 raise LefError(f"{cell}: port {text} is labelled on {metal}, "
                                f"it must be on {wanted}")
-            hits = [i for i, polygon in enumerate(metal_polygons[metal]) if polygon.inside(point)]
             if not hits:
-                raise LefError(f"{cell}: label {text} at {microns(point.x)} {microns(point.y)} "
-                               f"is not over any {metal}")
+                raise LefError(f"{cell}: label {text} at {where} is not over any {metal}")
+            if text not in SUPPLY_USE and not any(carries_pin[metal][i] for i in hits):
+                raise LefError(f"{cell}: port {text} has no {metal} pin shape ({pin_layer}) "
+                               f"in the metal under its label at {where}")
             for i in hits:
                 owners[metal][i].add(text)
             labelled.add(text)
@@ -228,6 +274,13 @@ def cell_lef(cell, gds, cdl, template):
             if len(names) > 1:
                 raise LefError(f"{cell}: ports {' '.join(sorted(names))} are labelled "
                                f"on one {metal} shape")
+    for metal, layers in METALS.items():
+        for polygon, names, pin in zip(metal_polygons[metal], owners[metal], carries_pin[metal]):
+            if pin and not names:
+                corner = polygon.bbox()
+                raise LefError(f"{cell}: a {metal} pin shape ({layers['pin'][0]}/"
+                               f"{layers['pin'][1]}) near {microns(corner.left)} "
+                               f"{microns(corner.bottom)} carries no port label")
 
     # Macro
     lines = header(f"{cell}.lef", f"Abstract of {cell} written by {GENERATOR}")
@@ -249,7 +302,7 @@ def cell_lef(cell, gds, cdl, template):
         if name in SUPPLY_USE:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        lines += geometry_lines(metal, polygons, "      ")
+        lines += geometry_lines(cell, metal, polygons, "      ")
         lines += ["    END", f"  END {name}"]
 
     obstruction = []
@@ -257,7 +310,7 @@ def cell_lef(cell, gds, cdl, template):
         polygons = [polygon for polygon, names in zip(metal_polygons[metal], owners[metal])
                     if not names]
         if polygons:
-            obstruction += geometry_lines(metal, polygons, "    ")
+            obstruction += geometry_lines(cell, metal, polygons, "    ")
     if obstruction:
         lines += ["  OBS"] + obstruction + ["  END"]
 

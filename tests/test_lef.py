@@ -46,7 +46,7 @@ def box(coordinates):
     return db.Box(*map(dbu, coordinates))
 
 
-def draw(path, labels=LABELS, boundary=True, extra=()):
+def draw(path, labels=LABELS, boundary=BOUNDARY, extra=(), pin_layer=(8, 2)):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
@@ -55,13 +55,13 @@ def draw(path, labels=LABELS, boundary=True, extra=()):
         return top.shapes(layout.layer(*layer))
 
     if boundary:
-        shapes((189, 0)).insert(box(BOUNDARY))
+        shapes((189, 0)).insert(box(boundary))
     shapes((8, 0)).insert(box(VSS_RAIL))
     shapes((8, 0)).insert(box(VDDH_RAIL))
     shapes((10, 0)).insert(box(VDD_TRACK))
     shapes((8, 0)).insert(db.Polygon([db.Point(dbu(x), dbu(y)) for x, y in A_SHAPE]))
-    shapes((8, 2)).insert(box(A_PIN))
-    shapes((8, 2)).insert(box(Y_SHAPE))
+    shapes(pin_layer).insert(box(A_PIN))
+    shapes(pin_layer).insert(box(Y_SHAPE))
     shapes((8, 0)).insert(box(M1_OTHER))
     shapes((10, 0)).insert(box(M2_OTHER))
     shapes((19, 0)).insert(box((0.10, 6.20, 0.29, 6.39)))
@@ -97,6 +97,41 @@ def write_lef(run_module, repository_root):
 # ----------------------------------------------------------------------
 def rect(coordinates):
     return "RECT " + " ".join(f"{value:.3f}" for value in coordinates) + " ;"
+
+
+def written_metal(text):
+    """Every RECT and POLYGON of the LEF, pins and OBS together, by layer."""
+    regions, layer = {}, None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] in ("RECT", "POLYGON"):
+            values = [dbu(float(word)) for word in words[1:]]
+            points = [db.Point(x, y) for x, y in zip(values[::2], values[1::2])]
+            shape = db.Box(points[0], points[1]) if words[0] == "RECT" else db.Polygon(points)
+            regions.setdefault(layer, db.Region()).insert(shape)
+    return regions
+
+
+def drawn_metal(gds, numbers):
+    layout = db.Layout()
+    layout.read(str(gds))
+    region = db.Region()
+    for number in numbers:
+        index = layout.find_layer(*number)
+        if index is not None:
+            region.insert(layout.top_cell().begin_shapes_rec(index))
+    return region
+
+
+def assert_metal_covered(root, text):
+    gds = root / "build" / "gds" / f"{CELL}.gds"
+    written = written_metal(text)
+    for layer, numbers in (("Metal1", [(8, 0), (8, 2)]), ("Metal2", [(10, 0), (10, 2)])):
+        assert (written.get(layer, db.Region()) ^ drawn_metal(gds, numbers)).is_empty(), layer
 
 
 def parse(text):
@@ -156,6 +191,7 @@ def test_good_cell(tmp_path, write_lef):
     assert pins["VDD"]["rects"] == {"Metal2": [rect(VDD_TRACK)]}
     assert obstruction == {"Metal1": [rect(M1_OTHER)], "Metal2": [rect(M2_OTHER)]}
     assert "Via1" not in text
+    assert_metal_covered(tmp_path, text)
 
 
 def test_port_order_follows_schematic(tmp_path, write_lef):
@@ -182,12 +218,49 @@ def test_other_label_goes_to_obstruction(tmp_path, write_lef):
     assert parse(text)[2]["Metal1"] == [rect(M1_OTHER)]
 
 
+def polygon_points(line):
+    values = line.replace(";", " ").split()[1:]
+    return set(zip(values[::2], values[1::2]))
+
+
 def test_slanted_metal_is_written_as_polygon(tmp_path, write_lef):
-    slanted = db.Polygon([db.Point(600, 7000), db.Point(600, 7400),
-                          db.Point(800, 7600), db.Point(800, 7000)])
-    result, text = write_lef(make_root(tmp_path, extra=[((8, 0), slanted)]))
+    corners = [(600, 7000), (600, 7400), (800, 7600), (800, 7000)]
+    slanted = db.Polygon([db.Point(x, y) for x, y in corners])
+    root = make_root(tmp_path, extra=[((8, 0), slanted)])
+    result, text = write_lef(root)
     assert result.returncode == 0, result.stderr
-    assert "POLYGON 0.600 7.000 0.600 7.400 0.800 7.600 0.800 7.000 ;" in text
+
+    polygons = [line.strip() for line in text.splitlines() if line.strip().startswith("POLYGON")]
+    assert len(polygons) == 1
+    assert polygon_points(polygons[0]) == {(f"{x / 1000:.3f}", f"{y / 1000:.3f}")
+                                           for x, y in corners}
+    assert parse(text)[2]["Metal1"] == [rect(M1_OTHER), polygons[0]]
+    assert_metal_covered(root, text)
+
+
+def test_slanted_metal_with_hole_is_covered(tmp_path, write_lef):
+    ring = db.Polygon([db.Point(x, y) for x, y in
+                       [(100, 6800), (100, 8000), (500, 8400), (850, 8400), (850, 6800)]])
+    ring.insert_hole(db.Box(300, 7000, 650, 7800))
+    root = make_root(tmp_path, extra=[((8, 0), ring)])
+    result, text = write_lef(root)
+    assert result.returncode == 0, result.stderr
+    assert any(line.startswith("POLYGON") for line in parse(text)[2]["Metal1"])
+    assert_metal_covered(root, text)
+
+
+def test_upper_metal_goes_to_obstruction(tmp_path, write_lef):
+    result, text = write_lef(make_root(tmp_path, extra=[((30, 0), box((0.2, 3.0, 1.2, 3.4)))]))
+    assert result.returncode == 0, result.stderr
+    assert parse(text)[2]["Metal3"] == [rect((0.2, 3.0, 1.2, 3.4))]
+
+
+@pytest.mark.parametrize("width", [0.48, 1.92])
+def test_width_on_the_site_grid(tmp_path, write_lef, width):
+    root = make_root(tmp_path, boundary=(0.0, 0.0, width, 12.60))
+    result, text = write_lef(root)
+    assert result.returncode == 0, result.stderr
+    assert f"SIZE {width:.3f} BY 12.600 ;" in text
 
 
 # ----------------------------------------------------------------------
@@ -199,6 +272,13 @@ def assert_failed(result, text, *words):
     assert CELL in result.stderr
     for word in words:
         assert word in result.stderr, result.stderr
+
+
+def test_any_angle_metal_fails(tmp_path, write_lef):
+    slanted = db.Polygon([db.Point(600, 7000), db.Point(600, 7400),
+                          db.Point(800, 7500), db.Point(800, 7000)])
+    root = make_root(tmp_path, extra=[((8, 0), slanted)])
+    assert_failed(*write_lef(root), "Metal1 near 0.600 7.000", "45 degrees")
 
 
 def test_signal_pin_on_metal2_fails(tmp_path, write_lef):
@@ -227,7 +307,60 @@ def test_two_ports_on_one_shape_fail(tmp_path, write_lef):
 
 
 def test_missing_pr_boundary_fails(tmp_path, write_lef):
-    assert_failed(*write_lef(make_root(tmp_path, boundary=False)), "prBoundary")
+    assert_failed(*write_lef(make_root(tmp_path, boundary=None)), "prBoundary")
+
+
+def test_shifted_pr_boundary_fails(tmp_path, write_lef):
+    root = make_root(tmp_path, boundary=(0.0, -0.001, 1.44, 12.599))
+    assert_failed(*write_lef(root), "prBoundary starts at 0.000 -0.001")
+
+
+@pytest.mark.parametrize("height", [12.599, 12.601])
+def test_height_off_the_site_fails(tmp_path, write_lef, height):
+    root = make_root(tmp_path, boundary=(0.0, 0.0, 1.44, height))
+    assert_failed(*write_lef(root), f"{height:.3f} high", "12.600")
+
+
+@pytest.mark.parametrize("width", [1.439, 1.441])
+def test_width_off_the_site_grid_fails(tmp_path, write_lef, width):
+    root = make_root(tmp_path, boundary=(0.0, 0.0, width, 12.60))
+    assert_failed(*write_lef(root), f"{width:.3f} wide", "0.480")
+
+
+def test_pin_missing_from_schematic_fails(tmp_path, write_lef):
+    labels = dict(LABELS, B=((8, 25), (0.60, 5.20)))
+    extra = [((8, 2), box(M1_OTHER))]
+    assert_failed(*write_lef(make_root(tmp_path, labels=labels, extra=extra)),
+                  "'B'", "no port of the schematic")
+
+
+def test_unlabelled_pin_shape_fails(tmp_path, write_lef):
+    extra = [((8, 2), box(M1_OTHER))]
+    assert_failed(*write_lef(make_root(tmp_path, extra=extra)),
+                  "pin shape", "0.600 5.040", "no port label")
+
+
+def test_signal_port_without_pin_shape_fails(tmp_path, write_lef):
+    assert_failed(*write_lef(make_root(tmp_path, pin_layer=(8, 0))),
+                  "port A has no Metal1 pin shape")
+
+
+def test_signal_pin_on_metal3_fails(tmp_path, write_lef):
+    labels = dict(LABELS, Y=((30, 25), (0.5, 3.2)))
+    extra = [((30, 0), box((0.2, 3.0, 1.2, 3.4)))]
+    assert_failed(*write_lef(make_root(tmp_path, labels=labels, extra=extra)),
+                  "Y", "Metal3", "must be on Metal1")
+
+
+def test_missing_schematic_fails(tmp_path, write_lef):
+    root = make_root(tmp_path)
+    (root / "cells" / CELL / f"{CELL}.cdl").unlink()
+    assert_failed(*write_lef(root), "schematic", "missing")
+
+
+def test_garbled_pininfo_fails(tmp_path, write_lef):
+    cdl = CDL.replace("A:I", "A:Q")
+    assert_failed(*write_lef(make_root(tmp_path, cdl=cdl)), "cannot read 'A:Q'")
 
 
 def test_missing_pininfo_fails(tmp_path, write_lef):

@@ -17,6 +17,7 @@ from pathlib import Path
 
 REPOSITORY_ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_TIMEOUT = 600
+KIT             = "ihp-sg13g2"
 
 # KLayout reports Ruby exceptions as "ERROR: NameError: ..." and macros may
 # print their own ERROR lines while the process still exits with 0.
@@ -25,6 +26,19 @@ ERROR_LINE      = re.compile(r"^\s*ERROR\b|^\s*\w*(Error|Exception)\b:")
 
 class LayoutError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------
+# Kit
+# ----------------------------------------------------------------------
+def kit_klayout_path(cell):
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise LayoutError(f"{cell}: PDK_ROOT is not set, so the {KIT} PCells cannot be found")
+    path = Path(pdk_root) / KIT / "libs.tech" / "klayout"
+    if not path.is_dir():
+        raise LayoutError(f"{cell}: PDK_ROOT {pdk_root} holds no {KIT}/libs.tech/klayout")
+    return path
 
 
 # ----------------------------------------------------------------------
@@ -68,11 +82,10 @@ def build_cell(cell, root, klayout="klayout", timeout=DEFAULT_TIMEOUT):
     if executable is None:
         raise LayoutError(f"{cell}: klayout executable '{klayout}' is not found")
 
-    pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
     environment = dict(os.environ)
-    environment["PDK_ROOT"] = pdk_root
-    environment.setdefault("PDK", "ihp-sg13g2")
-    environment["KLAYOUT_PATH"] = str(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    # A PDK or KLAYOUT_PATH left over from another kit would load the wrong PCells
+    environment["KLAYOUT_PATH"] = str(kit_klayout_path(cell))
+    environment["PDK"] = KIT
 
     gds.parent.mkdir(parents=True, exist_ok=True)
     if gds.exists():

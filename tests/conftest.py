@@ -20,9 +20,12 @@ def repository_root():
 @pytest.fixture
 def pdk_root():
     # A missing kit fails the test, never skips it.
-    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-    if not (root / "ihp-sg13g2").is_dir():
-        pytest.fail(f"the ihp-sg13g2 kit is not under {root}")
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        pytest.fail("PDK_ROOT is not set; export it as the Makefile and .ci/run do")
+    root = Path(value)
+    if not (root / "ihp-sg13g2" / "libs.tech").is_dir():
+        pytest.fail(f"PDK_ROOT {root} holds no ihp-sg13g2 kit")
     return root
 
 

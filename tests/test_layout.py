@@ -105,9 +105,23 @@ def test_one_failure_fails_the_run(tmp_path, run_module):
     assert (tmp_path / "build" / "gds" / f"{CELL}.gds").is_file()
 
 
-def test_kit_environment_defaults(tmp_path, run_module, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
+def test_kit_environment_follows_pdk_root(tmp_path, run_module, pdk_root, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(pdk_root))
+    monkeypatch.setenv("PDK", "nokit")
     monkeypatch.setenv("KLAYOUT_PATH", str(tmp_path))
     install(tmp_path, "environment")
     result = run_module("dais.layout", "--root", tmp_path, CELL)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_unset_pdk_root_fails(tmp_path, run_module, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    install(tmp_path, "good")
+    assert_failed(run_module("dais.layout", "--root", tmp_path, CELL), "PDK_ROOT is not set")
+
+
+def test_wrong_pdk_root_fails(tmp_path, run_module, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    install(tmp_path, "good")
+    assert_failed(run_module("dais.layout", "--root", tmp_path, CELL),
+                  "nokit", "holds no ihp-sg13g2/libs.tech/klayout")

@@ -2,8 +2,8 @@
 # environment.rb  Test macro that checks the kit environment
 # ----------------------------------------------------------------------
 expected = File.join(ENV["PDK_ROOT"].to_s, "ihp-sg13g2", "libs.tech", "klayout")
-if ENV["PDK_ROOT"] != "/opt/pdk" || ENV["KLAYOUT_PATH"] != expected
-  raise "PDK_ROOT #{ENV["PDK_ROOT"]} and KLAYOUT_PATH #{ENV["KLAYOUT_PATH"]} are not the defaults"
+if ENV["PDK"] != "ihp-sg13g2" || ENV["KLAYOUT_PATH"] != expected
+  raise "PDK #{ENV["PDK"]} and KLAYOUT_PATH #{ENV["KLAYOUT_PATH"]} do not follow PDK_ROOT"
 end
 
 layout = RBA::Layout.new

@@ -19,7 +19,10 @@ fi
 python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # Tools that come with the machine image
-for tool in klayout ngspice magic netgen signoff; do
+for tool in klayout ngspice magic netgen signoff iverilog vvp ruby; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
-[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the ihp-sg13g2 kit is not under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+
+# Kit
+[ -n "${PDK_ROOT:-}" ] || { echo "setup: PDK_ROOT is not set" >&2; exit 1; }
+[ -d "$PDK_ROOT/ihp-sg13g2/libs.tech" ] || { echo "setup: PDK_ROOT $PDK_ROOT holds no ihp-sg13g2 kit" >&2; exit 1; }

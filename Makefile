@@ -49,6 +49,9 @@ lef-commit: lef
 
 verilog: $(VERILOG)
 
+verilog/%.v: dais/verilog.py $(wildcard cells/*/*.cdl)
+	$(PYTHON) -m dais.verilog $*
+
 # ----------------------------------------------------------------------
 # Schematic stress sweep
 # ----------------------------------------------------------------------

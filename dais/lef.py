@@ -157,7 +157,7 @@ def labels_of(layout, top, layer):
 
 
 def pieces(polygon):
-    """Rectangles of a Manhattan polygon, or the polygon itself."""
+    """Rectangles and polygons of one polygon, in forms that LEF can hold."""
     import klayout.db as db
 
     if polygon.is_rectilinear():

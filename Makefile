@@ -12,6 +12,8 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 VERILOG  := $(CELLS:%=verilog/%.v)
 
+.SECONDEXPANSION:
+
 .PHONY: setup views template gds lef lef-commit verilog sweep test signoff clean
 
 # ----------------------------------------------------------------------
@@ -35,12 +37,12 @@ tech/dais_site.lef: tech/template.py dais/lef.py
 
 gds: $(GDS)
 
-build/gds/%.gds: cells/%/%.rb tech/template.rb dais/layout.py
+build/gds/%.gds: cells/$$*/$$*.rb tech/template.rb dais/layout.py
 	$(PYTHON) -m dais.layout $*
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/%/%.cdl dais/lef.py tech/template.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl dais/lef.py tech/template.py
 	$(PYTHON) -m dais.lef --out build/lef $*
 
 lef-commit: lef

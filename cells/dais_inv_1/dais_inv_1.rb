@@ -1,0 +1,458 @@
+# ----------------------------------------------------------------------
+# dais_inv_1.rb  Split-rail inverter with sequenced halves
+# ----------------------------------------------------------------------
+
+raise "root is not given (-rd root=...)" unless $root
+raise "out is not given (-rd out=...)"   unless $out
+
+load File.join($root, "tech", "template.rb")
+include DaisTemplate
+
+# ----------------------------------------------------------------------
+# Device sizes (w, l in um, as in dais_inv_1.cdl; folded fingers)
+# ----------------------------------------------------------------------
+SIZE = {
+  "MNOUTLOW"      => [1.0,  0.13], "MPOUTLOW"      => [1.5,  0.13],
+  "MPOUTHIGH"     => [1.5,  0.13], "MNOUTHIGH"     => [1.0,  0.13],
+  "MNFUNCTION"    => [2.0,  0.13], "MNDELAYED"     => [1.0,  0.13],
+  "MPBIAS"        => [1.0,  0.13], "MPBIASDELAYED" => [1.0,  0.13],
+  "MNLOWFIRST"    => [0.15, 0.13], "MPLOWFIRST"    => [0.15, 0.13],
+  "MNLOWSECOND"   => [0.15, 0.3],  "MPLOWSECOND"   => [0.15, 0.3],
+  "MPFUNCTION"    => [1.5,  0.13], "MPDELAYED"     => [1.5,  0.13],
+  "MNBIAS"        => [1.0,  0.13], "MNBIASDELAYED" => [1.0,  0.13],
+  "MNHIGHFIRST"   => [0.15, 0.13], "MPHIGHFIRST"   => [0.15, 0.13],
+  "MNHIGHSECOND"  => [0.15, 0.3],  "MPHIGHSECOND"  => [0.15, 0.3],
+  "MNSTACK"       => [2.0,  0.13], "MPSTACK"       => [1.5,  0.13],
+}
+
+# ----------------------------------------------------------------------
+# Cell frame and band plan, in um
+# ----------------------------------------------------------------------
+WIDTH       = 18 * SITE_WIDTH
+
+BAND1_Y     = 0.48                      # low-half NMOS, pSD.j from the VSS tie
+BAND1_TOP   = BAND1_Y + 2.0
+TUB_Y       = 3.30                      # two Metal1 levels between band 1 and the tub PMOS
+TUB_TOP     = TUB_Y + 1.5
+ISO_Y       = TUB_TOP + 0.85            # poly endcaps and the AL poly between
+ISO_TOP     = ISO_Y + 1.0
+NBL_BOTTOM  = BAND1_TOP + NBL_E
+NBL_TOP     = ISO_TOP + NMOSI_B
+HOLE        = [0.85, TUB_TOP + 0.31, WIDTH - 0.85, ISO_TOP + NMOSI_C]
+NWELL_VDDH  = NBL_TOP + NBL_D
+BAND4_Y     = NWELL_VDDH + 0.31
+BAND4_TOP   = BAND4_Y + 1.5
+
+# Metal1 routing levels (bottom edges)
+LOW_1       = 2.64
+LOW_2       = 2.98
+VDD_LINE    = TUB_TOP + 0.18
+AL_POLY     = TUB_TOP + 0.36
+LEVEL_B0    = ISO_TOP + 0.17
+LEVEL_B1    = ISO_TOP + 0.75
+LEVEL_AH    = 8.32
+LEVEL_A2    = BAND4_Y - 1.35
+LEVEL_A     = BAND4_Y - 0.95
+LEVEL_ARC   = BAND4_Y + 1.10
+POLY_BRIDGE = BAND4_Y - 0.31
+VIA_Y       = VDD_TRACK_Y - 0.095
+
+# ----------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------
+LAYOUT = RBA::Layout.new
+LAYOUT.dbu = DBU
+LAYOUT.technology_name = "sg13g2"
+TOP = LAYOUT.create_cell("dais_inv_1")
+
+LAYER = {}
+LAYERS.each { |name, (number, datatype)| LAYER[name] = LAYOUT.layer(number, datatype) }
+
+def draw(name, x1, y1, x2, y2)
+  x1, x2 = [x1, x2].minmax
+  y1, y2 = [y1, y2].minmax
+  TOP.shapes(LAYER[name]).insert(RBA::DBox.new(x1, y1, x2, y2))
+end
+
+def label(name, text, x, y)
+  TOP.shapes(LAYER[name]).insert(RBA::DText.new(text, RBA::DTrans.new(x, y)))
+end
+
+def port(metal, text, x1, y1, x2, y2)
+  draw(metal, x1, y1, x2, y2)
+  draw("#{metal}_pin", x1, y1, x2, y2)
+  label("#{metal}_text", text, (x1 + x2) / 2, (y1 + y2) / 2)
+end
+
+CONT   = 0.16
+M1_W   = 0.16
+
+# Metal1 wire of width M1_W along a centre line
+def hwire(x1, x2, y)
+  draw("Metal1", x1, y, x2, y + M1_W)
+end
+
+def vwire(x, y1, y2)
+  draw("Metal1", x - M1_W / 2, y1, x + M1_W / 2, y2)
+end
+
+# Contact on poly at (x, y bottom) with its poly pad and Metal1 cover
+def poly_contact(x, y)
+  draw("Cont",    x - CONT / 2, y, x + CONT / 2, y + CONT)
+  draw("GatPoly", x - 0.15, y - 0.07, x + 0.15, y + CONT + 0.07)
+  draw("Metal1",  x - CONT / 2 - 0.05, y, x + CONT / 2 + 0.05, y + CONT)
+end
+
+# ----------------------------------------------------------------------
+# Device chains
+# ----------------------------------------------------------------------
+# A chain is one Activ strip: diffusions [:d, net, width] and gates
+# [:g, device]. Gates are bottom-aligned in their band; a gate narrower
+# than a contact pad sits in the middle of a 0.30 um pad, and a taller
+# diffusion steps down 0.07 um before a shorter gate.
+class Chain
+  attr_reader :items, :y
+
+  def initialize(y, x0, spec)
+    @y, @items, x = y, [], x0
+    spec.each do |kind, name, width|
+      width = SIZE[name][1] if kind == :g
+      @items << { kind: kind, name: name, x1: x, x2: x + width }
+      x += width
+    end
+  end
+
+  def left;  @items.first[:x1]; end
+  def right; @items.last[:x2];  end
+  def [](index); @items[index]; end
+
+  def height(item)
+    item[:kind] == :g ? [SIZE[item[:name]][0], 0.30].max : item[:height]
+  end
+
+  def gate_bottom(item)
+    w = SIZE[item[:name]][0]
+    w < 0.30 ? @y + (0.30 - w) / 2 : @y
+  end
+end
+
+def draw_chain(chain, contacts = {})
+  items = chain.items
+  items.each_with_index do |item, index|
+    next unless item[:kind] == :d
+    gates = [index > 0 ? items[index - 1] : nil, items[index + 1]]
+    item[:height] = gates.compact.map { |gate| chain.height(gate) }.max
+  end
+
+  items.each_with_index do |item, index|
+    if item[:kind] == :g
+      w = SIZE[item[:name]][0]
+      bottom = chain.gate_bottom(item)
+      draw("Activ",   item[:x1] - 0.07, bottom, item[:x2] + 0.07, bottom + w)
+      draw("GatPoly", item[:x1], bottom - 0.18, item[:x2], bottom + w + 0.18)
+      item[:poly] = [bottom - 0.18, bottom + w + 0.18]
+    else
+      left_gate  = index > 0 ? items[index - 1] : nil
+      right_gate = items[index + 1]
+      x1, x2 = item[:x1], item[:x2]
+      x1 += 0.07 if left_gate  && SIZE[left_gate[:name]][0]  < item[:height]
+      x2 -= 0.07 if right_gate && SIZE[right_gate[:name]][0] < item[:height]
+      draw("Activ", x1, chain.y, x2, chain.y + item[:height])
+      item[:activ] = [x1, x2]
+    end
+  end
+
+  contacts.each do |index, (y1, y2, mode)|
+    item = items[index]
+    x1, x2 = item[:activ]
+    left_gate  = index > 0 ? items[index - 1] : nil
+    right_gate = items[index + 1]
+    low  = left_gate  ? [item[:x1] + 0.11, x1 + 0.07].max : x1 + 0.07
+    high = right_gate ? [item[:x2] - 0.11, x2 - 0.07].min : x2 - 0.07
+    mode ||= :center
+    cont_x = { left: low, right: high - CONT, center: (low + high - CONT) / 2 }.fetch(mode)
+    raise "no room for a contact in #{item[:name]} at x #{item[:x1]}" if high - low < CONT - 1e-6
+    top = [y2, item[:height] - 0.07].min
+    y = y1
+    rows = 0
+    while y + CONT <= top + 1e-6
+      draw("Cont", cont_x, chain.y + y, cont_x + CONT, chain.y + y + CONT)
+      y += 0.34
+      rows += 1
+    end
+    raise "no contact fits #{item[:name]} at x #{item[:x1]}" if rows == 0
+    item[:cx] = cont_x + CONT / 2
+    item[:m1] = [chain.y + y1 - 0.05, chain.y + y - 0.34 + CONT + 0.05]
+    draw("Metal1", cont_x, item[:m1][0], cont_x + CONT, item[:m1][1])
+  end
+end
+
+def gx(item)
+  (item[:x1] + item[:x2]) / 2
+end
+
+def poly(item, y1, y2)
+  draw("GatPoly", item[:x1], y1, item[:x2], y2)
+end
+
+def down(item, y)
+  vwire(item[:cx], y, item[:m1][0] + 0.1)
+end
+
+def up(item, y)
+  vwire(item[:cx], item[:m1][1] - 0.1, y)
+end
+
+FULL = [0.07, 9.9]
+LOW  = [0.07, 0.57]
+
+# ----------------------------------------------------------------------
+# Band 1: low-half NMOS in the substrate
+# ----------------------------------------------------------------------
+B1A = Chain.new(BAND1_Y, 0.345, [
+  [:d, "Y", 0.50], [:g, "MNSTACK"], [:d, "node_b", 0.60], [:g, "MNFUNCTION"],
+  [:d, "low_series", 0.38], [:g, "MNDELAYED"], [:d, "VSS", 0.70], [:g, "MNLOWSECOND"],
+  [:d, "low_delayed", 0.37]])
+B1B = Chain.new(BAND1_Y, B1A.right + 0.21, [
+  [:d, "low_inverted", 0.50], [:g, "MNLOWFIRST"], [:d, "VSS", 0.41], [:g, "MNOUTLOW"],
+  [:d, "YL", 0.34]])
+
+draw_chain(B1A, { 0 => FULL + [:left], 2 => FULL + [:right], 6 => FULL, 8 => FULL })
+draw_chain(B1B, { 0 => FULL + [:left], 2 => FULL, 4 => FULL })
+
+# ----------------------------------------------------------------------
+# Bias tub: low-half PMOS in the VDD NWell ring
+# ----------------------------------------------------------------------
+TUBA = Chain.new(TUB_Y, B1A[3][:x1] - 0.34, [
+  [:d, "VDD", 0.34], [:g, "MPBIAS"], [:d, "node_b", 0.38], [:g, "MPBIASDELAYED"],
+  [:d, "VDD", 0.70], [:g, "MPLOWSECOND"], [:d, "low_delayed", 0.37]])
+TUBB = Chain.new(TUB_Y, B1B.left, [
+  [:d, "low_inverted", 0.50], [:g, "MPLOWFIRST"], [:d, "VDD", 0.41], [:g, "MPOUTLOW"],
+  [:d, "YL", 0.34]])
+
+draw_chain(TUBA, { 0 => FULL, 2 => FULL, 4 => FULL, 6 => FULL })
+draw_chain(TUBB, { 0 => FULL + [:left], 2 => FULL, 4 => FULL })
+
+# ----------------------------------------------------------------------
+# Band 4: high-half PMOS in the VDDH NWell
+# ----------------------------------------------------------------------
+STACK = Chain.new(BAND4_Y, 0.345, [
+  [:d, "Y", 0.34], [:g, "MPSTACK"], [:d, "node_a", 0.38], [:g, "MPSTACK"], [:d, "Y", 0.34]])
+PULL = Chain.new(BAND4_Y, STACK.right + 0.21, [
+  [:d, "VDDH", 0.34], [:g, "MPDELAYED"], [:d, "high_series", 0.38], [:g, "MPFUNCTION"],
+  [:d, "node_a", 0.38], [:g, "MPFUNCTION"], [:d, "high_series", 0.38], [:g, "MPDELAYED"],
+  [:d, "VDDH", 0.34]])
+HIGHP = Chain.new(BAND4_Y, PULL.right + 0.21, [
+  [:d, "high_delayed", 0.40], [:g, "MPHIGHSECOND"], [:d, "VDDH", 0.44], [:g, "MPHIGHFIRST"],
+  [:d, "high_inverted", 0.37]])
+OUTP = Chain.new(BAND4_Y, HIGHP.right + 0.21, [
+  [:d, "VDDH", 0.34], [:g, "MPOUTHIGH"], [:d, "YH", 0.34]])
+
+draw_chain(STACK, { 0 => FULL, 2 => LOW, 4 => FULL })
+draw_chain(PULL,  { 0 => FULL, 2 => FULL, 4 => LOW, 6 => FULL, 8 => FULL })
+draw_chain(HIGHP, { 0 => FULL + [:left], 2 => FULL, 4 => FULL })
+draw_chain(OUTP,  { 0 => FULL, 2 => FULL })
+
+# ----------------------------------------------------------------------
+# Isolated PWell: high-half NMOS, gates shared with band 4
+# ----------------------------------------------------------------------
+BIASN = Chain.new(ISO_Y, PULL[5][:x1] - 0.34, [
+  [:d, "VDD", 0.34], [:g, "MNBIAS"], [:d, "node_a", 0.38], [:g, "MNBIASDELAYED"], [:d, "VDD", 0.34]])
+HIGHN = Chain.new(ISO_Y, HIGHP.left, [
+  [:d, "high_delayed", 0.40], [:g, "MNHIGHSECOND"], [:d, "VDD", 0.44], [:g, "MNHIGHFIRST"],
+  [:d, "high_inverted", 0.37]])
+OUTN = Chain.new(ISO_Y, OUTP.left, [
+  [:d, "VDD", 0.34], [:g, "MNOUTHIGH"], [:d, "YH", 0.34]])
+
+raise "MNBIASDELAYED is not under MPDELAYED" unless (BIASN[3][:x1] - PULL[7][:x1]).abs < 1e-6
+raise "isolated Activ beyond the nBuLay enclosure" if OUTN.right > WIDTH - NMOSI_B + 1e-6
+
+draw_chain(BIASN, { 0 => FULL, 2 => FULL, 4 => FULL })
+draw_chain(HIGHN, { 0 => FULL + [:left], 2 => FULL, 4 => FULL })
+draw_chain(OUTN,  { 0 => FULL, 2 => FULL })
+
+# isolated PWell tie beside the MNBIAS source
+PTAP = [BIASN.left - 0.21 - 0.30, BIASN.left - 0.21]
+raise "PWell tie beyond the nBuLay enclosure" if PTAP[0] < NMOSI_B - 1e-6
+draw("Activ", PTAP[0], ISO_Y, PTAP[1], ISO_TOP)
+draw("pSD",   PTAP[0] - 0.03, ISO_Y - 0.03, PTAP[1] + 0.03, ISO_TOP + 0.03)
+PTAP_X = (PTAP[0] + PTAP[1]) / 2
+[0.07, 0.41, 0.75].each { |y| draw("Cont", PTAP_X - 0.08, ISO_Y + y, PTAP_X + 0.08, ISO_Y + y + CONT) }
+vwire(PTAP_X, VDD_LINE, ISO_Y + 0.96)
+
+# ----------------------------------------------------------------------
+# Ties under the rails and in the tub
+# ----------------------------------------------------------------------
+def tie_row(y)
+  draw("Activ", 0.24, y - 0.15, WIDTH - 0.24, y + 0.15)
+  x = 0.40
+  while x + CONT <= WIDTH - 0.40
+    draw("Cont", x, y - 0.08, x + CONT, y + 0.08)
+    x += 0.36
+  end
+end
+
+tie_row(VSS_RAIL_Y)
+draw("pSD", 0.165, -0.18, WIDTH - 0.165, 0.18)
+tie_row(VDDH_RAIL_Y)
+
+NTAP = [TUBB.right + 0.45, TUBB.right + 0.75]
+draw("Activ", NTAP[0], TUB_Y, NTAP[1], TUB_TOP)
+NTAP_X = (NTAP[0] + NTAP[1]) / 2
+[0.07, 0.41, 0.75, 1.09].each { |y| draw("Cont", NTAP_X - 0.08, TUB_Y + y, NTAP_X + 0.08, TUB_Y + y + CONT) }
+vwire(NTAP_X, TUB_Y + 0.02, VDD_LINE + M1_W)
+
+# ----------------------------------------------------------------------
+# Wells and implants
+# ----------------------------------------------------------------------
+draw("NWell",  0.0, NWELL_VDDH, WIDTH, VDDH_RAIL_Y + 0.39)
+draw("pSD",    STACK.left - 0.18, BAND4_Y - 0.30, OUTP.right + 0.18, BAND4_TOP + 0.30)
+draw("pSD",    TUBA.left - 0.18,  TUB_Y - 0.30,   TUBB.right + 0.18, TUB_TOP + 0.30)
+draw("nBuLay", 0.0, NBL_BOTTOM, WIDTH, NBL_TOP)
+
+tub  = RBA::Region.new(RBA::DBox.new(0.0, BAND1_TOP + 0.31, WIDTH, NBL_TOP).to_itype(DBU))
+hole = RBA::Region.new(RBA::DBox.new(*HOLE).to_itype(DBU))
+TOP.shapes(LAYER["NWell"]).insert(tub - hole)
+
+# ----------------------------------------------------------------------
+# Frame, rails and the VDD track
+# ----------------------------------------------------------------------
+draw("prBoundary", 0.0, 0.0, WIDTH, CELL_HEIGHT)
+port("Metal1", "VSS",  0.0, VSS_RAIL_Y - RAIL_WIDTH / 2,  WIDTH, VSS_RAIL_Y + RAIL_WIDTH / 2)
+port("Metal1", "VDDH", 0.0, VDDH_RAIL_Y - RAIL_WIDTH / 2, WIDTH, VDDH_RAIL_Y + RAIL_WIDTH / 2)
+port("Metal2", "VDD",  0.0, VDD_TRACK_Y - VDD_TRACK_WIDTH / 2, WIDTH, VDD_TRACK_Y + VDD_TRACK_WIDTH / 2)
+
+def via1(x)
+  draw("Via1",   x - 0.095, VIA_Y, x + 0.095, VIA_Y + 0.19)
+  draw("Metal1", x - 0.105, VIA_Y - 0.05, x + 0.105, VIA_Y + 0.24)
+end
+
+# ----------------------------------------------------------------------
+# Low half wiring
+# ----------------------------------------------------------------------
+# VSS sources to the rail
+[B1A[6], B1B[2]].each { |item| down(item, 0.0) }
+
+# node_b: band 1 drain up, tub drain down, joined on the first level
+up(B1A[2], LOW_1 + M1_W)
+down(TUBA[2], LOW_1)
+hwire(B1A[2][:cx] - 0.08, TUBA[2][:cx] + 0.08, LOW_1)
+
+# MNSTACK gate to the tub VDD source on the second level
+poly(B1A[1], B1A[1][:poly][1] - 0.1, LOW_2 + 0.23)
+poly_contact(gx(B1A[1]), LOW_2)
+down(TUBA[0], LOW_2)
+hwire(gx(B1A[1]) - 0.13, TUBA[0][:cx] + 0.08, LOW_2)
+
+# shared gates of band 1 and the tub
+[[B1A[3], TUBA[1]], [B1A[5], TUBA[3]], [B1A[7], TUBA[5]], [B1B[1], TUBB[1]], [B1B[3], TUBB[3]]].each do |n, p|
+  poly(n, n[:poly][1] - 0.1, p[:poly][0] + 0.1)
+end
+
+# low_delayed strap, and its flag contact on the MNDELAYED gate
+up(B1A[8], TUBA[6][:m1][0] + 0.1)
+flag_x = B1A[5][:x2] + 0.15
+draw("GatPoly", B1A[5][:x2] - 0.01, LOW_2 - 0.07, flag_x + 0.15, LOW_2 + CONT + 0.07)
+poly_contact(flag_x, LOW_2)
+hwire(flag_x - 0.13, B1A[8][:cx] + 0.08, LOW_2)
+
+# low_inverted strap, and the poly stub from the MNLOWSECOND gate under the low_delayed strap
+up(B1B[0], TUBB[0][:m1][0] + 0.1)
+draw("GatPoly", B1A[7][:x2] - 0.01, LOW_1 - 0.07, B1B[0][:cx] + 0.15, LOW_1 + CONT + 0.07)
+poly_contact(B1B[0][:cx], LOW_1)
+
+# YL strap and pin
+up(B1B[4], TUBB[4][:m1][0] + 0.1)
+port("Metal1", "YL", B1B[4][:cx] - 0.08, BAND1_TOP, B1B[4][:cx] + 0.08, TUB_Y)
+
+# AL: gates joined by poly above the tub, pin in the low channel
+[TUBA[1], TUBB[1], TUBB[3]].each { |item| poly(item, item[:poly][1] - 0.1, AL_POLY + 0.13) }
+draw("GatPoly", TUBA[1][:x1], AL_POLY, TUBB[3][:x2], AL_POLY + 0.13)
+al_x = (B1B[1][:x2] + B1B[3][:x1]) / 2
+draw("GatPoly", B1B[1][:x1], LOW_1 - 0.07, B1B[3][:x2], LOW_1 + CONT + 0.07)
+draw("Cont", al_x - 0.08, LOW_1, al_x + 0.08, LOW_1 + CONT)
+port("Metal1", "AL", al_x - 0.10, LOW_1 - 0.05, al_x + 0.10, 3.08)
+
+# VDD sources and the tub tie to the VDD line
+[TUBA[0], TUBA[4], TUBB[2]].each { |item| up(item, VDD_LINE + M1_W) }
+hwire(TUBA[0][:cx] - 0.08, OUTN[0][:cx] + 0.08, VDD_LINE)
+
+# ----------------------------------------------------------------------
+# High half wiring
+# ----------------------------------------------------------------------
+# VDD sources of the isolated NMOS to the VDD line and the track
+[BIASN[0], BIASN[4], HIGHN[2], OUTN[0]].each do |item|
+  down(item, VDD_LINE)
+  vwire(item[:cx], item[:m1][0], VIA_Y + 0.24)
+  via1(item[:cx])
+end
+via1(PTAP_X)
+
+# VDDH sources to the rail
+[PULL[0], PULL[8], HIGHP[2], OUTP[0]].each { |item| up(item, VDDH_RAIL_Y) }
+
+# Y: the two stack drains joined over the band, then down to MNSTACK
+[STACK[0], STACK[4]].each { |item| up(item, LEVEL_ARC + M1_W) }
+hwire(STACK[0][:cx] - 0.08, STACK[4][:cx] + 0.08, LEVEL_ARC)
+vwire(STACK[0][:cx], B1A[0][:m1][1] - 0.1, STACK[0][:m1][0] + 0.1)
+
+# high_series: both nodes joined over the band
+[PULL[2], PULL[6]].each { |item| up(item, LEVEL_ARC + M1_W) }
+hwire(PULL[2][:cx] - 0.08, PULL[6][:cx] + 0.08, LEVEL_ARC)
+
+# MPSTACK gates joined under the band, tied to the VDD track
+draw("GatPoly", STACK[1][:x1], POLY_BRIDGE, STACK[3][:x2], BAND4_Y - 0.17)
+poly(STACK[3], VIA_Y - 0.05, POLY_BRIDGE + 0.05)
+poly_contact(gx(STACK[3]), VIA_Y + 0.015)
+via1(gx(STACK[3]))
+draw("Metal1", gx(STACK[3]) - 0.16, VIA_Y - 0.10, gx(STACK[3]) + 0.16, VIA_Y + 0.30)
+
+# node_a: stack and pull-up nodes on level A, down to MNBIAS drain on level B0
+down(STACK[2], LEVEL_A)
+down(PULL[4], LEVEL_A)
+hwire(STACK[2][:cx] - 0.08, PULL[4][:cx] + 0.08, LEVEL_A)
+node_a_x = (STACK.right + PULL.left) / 2
+vwire(node_a_x, LEVEL_B0, LEVEL_A + M1_W)
+up(BIASN[2], LEVEL_B0 + M1_W)
+hwire(node_a_x - 0.08, BIASN[2][:cx] + 0.08, LEVEL_B0)
+
+# AH: MPFUNCTION pair joined under the band; second finger shared with MNBIAS
+draw("GatPoly", PULL[3][:x1], POLY_BRIDGE, PULL[5][:x2], BAND4_Y - 0.17)
+poly(PULL[5], BIASN[1][:poly][1] - 0.1, POLY_BRIDGE + 0.05)
+
+# high_delayed: MPDELAYED pair and MNBIASDELAYED on level A2 and B1
+poly(PULL[1], LEVEL_A2 - 0.07, PULL[1][:poly][0] + 0.1)
+poly(PULL[7], BIASN[3][:poly][1] - 0.1, PULL[7][:poly][0] + 0.1)
+poly_contact(gx(PULL[1]), LEVEL_A2)
+poly_contact(gx(PULL[7]), LEVEL_A2)
+down(HIGHP[0], LEVEL_A2)
+hwire(gx(PULL[1]) - 0.13, HIGHP[0][:cx] + 0.08, LEVEL_A2)
+poly_contact(gx(BIASN[3]), LEVEL_B1)
+up(HIGHN[0], LEVEL_B1 + M1_W)
+hwire(gx(BIASN[3]) - 0.13, HIGHN[0][:cx] + 0.08, LEVEL_B1)
+
+# high_inverted: second stage gate shared, drains on level A and B1
+poly(HIGHP[1], HIGHN[1][:poly][1] - 0.1, HIGHP[1][:poly][0] + 0.1)
+poly_contact(gx(HIGHP[1]), LEVEL_A)
+poly_contact(gx(HIGHP[1]), LEVEL_B1)
+down(HIGHP[4], LEVEL_A)
+hwire(gx(HIGHP[1]) - 0.13, HIGHP[4][:cx] + 0.08, LEVEL_A)
+up(HIGHN[4], LEVEL_B1 + M1_W)
+hwire(gx(HIGHP[1]) - 0.13, HIGHN[4][:cx] + 0.08, LEVEL_B1)
+
+# AH: first stage and output gates shared and joined under the band
+poly(HIGHP[3], HIGHN[3][:poly][1] - 0.1, HIGHP[3][:poly][0] + 0.1)
+poly(OUTP[1],  OUTN[1][:poly][1] - 0.1,  OUTP[1][:poly][0] + 0.1)
+draw("GatPoly", HIGHP[3][:x1], POLY_BRIDGE, OUTP[1][:x2], POLY_BRIDGE + 0.13)
+poly_contact(gx(PULL[5]), LEVEL_AH)
+poly_contact(gx(HIGHP[3]), LEVEL_AH)
+port("Metal1", "AH", gx(PULL[5]) - 0.13, LEVEL_AH, gx(HIGHP[3]) + 0.13, LEVEL_AH + M1_W)
+
+# YH strap and pin
+vwire(OUTP[2][:cx], OUTN[2][:m1][1] - 0.1, OUTP[2][:m1][0] + 0.1)
+port("Metal1", "YH", OUTP[2][:cx] - 0.08, 7.90, 7.28, 8.06)
+
+# Y pin on the stack drain line
+port("Metal1", "Y", STACK[0][:cx] - 0.08, 7.56, STACK[0][:cx] + 0.08, 8.82)
+
+LAYOUT.write($out)

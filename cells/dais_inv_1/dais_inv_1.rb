@@ -12,13 +12,13 @@ include DaisTemplate
 # Device sizes (w, l in um, as in dais_inv_1.cdl; folded fingers)
 # ----------------------------------------------------------------------
 SIZE = {
-  "MNOUTLOW"      => [1.0,  0.13], "MPOUTLOW"      => [1.5,  0.13],
+  "MNOUTLOW"      => [1.0,  0.13], "MPOUTLOW"      => [0.75, 0.13],
   "MPOUTHIGH"     => [1.5,  0.13], "MNOUTHIGH"     => [1.0,  0.13],
   "MNFUNCTION"    => [2.0,  0.13], "MNDELAYED"     => [1.0,  0.13],
   "MPBIAS"        => [1.0,  0.13], "MPBIASDELAYED" => [1.0,  0.13],
   "MNLOWFIRST"    => [0.15, 0.13], "MPLOWFIRST"    => [0.15, 0.13],
   "MNLOWSECOND"   => [0.15, 0.3],  "MPLOWSECOND"   => [0.15, 0.3],
-  "MPFUNCTION"    => [1.5,  0.13], "MPDELAYED"     => [1.5,  0.13],
+  "MPFUNCTION"    => [1.5,  0.13], "MPDELAYED"     => [1.0,  0.13],
   "MNBIAS"        => [1.0,  0.13], "MNBIASDELAYED" => [1.0,  0.13],
   "MNHIGHFIRST"   => [0.15, 0.13], "MPHIGHFIRST"   => [0.15, 0.13],
   "MNHIGHSECOND"  => [0.15, 0.3],  "MPHIGHSECOND"  => [0.15, 0.3],
@@ -33,12 +33,14 @@ WIDTH       = 18 * SITE_WIDTH
 BAND1_Y     = 0.48                      # low-half NMOS, pSD.j from the VSS tie
 BAND1_TOP   = BAND1_Y + 2.0
 TUB_Y       = 3.30                      # two Metal1 levels between band 1 and the tub PMOS
-TUB_TOP     = TUB_Y + 1.5
-ISO_Y       = TUB_TOP + 0.85            # poly endcaps and the AL poly between
+TUB_TOP     = TUB_Y + 1.0
+# Magic reads PSD diffusion over a thin nBuLay-and-NWell strip as a
+# pnp, so the buried layer starts at the top of the tub PMOS.
+NBL_BOTTOM  = TUB_TOP
+ISO_Y       = [TUB_TOP + 0.85, NBL_BOTTOM + NMOSI_B].max
 ISO_TOP     = ISO_Y + 1.0
-NBL_BOTTOM  = BAND1_TOP + NBL_E
 NBL_TOP     = ISO_TOP + NMOSI_B
-HOLE        = [0.85, TUB_TOP + 0.31, WIDTH - 0.85, ISO_TOP + NMOSI_C]
+HOLE        = [0.85, NBL_BOTTOM + NMOSI_D, WIDTH - 0.85, ISO_TOP + NMOSI_C]
 NWELL_VDDH  = NBL_TOP + NBL_D
 BAND4_Y     = NWELL_VDDH + 0.31
 BAND4_TOP   = BAND4_Y + 1.5
@@ -228,10 +230,10 @@ TUBA = Chain.new(TUB_Y, B1A[3][:x1] - 0.34, [
   [:d, "VDD", 0.70], [:g, "MPLOWSECOND"], [:d, "low_delayed", 0.37]])
 TUBB = Chain.new(TUB_Y, B1B.left, [
   [:d, "low_inverted", 0.50], [:g, "MPLOWFIRST"], [:d, "VDD", 0.41], [:g, "MPOUTLOW"],
-  [:d, "YL", 0.34]])
+  [:d, "YL", 0.38], [:g, "MPOUTLOW"], [:d, "VDD", 0.34]])
 
 draw_chain(TUBA, { 0 => FULL, 2 => FULL, 4 => FULL, 6 => FULL })
-draw_chain(TUBB, { 0 => FULL + [:left], 2 => FULL, 4 => FULL })
+draw_chain(TUBB, { 0 => FULL + [:left], 2 => FULL, 4 => FULL, 6 => FULL })
 
 # ----------------------------------------------------------------------
 # Band 4: high-half PMOS in the VDDH NWell
@@ -239,9 +241,9 @@ draw_chain(TUBB, { 0 => FULL + [:left], 2 => FULL, 4 => FULL })
 STACK = Chain.new(BAND4_Y, 0.345, [
   [:d, "Y", 0.34], [:g, "MPSTACK"], [:d, "node_a", 0.38], [:g, "MPSTACK"], [:d, "Y", 0.34]])
 PULL = Chain.new(BAND4_Y, STACK.right + 0.21, [
-  [:d, "VDDH", 0.34], [:g, "MPDELAYED"], [:d, "high_series", 0.38], [:g, "MPFUNCTION"],
-  [:d, "node_a", 0.38], [:g, "MPFUNCTION"], [:d, "high_series", 0.38], [:g, "MPDELAYED"],
-  [:d, "VDDH", 0.34]])
+  [:d, "VDDH", 0.37], [:g, "MPDELAYED"], [:d, "high_series", 0.41], [:g, "MPFUNCTION"],
+  [:d, "node_a", 0.38], [:g, "MPFUNCTION"], [:d, "high_series", 0.41], [:g, "MPDELAYED"],
+  [:d, "VDDH", 0.37]])
 HIGHP = Chain.new(BAND4_Y, PULL.right + 0.21, [
   [:d, "high_delayed", 0.40], [:g, "MPHIGHSECOND"], [:d, "VDDH", 0.44], [:g, "MPHIGHFIRST"],
   [:d, "high_inverted", 0.37]])
@@ -257,7 +259,7 @@ draw_chain(OUTP,  { 0 => FULL, 2 => FULL })
 # Isolated PWell: high-half NMOS, gates shared with band 4
 # ----------------------------------------------------------------------
 BIASN = Chain.new(ISO_Y, PULL[5][:x1] - 0.34, [
-  [:d, "VDD", 0.34], [:g, "MNBIAS"], [:d, "node_a", 0.38], [:g, "MNBIASDELAYED"], [:d, "VDD", 0.34]])
+  [:d, "VDD", 0.34], [:g, "MNBIAS"], [:d, "node_a", 0.41], [:g, "MNBIASDELAYED"], [:d, "VDD", 0.34]])
 HIGHN = Chain.new(ISO_Y, HIGHP.left, [
   [:d, "high_delayed", 0.40], [:g, "MNHIGHSECOND"], [:d, "VDD", 0.44], [:g, "MNHIGHFIRST"],
   [:d, "high_inverted", 0.37]])
@@ -299,7 +301,7 @@ tie_row(VDDH_RAIL_Y)
 NTAP = [TUBB.right + 0.45, TUBB.right + 0.75]
 draw("Activ", NTAP[0], TUB_Y, NTAP[1], TUB_TOP)
 NTAP_X = (NTAP[0] + NTAP[1]) / 2
-[0.07, 0.41, 0.75, 1.09].each { |y| draw("Cont", NTAP_X - 0.08, TUB_Y + y, NTAP_X + 0.08, TUB_Y + y + CONT) }
+[0.07, 0.41, 0.75].each { |y| draw("Cont", NTAP_X - 0.08, TUB_Y + y, NTAP_X + 0.08, TUB_Y + y + CONT) }
 vwire(NTAP_X, TUB_Y + 0.02, VDD_LINE + M1_W)
 
 # ----------------------------------------------------------------------
@@ -366,15 +368,15 @@ up(B1B[4], TUBB[4][:m1][0] + 0.1)
 port("Metal1", "YL", B1B[4][:cx] - 0.08, BAND1_TOP, B1B[4][:cx] + 0.08, TUB_Y)
 
 # AL: gates joined by poly above the tub, pin in the low channel
-[TUBA[1], TUBB[1], TUBB[3]].each { |item| poly(item, item[:poly][1] - 0.1, AL_POLY + 0.13) }
-draw("GatPoly", TUBA[1][:x1], AL_POLY, TUBB[3][:x2], AL_POLY + 0.13)
+[TUBA[1], TUBB[1], TUBB[3], TUBB[5]].each { |item| poly(item, item[:poly][1] - 0.1, AL_POLY + 0.13) }
+draw("GatPoly", TUBA[1][:x1], AL_POLY, TUBB[5][:x2], AL_POLY + 0.13)
 al_x = (B1B[1][:x2] + B1B[3][:x1]) / 2
 draw("GatPoly", B1B[1][:x1], LOW_1 - 0.07, B1B[3][:x2], LOW_1 + CONT + 0.07)
 draw("Cont", al_x - 0.08, LOW_1, al_x + 0.08, LOW_1 + CONT)
 port("Metal1", "AL", al_x - 0.10, LOW_1 - 0.05, al_x + 0.10, 3.08)
 
 # VDD sources and the tub tie to the VDD line
-[TUBA[0], TUBA[4], TUBB[2]].each { |item| up(item, VDD_LINE + M1_W) }
+[TUBA[0], TUBA[4], TUBB[2], TUBB[6]].each { |item| up(item, VDD_LINE + M1_W) }
 hwire(TUBA[0][:cx] - 0.08, OUTN[0][:cx] + 0.08, VDD_LINE)
 
 # ----------------------------------------------------------------------

@@ -7,7 +7,7 @@
 
 * Low rail output
 MNOUTLOW        YL            AL            VSS          VSS   sg13_lv_nmos w=1u    l=0.13u ng=1
-MPOUTLOW        YL            AL            VDD          VDD   sg13_lv_pmos w=1.5u  l=0.13u ng=1
+MPOUTLOW        YL            AL            VDD          VDD   sg13_lv_pmos w=1.5u  l=0.13u ng=2
 
 * High rail output
 MPOUTHIGH       YH            AH            VDDH         VDDH  sg13_lv_pmos w=1.5u  l=0.13u ng=1
@@ -26,8 +26,8 @@ MNLOWSECOND     low_delayed   low_inverted  VSS          VSS   sg13_lv_nmos w=0.
 MPLOWSECOND     low_delayed   low_inverted  VDD          VDD   sg13_lv_pmos w=0.15u l=0.3u  ng=1
 
 * High half, node A
-MPFUNCTION      node_a        AH            high_series  VDDH  sg13_lv_pmos w=3u    l=0.13u ng=1
-MPDELAYED       high_series   high_delayed  VDDH         VDDH  sg13_lv_pmos w=3u    l=0.13u ng=1
+MPFUNCTION      node_a        AH            high_series  VDDH  sg13_lv_pmos w=3u    l=0.13u ng=2
+MPDELAYED       high_series   high_delayed  VDDH         VDDH  sg13_lv_pmos w=3u    l=0.13u ng=2
 MNBIAS          node_a        AH            VDD          VDD   sg13_lv_nmos w=1u    l=0.13u ng=1
 MNBIASDELAYED   node_a        high_delayed  VDD          VDD   sg13_lv_nmos w=1u    l=0.13u ng=1
 
@@ -39,6 +39,6 @@ MPHIGHSECOND    high_delayed  high_inverted VDDH         VDDH  sg13_lv_pmos w=0.
 
 * Cascode
 MNSTACK         Y             VDD           node_b       VSS   sg13_lv_nmos w=2u    l=0.13u ng=1
-MPSTACK         Y             VDD           node_a       VDDH  sg13_lv_pmos w=3u    l=0.13u ng=1
+MPSTACK         Y             VDD           node_a       VDDH  sg13_lv_pmos w=3u    l=0.13u ng=2
 
 .ENDS dais_inv_1

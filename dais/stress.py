@@ -352,6 +352,12 @@ class Report:
     def worst_transient(self):
         return min(self.transient.values(), key=lambda finding: finding.headroom)
 
+    def passed(self):
+        checks = [self.worst_transient(), self.forward]
+        if self.settled is not None:
+            checks.append(self.settled)
+        return all(finding.headroom >= 0 for finding in checks)
+
     def figures(self, prefix=""):
         lines = {}
         for pair in PAIRS:

@@ -9,6 +9,7 @@ skewed input rails.
 
 import argparse
 import csv
+import math
 import os
 import re
 import shutil
@@ -59,6 +60,7 @@ DRIVER_Y    = 1e-15
 DWELL       = 20e-9
 STEP_RATIO  = 20
 STEP        = min(EDGES) / STEP_RATIO
+SKEW_GRID   = 0.1e-12   # applied skew, rounded up to this
 JOBS        = 1
 TIMEOUT     = 900       # seconds, a run past it fails
 
@@ -171,6 +173,12 @@ def settled_times(run):
     return tuple(min(pair) for pair in starts) + (stop,)
 
 
+def exact(value):
+    # Times keep every digit, so the settled sample at the stop time lies
+    # inside the data that ngspice writes.
+    return repr(float(value))
+
+
 def write_deck(run, folder, netlist, circuit):
     corner = CORNERS[run.corner]
     (low_rise, high_rise), (low_fall, high_fall) = timeline(run)[0]
@@ -186,11 +194,11 @@ def write_deck(run, folder, netlist, circuit):
         run=run.name, process=corner.process, netlist="dais_inv_1.sp",
         temperature=f"{corner.temperature:g}", vdd=f"{corner.vdd:g}",
         edge=f"{run.edge:g}",
-        low_rise=f"{low_rise:g}", low_fall=f"{low_fall:g}",
-        high_rise=f"{high_rise:g}", high_fall=f"{high_fall:g}",
+        low_rise=exact(low_rise), low_fall=exact(low_fall),
+        high_rise=exact(high_rise), high_fall=exact(high_fall),
         cells=cell_lines(run), load_y=f"{run.load_y:g}",
         load_low=f"{run.load_rails:g}", load_high=f"{run.load_rails:g}",
-        saves="\n".join(saves), step=f"{STEP:g}", stop=f"{stop:g}")
+        saves="\n".join(saves), step=f"{STEP:g}", stop=exact(stop))
     if INTERPOLATION.search(deck):
         raise stress.StressError(f"{DECK}: the deck must leave interpolation off")
 
@@ -451,7 +459,7 @@ def main(argv=None):
     skews = {}
     for corner in corners:
         chained = [item for item in results if item["run"].corner == corner and item["run"].chained]
-        skews[corner] = worst_skew(chained)
+        skews[corner] = math.ceil(worst_skew(chained) / SKEW_GRID) * SKEW_GRID
         results += execute_all(skewed_plan(corner, skews[corner]), arguments.netlist,
                                circuit, output, arguments.jobs)
     elapsed = clock.monotonic() - started

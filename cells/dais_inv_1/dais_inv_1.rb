@@ -287,10 +287,11 @@ vwire(PTAP_X, VDD_LINE, ISO_Y + 0.96)
 # ----------------------------------------------------------------------
 def tie_row(y)
   draw("Activ", 0.24, y - 0.15, WIDTH - 0.24, y + 0.15)
-  x = 0.40
-  while x + CONT <= WIDTH - 0.40
-    draw("Cont", x, y - 0.08, x + CONT, y + 0.08)
-    x += 0.36
+  # Contacts sit on the site grid, so rows flipped about the rail and
+  # mirrored neighbours put theirs on exactly the same squares.
+  (1...(WIDTH / SITE_WIDTH).round).each do |site|
+    x = site * SITE_WIDTH
+    draw("Cont", x - CONT / 2, y - 0.08, x + CONT / 2, y + 0.08)
   end
 end
 

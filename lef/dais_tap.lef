@@ -9,7 +9,7 @@ MACRO dais_tap
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dais_tap 0 0 ;
-  SIZE 0.960 BY 12.600 ;
+  SIZE 1.920 BY 12.600 ;
   SYMMETRY X Y ;
   SITE dais_site ;
   PIN VDD
@@ -18,7 +18,7 @@ MACRO dais_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 6.060 0.960 6.540 ;
+        RECT 0.000 6.060 1.920 6.540 ;
     END
   END VDD
   PIN VDDH
@@ -27,7 +27,7 @@ MACRO dais_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 12.360 0.960 12.840 ;
+        RECT 0.000 12.360 1.920 12.840 ;
     END
   END VDDH
   PIN VSS
@@ -36,7 +36,7 @@ MACRO dais_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.240 0.960 0.240 ;
+        RECT 0.000 -0.240 1.920 0.240 ;
     END
   END VSS
 END dais_tap

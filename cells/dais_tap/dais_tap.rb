@@ -12,17 +12,18 @@ include DaisTemplate
 # Cell geometry, in microns
 # ----------------------------------------------------------------------
 # Every tie shape keeps half of its spacing rule from the left and right
-# edges, so any neighbour that does the same abuts cleanly. With that
-# inset a tie does not fit one site, so the cell is two sites wide. The
-# width also keeps the notch that the tap leaves between the taller VDDH
-# NWells of its neighbours above NW.b (0.62 um).
-WIDTH          = 2 * SITE_WIDTH
+# edges, so any neighbour that does the same abuts cleanly. The cell is
+# four sites wide because the tub nBuLays of the row cells reach their
+# edges, and two of them on either side of a tap must stay 1.50 um apart
+# (NBL.b). The width also keeps the notch that the tap leaves between the
+# taller VDDH NWells of its neighbours above NW.b (0.62 um).
+WIDTH          = 4 * SITE_WIDTH
 
 TIE_ACTIV_X    = 0.24      # tie Activ inset, NWell enclosure at the sides (NW.e)
 TIE_ACTIV_H    = 0.30
 CONT_SIZE      = 0.16
 PSD_INSET_X    = 0.165     # half the pSD spacing (pSD.b), on grid
-PSD_HALF_H     = 0.21      # pSD area of at least 0.25 um2 (pSD.k)
+PSD_HALF_H     = 0.18      # as the row cells, clear of their band 1 gates (pSD.j)
 NWELL_ENCLOSE  = 0.24      # NWell enclosure of the ntap (NW.e)
 
 # ----------------------------------------------------------------------
@@ -50,11 +51,15 @@ def port(metal, text, x1, y1, x2, y2)
   label("#{metal}_text", text, (x1 + x2) / 2, (y1 + y2) / 2)
 end
 
-# tie Activ with one contact, centred on a rail at height y
+# Tie Activ centred on a rail at height y. Its contacts sit on the inner
+# site edges, as in every row cell, so cells of the rows above and below
+# put theirs on exactly the same squares or a full site away.
 def tie(y)
-  x = WIDTH / 2
   draw("Activ", TIE_ACTIV_X, y - TIE_ACTIV_H / 2, WIDTH - TIE_ACTIV_X, y + TIE_ACTIV_H / 2)
-  draw("Cont",  x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
+  (1...(WIDTH / SITE_WIDTH).round).each do |site|
+    x = site * SITE_WIDTH
+    draw("Cont", x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
+  end
 end
 
 # ----------------------------------------------------------------------

@@ -22,7 +22,7 @@ The VDD track only passes through the cell, so that the VDD tracks of a row stay
 
 ## 3 Layout
 
-The cell is two sites wide (0.96 um by 12.60 um, 12.10 um²), because every tie shape keeps half of its spacing rule from the cell's left and right edges. The substrate tie sits under the VSS rail and the NWell tie under the VDDH rail, each with one contact.
+The cell is four sites wide (1.92 um by 12.60 um, 24.19 um²). Every tie shape keeps half of its spacing rule from the cell's left and right edges, and the width keeps the tub nBuLays of the row cells on either side 1.50 um apart (NBL.b). The substrate tie sits under the VSS rail and the NWell tie under the VDDH rail, each with three contacts.
 
 ## 4 Sign-off
 

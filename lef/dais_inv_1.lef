@@ -17,7 +17,7 @@ MACRO dais_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.530 2.590 4.730 3.080 ;
+        RECT 5.690 2.590 5.890 3.080 ;
     END
   END AL
   PIN AH
@@ -25,7 +25,7 @@ MACRO dais_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.230 8.320 5.880 8.480 ;
+        RECT 3.230 8.320 5.980 8.480 ;
     END
   END AH
   PIN YL
@@ -33,7 +33,7 @@ MACRO dais_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.075 0.500 5.235 3.920 ;
+        RECT 6.235 0.500 6.395 3.920 ;
     END
   END YL
   PIN YH
@@ -41,8 +41,8 @@ MACRO dais_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.975 5.560 7.135 11.590 ;
-        RECT 7.135 7.900 7.280 8.060 ;
+        RECT 7.075 5.560 7.235 11.590 ;
+        RECT 7.235 7.900 7.280 8.060 ;
     END
   END YH
   PIN Y
@@ -73,8 +73,8 @@ MACRO dais_inv_1
       LAYER Metal1 ;
         RECT 1.960 10.310 2.120 12.360 ;
         RECT 4.090 10.310 4.250 12.360 ;
-        RECT 5.385 10.310 5.545 12.360 ;
-        RECT 6.465 10.310 6.625 12.360 ;
+        RECT 5.485 10.310 5.645 12.360 ;
+        RECT 6.565 10.310 6.725 12.360 ;
         RECT 0.000 12.360 8.640 12.840 ;
     END
   END VDDH
@@ -85,61 +85,63 @@ MACRO dais_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.240 8.640 0.240 ;
-        RECT 2.470 0.240 2.630 1.440 ;
-        RECT 4.565 0.240 4.725 1.440 ;
+        RECT 3.530 0.240 3.690 1.440 ;
+        RECT 5.725 0.240 5.885 1.440 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.305 0.500 1.465 2.640 ;
-      RECT 3.355 0.500 3.515 3.580 ;
-      RECT 3.865 0.500 4.025 2.640 ;
-      RECT 1.305 2.640 1.815 2.800 ;
-      RECT 1.815 2.640 1.975 4.260 ;
-      RECT 3.815 2.640 4.075 2.800 ;
-      RECT 3.865 2.800 4.025 3.580 ;
-      RECT 0.780 2.980 1.465 3.140 ;
-      RECT 2.235 2.980 3.355 3.140 ;
-      RECT 1.305 3.140 1.465 4.480 ;
-      RECT 2.470 3.320 2.630 4.480 ;
-      RECT 4.565 3.320 4.725 4.480 ;
-      RECT 5.585 3.320 5.745 4.480 ;
-      RECT 6.335 3.320 6.465 4.640 ;
-      RECT 6.465 3.320 6.495 6.500 ;
-      RECT 1.305 4.480 6.335 4.640 ;
-      RECT 6.495 4.480 6.625 6.500 ;
+      RECT 1.275 0.500 1.435 2.640 ;
+      RECT 1.815 0.500 2.855 0.660 ;
+      RECT 2.855 0.500 3.015 1.440 ;
+      RECT 4.515 0.500 4.675 3.580 ;
+      RECT 5.025 0.500 5.185 2.640 ;
+      RECT 1.815 0.660 1.975 1.100 ;
+      RECT 2.325 0.840 2.485 4.260 ;
+      RECT 1.275 2.640 2.325 2.800 ;
+      RECT 4.975 2.640 5.235 2.800 ;
+      RECT 1.275 2.800 1.435 4.260 ;
+      RECT 5.025 2.800 5.185 3.580 ;
+      RECT 3.295 2.980 4.515 3.140 ;
+      RECT 1.815 3.320 1.975 4.480 ;
+      RECT 3.530 3.320 3.690 4.480 ;
+      RECT 5.725 3.320 5.885 4.480 ;
+      RECT 6.745 3.320 6.905 4.480 ;
+      RECT 7.495 3.320 7.655 4.640 ;
+      RECT 0.755 4.480 7.495 4.640 ;
       RECT 2.515 4.640 2.675 6.155 ;
       RECT 3.025 4.640 3.185 6.155 ;
       RECT 4.075 4.640 4.235 6.155 ;
-      RECT 5.385 4.640 5.545 6.155 ;
+      RECT 5.485 4.640 5.645 6.155 ;
+      RECT 6.565 4.640 6.725 6.155 ;
       RECT 3.550 5.560 3.710 6.870 ;
       RECT 4.615 5.560 4.775 7.290 ;
-      RECT 5.955 5.560 6.115 7.290 ;
+      RECT 6.055 5.560 6.215 7.290 ;
       RECT 1.100 6.105 1.420 6.505 ;
       RECT 2.490 6.155 2.700 6.445 ;
       RECT 3.000 6.155 3.210 6.445 ;
       RECT 4.050 6.155 4.260 6.445 ;
-      RECT 5.360 6.155 5.570 6.445 ;
-      RECT 6.440 6.155 6.465 6.445 ;
-      RECT 6.625 6.155 6.650 6.445 ;
+      RECT 5.460 6.155 5.670 6.445 ;
+      RECT 6.540 6.155 6.750 6.445 ;
       RECT 2.515 6.445 2.675 6.500 ;
       RECT 3.025 6.445 3.185 6.500 ;
       RECT 4.075 6.445 4.235 6.500 ;
+      RECT 6.565 6.445 6.725 6.500 ;
       RECT 1.690 6.710 1.850 9.340 ;
       RECT 1.850 6.710 3.550 6.870 ;
       RECT 3.770 7.290 4.775 7.450 ;
-      RECT 4.965 7.290 6.115 7.450 ;
+      RECT 5.015 7.290 6.215 7.450 ;
       RECT 2.180 8.940 4.615 9.100 ;
       RECT 4.615 8.940 4.775 10.570 ;
       RECT 0.925 9.340 3.025 9.500 ;
       RECT 3.025 9.340 3.185 10.910 ;
-      RECT 4.965 9.340 6.115 9.500 ;
+      RECT 5.015 9.340 6.215 9.500 ;
       RECT 0.925 9.500 1.085 10.910 ;
-      RECT 5.955 9.500 6.115 10.570 ;
-      RECT 2.515 10.310 2.675 11.390 ;
-      RECT 3.535 10.310 3.695 11.590 ;
-      RECT 2.515 11.390 3.535 11.550 ;
-      RECT 2.515 11.550 2.675 11.590 ;
+      RECT 6.055 9.500 6.215 10.570 ;
+      RECT 2.500 10.310 2.660 11.390 ;
+      RECT 3.550 10.310 3.710 11.590 ;
+      RECT 2.500 11.390 3.550 11.550 ;
+      RECT 2.500 11.550 2.660 11.590 ;
   END
 END dais_inv_1
 

@@ -14,9 +14,9 @@ MPOUTHIGH       YH            AH            VDDH         VDDH  sg13_lv_pmos w=1.
 MNOUTHIGH       YH            AH            VDD          VDD   sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * Low half, node B
-MNFUNCTION      node_b        AL            low_series   VSS   sg13_lv_nmos w=3u    l=0.13u ng=1
+MNFUNCTION      node_b        AL            low_series   VSS   sg13_lv_nmos w=3u    l=0.13u ng=2
 MNDELAYED       low_series    low_delayed   VSS          VSS   sg13_lv_nmos w=1u    l=0.13u ng=1
-MPBIAS          node_b        AL            VDD          VDD   sg13_lv_pmos w=2u    l=0.13u ng=1
+MPBIAS          node_b        AL            VDD          VDD   sg13_lv_pmos w=2u    l=0.13u ng=2
 MPBIASDELAYED   node_b        low_delayed   VDD          VDD   sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * Low delay

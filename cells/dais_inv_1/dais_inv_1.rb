@@ -14,14 +14,14 @@ include DaisTemplate
 SIZE = {
   "MNOUTLOW"      => [1.0,  0.13], "MPOUTLOW"      => [0.75, 0.13],
   "MPOUTHIGH"     => [1.5,  0.13], "MNOUTHIGH"     => [1.0,  0.13],
-  "MNFUNCTION"    => [2.0,  0.13], "MNDELAYED"     => [1.0,  0.13],
+  "MNFUNCTION"    => [1.5,  0.13], "MNDELAYED"     => [1.0,  0.13],
   "MPBIAS"        => [1.0,  0.13], "MPBIASDELAYED" => [1.0,  0.13],
   "MNLOWFIRST"    => [0.15, 0.13], "MPLOWFIRST"    => [0.15, 0.13],
-  "MNLOWSECOND"   => [0.15, 0.3],  "MPLOWSECOND"   => [0.15, 0.3],
-  "MPFUNCTION"    => [1.5,  0.13], "MPDELAYED"     => [1.0,  0.13],
+  "MNLOWSECOND"   => [0.15, 0.4],  "MPLOWSECOND"   => [0.15, 0.4],
+  "MPFUNCTION"    => [1.5,  0.13], "MPDELAYED"     => [1.5,  0.13],
   "MNBIAS"        => [1.0,  0.13], "MNBIASDELAYED" => [1.0,  0.13],
   "MNHIGHFIRST"   => [0.15, 0.13], "MPHIGHFIRST"   => [0.15, 0.13],
-  "MNHIGHSECOND"  => [0.15, 0.3],  "MPHIGHSECOND"  => [0.15, 0.3],
+  "MNHIGHSECOND"  => [0.15, 0.4],  "MPHIGHSECOND"  => [0.15, 0.4],
   "MNSTACK"       => [2.0,  0.13], "MPSTACK"       => [1.5,  0.13],
 }
 
@@ -213,26 +213,38 @@ LOW  = [0.07, 0.57]
 # ----------------------------------------------------------------------
 B1A = Chain.new(BAND1_Y, 0.345, [
   [:d, "Y", 0.50], [:g, "MNSTACK"], [:d, "node_b", 0.60], [:g, "MNFUNCTION"],
+  [:d, "low_series", 0.38], [:g, "MNFUNCTION"], [:d, "node_b", 0.34]])
+B1B = Chain.new(BAND1_Y, B1A.right + 0.21, [
   [:d, "low_series", 0.38], [:g, "MNDELAYED"], [:d, "VSS", 0.70], [:g, "MNLOWSECOND"],
   [:d, "low_delayed", 0.37]])
-B1B = Chain.new(BAND1_Y, B1A.right + 0.21, [
+B1C = Chain.new(BAND1_Y, B1B.right + 0.21, [
   [:d, "low_inverted", 0.50], [:g, "MNLOWFIRST"], [:d, "VSS", 0.41], [:g, "MNOUTLOW"],
   [:d, "YL", 0.34]])
 
-draw_chain(B1A, { 0 => FULL + [:left], 2 => FULL + [:right], 6 => FULL, 8 => FULL })
-draw_chain(B1B, { 0 => FULL + [:left], 2 => FULL, 4 => FULL })
+# The low_series strap runs along the bottom of the band, under the
+# contacts of the outer node_b.
+UPPER = [0.41, 9.9]
+
+draw_chain(B1A, { 0 => FULL + [:left], 2 => FULL + [:right], 4 => LOW, 6 => UPPER })
+draw_chain(B1B, { 0 => FULL, 2 => FULL, 4 => FULL })
+draw_chain(B1C, { 0 => FULL + [:left], 2 => FULL, 4 => FULL })
 
 # ----------------------------------------------------------------------
 # Bias tub: low-half PMOS in the VDD NWell ring
 # ----------------------------------------------------------------------
-TUBA = Chain.new(TUB_Y, B1A[3][:x1] - 0.34, [
-  [:d, "VDD", 0.34], [:g, "MPBIAS"], [:d, "node_b", 0.38], [:g, "MPBIASDELAYED"],
-  [:d, "VDD", 0.70], [:g, "MPLOWSECOND"], [:d, "low_delayed", 0.37]])
-TUBB = Chain.new(TUB_Y, B1B.left, [
+TUBA = Chain.new(TUB_Y, B1A[3][:x1] - 0.37, [
+  [:d, "node_b", 0.37], [:g, "MPBIAS"], [:d, "VDD", B1A[4][:x2] - B1A[4][:x1]], [:g, "MPBIAS"],
+  [:d, "node_b", B1B[0][:x2] - B1A[6][:x1]], [:g, "MPBIASDELAYED"], [:d, "VDD", 0.70],
+  [:g, "MPLOWSECOND"], [:d, "low_delayed", 0.37]])
+TUBB = Chain.new(TUB_Y, B1C.left, [
   [:d, "low_inverted", 0.50], [:g, "MPLOWFIRST"], [:d, "VDD", 0.41], [:g, "MPOUTLOW"],
   [:d, "YL", 0.38], [:g, "MPOUTLOW"], [:d, "VDD", 0.34]])
 
-draw_chain(TUBA, { 0 => FULL, 2 => FULL, 4 => FULL, 6 => FULL })
+[[TUBA[1], B1A[3]], [TUBA[3], B1A[5]], [TUBA[5], B1B[1]], [TUBA[7], B1B[3]]].each do |p, n|
+  raise "#{p[:name]} is not over #{n[:name]}" unless (p[:x1] - n[:x1]).abs < 1e-6
+end
+
+draw_chain(TUBA, { 0 => FULL + [:left], 2 => FULL, 4 => FULL + [:left], 6 => FULL, 8 => FULL })
 draw_chain(TUBB, { 0 => FULL + [:left], 2 => FULL, 4 => FULL, 6 => FULL })
 
 # ----------------------------------------------------------------------
@@ -334,51 +346,57 @@ end
 # Low half wiring
 # ----------------------------------------------------------------------
 # VSS sources to the rail
-[B1A[6], B1B[2]].each { |item| down(item, 0.0) }
+[B1B[2], B1C[2]].each { |item| down(item, 0.0) }
 
-# node_b: band 1 drain up, tub drain down, joined on the first level
-up(B1A[2], LOW_1 + M1_W)
-down(TUBA[2], LOW_1)
-hwire(B1A[2][:cx] - 0.08, TUBA[2][:cx] + 0.08, LOW_1)
+# node_b: each band 1 drain straight up to the tub drain above it, the
+# two columns joined on the first level
+[[B1A[2], TUBA[0]], [B1A[6], TUBA[4]]].each do |n, p|
+  raise "#{n[:name]} column is not under the tub" unless (n[:cx] - p[:cx]).abs < 1e-6
+  vwire(n[:cx], n[:m1][1] - 0.1, p[:m1][0] + 0.1)
+end
+hwire(B1A[2][:cx] - 0.08, B1A[6][:cx] + 0.08, LOW_1)
 
-# MNSTACK gate to the tub VDD source on the second level
-poly(B1A[1], B1A[1][:poly][1] - 0.1, LOW_2 + 0.23)
-poly_contact(gx(B1A[1]), LOW_2)
-down(TUBA[0], LOW_2)
-hwire(gx(B1A[1]) - 0.13, TUBA[0][:cx] + 0.08, LOW_2)
+# low_series strap along the bottom of band 1
+hwire(B1A[4][:cx] - 0.08, B1B[0][:cx] + 0.08, B1A[4][:m1][0])
+
+# MNSTACK gate up beside the tub to the VDD line
+stack_x = gx(B1A[1]) - 0.025
+poly(B1A[1], B1A[1][:poly][1] - 0.1, VDD_LINE)
+poly_contact(stack_x, VDD_LINE)
 
 # shared gates of band 1 and the tub
-[[B1A[3], TUBA[1]], [B1A[5], TUBA[3]], [B1A[7], TUBA[5]], [B1B[1], TUBB[1]], [B1B[3], TUBB[3]]].each do |n, p|
+[[B1A[3], TUBA[1]], [B1A[5], TUBA[3]], [B1B[1], TUBA[5]], [B1B[3], TUBA[7]],
+ [B1C[1], TUBB[1]], [B1C[3], TUBB[3]]].each do |n, p|
   poly(n, n[:poly][1] - 0.1, p[:poly][0] + 0.1)
 end
 
 # low_delayed strap, and its flag contact on the MNDELAYED gate
-up(B1A[8], TUBA[6][:m1][0] + 0.1)
-flag_x = B1A[5][:x2] + 0.15
-draw("GatPoly", B1A[5][:x2] - 0.01, LOW_2 - 0.07, flag_x + 0.15, LOW_2 + CONT + 0.07)
+up(B1B[4], TUBA[8][:m1][0] + 0.1)
+flag_x = B1B[1][:x2] + 0.15
+draw("GatPoly", B1B[1][:x2] - 0.01, LOW_2 - 0.07, flag_x + 0.15, LOW_2 + CONT + 0.07)
 poly_contact(flag_x, LOW_2)
-hwire(flag_x - 0.13, B1A[8][:cx] + 0.08, LOW_2)
+hwire(flag_x - 0.13, B1B[4][:cx] + 0.08, LOW_2)
 
 # low_inverted strap, and the poly stub from the MNLOWSECOND gate under the low_delayed strap
-up(B1B[0], TUBB[0][:m1][0] + 0.1)
-draw("GatPoly", B1A[7][:x2] - 0.01, LOW_1 - 0.07, B1B[0][:cx] + 0.15, LOW_1 + CONT + 0.07)
-poly_contact(B1B[0][:cx], LOW_1)
+up(B1C[0], TUBB[0][:m1][0] + 0.1)
+draw("GatPoly", B1B[3][:x2] - 0.01, LOW_1 - 0.07, B1C[0][:cx] + 0.15, LOW_1 + CONT + 0.07)
+poly_contact(B1C[0][:cx], LOW_1)
 
 # YL strap and pin
-up(B1B[4], TUBB[4][:m1][0] + 0.1)
-port("Metal1", "YL", B1B[4][:cx] - 0.08, BAND1_TOP, B1B[4][:cx] + 0.08, TUB_Y)
+up(B1C[4], TUBB[4][:m1][0] + 0.1)
+port("Metal1", "YL", B1C[4][:cx] - 0.08, BAND1_TOP, B1C[4][:cx] + 0.08, TUB_Y)
 
 # AL: gates joined by poly above the tub, pin in the low channel
-[TUBA[1], TUBB[1], TUBB[3], TUBB[5]].each { |item| poly(item, item[:poly][1] - 0.1, AL_POLY + 0.13) }
+[TUBA[1], TUBA[3], TUBB[1], TUBB[3], TUBB[5]].each { |item| poly(item, item[:poly][1] - 0.1, AL_POLY + 0.13) }
 draw("GatPoly", TUBA[1][:x1], AL_POLY, TUBB[5][:x2], AL_POLY + 0.13)
-al_x = (B1B[1][:x2] + B1B[3][:x1]) / 2
-draw("GatPoly", B1B[1][:x1], LOW_1 - 0.07, B1B[3][:x2], LOW_1 + CONT + 0.07)
+al_x = (B1C[1][:x2] + B1C[3][:x1]) / 2
+draw("GatPoly", B1C[1][:x1], LOW_1 - 0.07, B1C[3][:x2], LOW_1 + CONT + 0.07)
 draw("Cont", al_x - 0.08, LOW_1, al_x + 0.08, LOW_1 + CONT)
 port("Metal1", "AL", al_x - 0.10, LOW_1 - 0.05, al_x + 0.10, 3.08)
 
 # VDD sources and the tub tie to the VDD line
-[TUBA[0], TUBA[4], TUBB[2], TUBB[6]].each { |item| up(item, VDD_LINE + M1_W) }
-hwire(TUBA[0][:cx] - 0.08, OUTN[0][:cx] + 0.08, VDD_LINE)
+[TUBA[2], TUBA[6], TUBB[2], TUBB[6]].each { |item| up(item, VDD_LINE + M1_W) }
+hwire(stack_x - 0.13, [OUTN[0][:cx], NTAP_X].max + 0.08, VDD_LINE)
 
 # ----------------------------------------------------------------------
 # High half wiring

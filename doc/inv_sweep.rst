@@ -1,0 +1,236 @@
+.. ----------------------------------------------------------------------
+.. inv_sweep.rst  Schematic stress sweep of dais_inv_1
+.. ----------------------------------------------------------------------
+
+Schematic stress sweep of dais_inv_1
+====================================
+
+1 Bench
+-------
+
+The sweep drives the schematic of dais_inv_1 (cells/dais_inv_1/dais_inv_1.cdl) in the ngspice deck benches/inv_sweep/inv_sweep.cir, which dais/sweep.py fills in for each run. The CDL is copied with an X in front of every MOSFET because the kit's devices are subcircuits in ngspice. Each run uses the kit's model file cornerMOSlv.lib with the section of its corner, a copy of the kit's .spiceinit that pins ngspice to one thread, and a run folder of its own under build/inv_sweep.
+
+VDDH is twice VDD. The input rails AL and AH each make a linear edge of the run's length, first rising and then falling, with a dwell of 20 ns before, between and after the edges. The outputs Y, YL and YH are loaded by capacitors to ground. The corners are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model section
+     - VDD (V)
+     - Temperature (C)
+     - Pair limit (V)
+     - D-S limit (V)
+     - Settled limit (V)
+   * - tt
+     - mos_tt
+     - 1.20
+     - 25
+     - 1.50
+     - 1.50
+     - 1.32
+   * - ss
+     - mos_ss
+     - 1.08
+     - 125
+     - 1.38
+     - 1.38
+     - 1.20
+   * - ff
+     - mos_ff
+     - 1.32
+     - -40
+     - 1.62
+     - 1.50
+     - 1.44
+
+The transient analysis uses a step and a maximum step of 1 ps, which is a twentieth of the fastest input edge (20 ps). Interpolation is left off, so the raw file holds the node voltages at the accepted time points only. The sweep fails a run whose saved points lie more than 1 ps apart, and it fails the whole sweep if an input edge measured at the cell (10 to 90 % of the swing, taken as a full ramp) is shorter than 20 times the step.
+
+The stress analysis (dais/stress.py) reads the four nets of every MOSFET from the CDL. Port nets map to the deck's nets, and internal nets (node_a, node_b, high_series, low_series and the delay nodes) map to the instance's own vectors, so every device is probed. For each device it forms the G-S, G-D, G-B and D-S voltages at every saved time point and reports the peak of each pair kind with its device and time. The settled pairs are sampled at the end of each dwell (the start of each input edge and the end of the run) and judged against VDD + 0.12 V. The analysis also reports the largest forward bias of any source or drain junction.
+
+2 Run plan
+----------
+
+Every corner runs the cases in the following table. The chained runs replace the ideal inputs by a second dais_inv_1, whose YL and YH drive the AL and AH of the cell under test. Their driver carries the same rail load on its YL and YH as the cell under test, and 1 fF on its own Y. The largest YL to YH skew of the driver over the chained runs of a corner, rounded up to 0.1 ps, is then applied between AL and AH in both signs in the rail-skew runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Input edges (ps)
+     - Y and YL/YH loads (fF)
+     - Runs per corner
+   * - swept
+     - 20, 300
+     - 1/1, 1/10, 20/1, 20/10
+     - 8
+   * - chained
+     - 20, 300 (at the driver)
+     - 20/1, 1/10
+     - 4
+   * - rail skew, AH late and AH early
+     - 20, 300
+     - 20/1, 1/10
+     - 8
+
+A full sweep is 60 runs. The run of the final sizing below took 825 s of wall time on one ngspice process, with 13.7 CPU-s per run on average (10.9 to 25.0 CPU-s). The CPU time per corner was 273 s at tt, 273 s at ss and 277 s at ff.
+
+3 Sizing
+--------
+
+The sizes that the sweep set are listed in the following table. Every other device keeps the size in the CDL. The second inverter of each delay chain is kept small in gate area, because its input edge is fast and its gate-drain coupling otherwise pushes the delayed gate beyond its rail when that input switches. Its length of 0.4 um is a balance between this coupling at 20 ps edges and enough delay at 300 ps edges, where a shorter delay lets the delayed series device turn off while the function device's gate is still moving. The wide function NMOS adds capacitance to low_series, which limits how far that node is pulled below VSS when the series pair turns off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (um)
+     - L (um)
+   * - MNFUNCTION
+     - 3
+     - 0.13
+   * - MNDELAYED
+     - 1
+     - 0.13
+   * - MPBIAS
+     - 2
+     - 0.13
+   * - MPFUNCTION, MPDELAYED
+     - 3
+     - 0.13
+   * - MNLOWSECOND, MPLOWSECOND, MNHIGHSECOND, MPHIGHSECOND
+     - 0.15
+     - 0.4
+
+4 Results
+---------
+
+The figures below come from the run ``python3 -m dais.sweep --jobs 1 --out build/inv_sweep`` of 2026-12-22 on the CDL of the final sizing. The following table gives the peak of each pair kind over the swept runs of each corner, the device that reaches it and its headroom to the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pair
+     - Peak (V)
+     - Device
+     - Headroom (mV)
+   * - tt
+     - G-S
+     - 1.382
+     - MNSTACK
+     - 118
+   * - tt
+     - G-D
+     - 1.379
+     - MNSTACK
+     - 121
+   * - tt
+     - G-B
+     - 1.361
+     - MNDELAYED
+     - 139
+   * - tt
+     - D-S
+     - 1.383
+     - MNOUTHIGH
+     - 117
+   * - ss
+     - G-S
+     - 1.266
+     - MNSTACK
+     - 114
+   * - ss
+     - G-D
+     - 1.262
+     - MNSTACK
+     - 118
+   * - ss
+     - G-B
+     - 1.237
+     - MNDELAYED
+     - 143
+   * - ss
+     - D-S
+     - 1.293
+     - MNOUTLOW
+     - 87
+   * - ff
+     - G-S
+     - 1.494
+     - MNDELAYED
+     - 126
+   * - ff
+     - G-D
+     - 1.493
+     - MPDELAYED
+     - 127
+   * - ff
+     - G-B
+     - 1.494
+     - MNDELAYED
+     - 126
+   * - ff
+     - D-S
+     - 1.494
+     - MNLOWSECOND
+     - 6
+
+The settled headroom of the swept runs is 10 mV at tt and 53 mV at ss (MPFUNCTION D-S in both), and -17 mV at ff (MNFUNCTION D-S, 300 ps edges, 1 fF on Y). The largest junction forward bias is 228 mV at tt, 243 mV at ss and 192 mV at ff, below the 0.3 V limit. The sequencing delay between the halves is 115 to 248 ps at tt, 193 to 403 ps at ss and 82 to 171 ps at ff. The YL to YH skew of the cell with ideal inputs is at most 4 ps.
+
+The chained and rail-skew cases are summarised in the following table, which gives the worst transient pair, its device, its headroom and the settled headroom of each case and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Case
+     - Applied skew (ps)
+     - Worst pair
+     - Device
+     - Headroom (mV)
+     - Settled headroom (mV)
+   * - tt
+     - chained
+     - none
+     - G-D
+     - MNDELAYED
+     - 155
+     - 10
+   * - tt
+     - rail skew
+     - 9.6
+     - D-S
+     - MPSTACK
+     - 102
+     - 10
+   * - ss
+     - chained
+     - none
+     - G-D
+     - MNDELAYED
+     - 152
+     - 53
+   * - ss
+     - rail skew
+     - 10.3
+     - D-S
+     - MNOUTLOW
+     - 86
+     - 53
+   * - ff
+     - chained
+     - none
+     - D-S
+     - MPFUNCTION
+     - 29
+     - 2
+   * - ff
+     - rail skew
+     - 9.0
+     - D-S
+     - MPSTACK
+     - -2
+     - -17
+
+Every limit is met at tt and ss in every case. At ff the transient headroom is 6 mV for the swept runs and -2 mV with AH 9 ps ahead of AL (20 ps edges, 1 fF on Y), and the settled headroom is -17 mV. The settled miss comes from the series nodes low_series and high_series, which float while both devices of their pair are off. The series device that turns off last couples low_series to about 0.14 V below VSS (and high_series above VDDH likewise), and at -40 C the node keeps that charge through the 20 ns dwell. Changing widths and lengths trades this offset against the gate coupling of the delay chains and does not bring both within the ff limits, so the cell does not meet the stress limits at ff with this netlist.

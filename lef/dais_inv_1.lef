@@ -9,7 +9,7 @@ MACRO dais_inv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dais_inv_1 0 0 ;
-  SIZE 8.640 BY 12.600 ;
+  SIZE 8.160 BY 12.600 ;
   SYMMETRY X Y ;
   SITE dais_site ;
   PIN AL
@@ -41,8 +41,8 @@ MACRO dais_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.075 5.560 7.235 11.590 ;
-        RECT 7.235 7.900 7.280 8.060 ;
+        RECT 6.565 5.560 6.725 11.590 ;
+        RECT 6.725 7.900 7.045 8.060 ;
     END
   END YH
   PIN Y
@@ -62,7 +62,7 @@ MACRO dais_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 6.060 8.640 6.540 ;
+        RECT 0.000 6.060 8.160 6.540 ;
     END
   END VDD
   PIN VDDH
@@ -73,9 +73,8 @@ MACRO dais_inv_1
       LAYER Metal1 ;
         RECT 1.960 10.310 2.120 12.360 ;
         RECT 4.090 10.310 4.250 12.360 ;
-        RECT 5.485 10.310 5.645 12.360 ;
-        RECT 6.565 10.310 6.725 12.360 ;
-        RECT 0.000 12.360 8.640 12.840 ;
+        RECT 6.055 10.310 6.215 12.360 ;
+        RECT 0.000 12.360 8.160 12.840 ;
     END
   END VDDH
   PIN VSS
@@ -84,7 +83,7 @@ MACRO dais_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.240 8.640 0.240 ;
+        RECT 0.000 -0.240 8.160 0.240 ;
         RECT 3.530 0.240 3.690 1.440 ;
         RECT 5.725 0.240 5.885 1.440 ;
     END
@@ -111,33 +110,31 @@ MACRO dais_inv_1
       RECT 0.755 4.480 7.495 4.640 ;
       RECT 2.515 4.640 2.675 6.155 ;
       RECT 3.025 4.640 3.185 6.155 ;
-      RECT 4.075 4.640 4.235 6.155 ;
-      RECT 5.485 4.640 5.645 6.155 ;
-      RECT 6.565 4.640 6.725 6.155 ;
+      RECT 4.090 4.640 4.250 6.155 ;
+      RECT 6.055 4.640 6.215 6.155 ;
       RECT 3.550 5.560 3.710 6.870 ;
-      RECT 4.615 5.560 4.775 7.290 ;
-      RECT 6.055 5.560 6.215 7.290 ;
+      RECT 4.960 5.560 5.120 7.290 ;
+      RECT 5.485 5.560 5.645 7.690 ;
       RECT 1.100 6.105 1.420 6.505 ;
       RECT 2.490 6.155 2.700 6.445 ;
       RECT 3.000 6.155 3.210 6.445 ;
-      RECT 4.050 6.155 4.260 6.445 ;
-      RECT 5.460 6.155 5.670 6.445 ;
-      RECT 6.540 6.155 6.750 6.445 ;
+      RECT 4.065 6.155 4.275 6.445 ;
+      RECT 6.030 6.155 6.240 6.445 ;
       RECT 2.515 6.445 2.675 6.500 ;
       RECT 3.025 6.445 3.185 6.500 ;
-      RECT 4.075 6.445 4.235 6.500 ;
-      RECT 6.565 6.445 6.725 6.500 ;
+      RECT 4.090 6.445 4.250 6.500 ;
+      RECT 6.055 6.445 6.215 6.500 ;
       RECT 1.690 6.710 1.850 9.340 ;
       RECT 1.850 6.710 3.550 6.870 ;
-      RECT 3.770 7.290 4.775 7.450 ;
-      RECT 5.015 7.290 6.215 7.450 ;
-      RECT 2.180 8.940 4.615 9.100 ;
-      RECT 4.615 8.940 4.775 10.570 ;
+      RECT 3.770 7.290 5.120 7.450 ;
+      RECT 4.475 7.690 5.645 7.850 ;
+      RECT 2.180 8.940 4.960 9.100 ;
+      RECT 4.960 8.940 5.120 10.570 ;
       RECT 0.925 9.340 3.025 9.500 ;
       RECT 3.025 9.340 3.185 10.910 ;
-      RECT 5.015 9.340 6.215 9.500 ;
+      RECT 5.320 9.340 5.645 9.500 ;
       RECT 0.925 9.500 1.085 10.910 ;
-      RECT 6.055 9.500 6.215 10.570 ;
+      RECT 5.485 9.500 5.645 10.570 ;
       RECT 2.500 10.310 2.660 11.390 ;
       RECT 3.550 10.310 3.710 11.590 ;
       RECT 2.500 11.390 3.550 11.550 ;

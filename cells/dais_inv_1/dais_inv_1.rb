@@ -28,7 +28,7 @@ SIZE = {
 # ----------------------------------------------------------------------
 # Cell frame and band plan, in um
 # ----------------------------------------------------------------------
-WIDTH       = 18 * SITE_WIDTH
+WIDTH       = 17 * SITE_WIDTH
 
 BAND1_Y     = 0.48                      # low-half NMOS, pSD.j from the VSS tie
 BAND1_TOP   = BAND1_Y + 2.0
@@ -52,6 +52,7 @@ VDD_LINE    = TUB_TOP + 0.18
 AL_POLY     = TUB_TOP + 0.36
 LEVEL_B0    = ISO_TOP + 0.17
 LEVEL_B1    = ISO_TOP + 0.75
+LEVEL_B2    = ISO_TOP + 1.15
 LEVEL_AH    = 8.32
 LEVEL_A2    = BAND4_Y - 1.35
 LEVEL_A     = BAND4_Y - 0.95
@@ -255,35 +256,32 @@ STACK = Chain.new(BAND4_Y, 0.345, [
 PULL = Chain.new(BAND4_Y, STACK.right + 0.21, [
   [:d, "VDDH", 0.37], [:g, "MPDELAYED"], [:d, "high_series", 0.41], [:g, "MPFUNCTION"],
   [:d, "node_a", 0.38], [:g, "MPFUNCTION"], [:d, "high_series", 0.41], [:g, "MPDELAYED"],
-  [:d, "VDDH", 0.37]])
+  [:d, "VDDH", 0.44], [:g, "MPHIGHSECOND"], [:d, "high_delayed", 0.40]])
 HIGHP = Chain.new(BAND4_Y, PULL.right + 0.21, [
-  [:d, "high_delayed", 0.40], [:g, "MPHIGHSECOND"], [:d, "VDDH", 0.44], [:g, "MPHIGHFIRST"],
-  [:d, "high_inverted", 0.37]])
-OUTP = Chain.new(BAND4_Y, HIGHP.right + 0.21, [
-  [:d, "VDDH", 0.34], [:g, "MPOUTHIGH"], [:d, "YH", 0.34]])
+  [:d, "high_inverted", 0.37], [:g, "MPHIGHFIRST"], [:d, "VDDH", 0.41], [:g, "MPOUTHIGH"],
+  [:d, "YH", 0.34]])
 
 draw_chain(STACK, { 0 => FULL, 2 => LOW, 4 => FULL })
-draw_chain(PULL,  { 0 => FULL, 2 => FULL, 4 => LOW, 6 => FULL, 8 => FULL })
-draw_chain(HIGHP, { 0 => FULL + [:left], 2 => FULL, 4 => FULL })
-draw_chain(OUTP,  { 0 => FULL, 2 => FULL })
+draw_chain(PULL,  { 0 => FULL, 2 => FULL, 4 => LOW, 6 => FULL, 8 => FULL, 10 => FULL })
+draw_chain(HIGHP, { 0 => FULL, 2 => FULL, 4 => FULL })
 
 # ----------------------------------------------------------------------
 # Isolated PWell: high-half NMOS, gates shared with band 4
 # ----------------------------------------------------------------------
 BIASN = Chain.new(ISO_Y, PULL[5][:x1] - 0.34, [
-  [:d, "VDD", 0.34], [:g, "MNBIAS"], [:d, "node_a", 0.41], [:g, "MNBIASDELAYED"], [:d, "VDD", 0.34]])
+  [:d, "VDD", 0.34], [:g, "MNBIAS"], [:d, "node_a", 0.41], [:g, "MNBIASDELAYED"],
+  [:d, "VDD", 0.44], [:g, "MNHIGHSECOND"], [:d, "high_delayed", 0.40]])
 HIGHN = Chain.new(ISO_Y, HIGHP.left, [
-  [:d, "high_delayed", 0.40], [:g, "MNHIGHSECOND"], [:d, "VDD", 0.44], [:g, "MNHIGHFIRST"],
-  [:d, "high_inverted", 0.37]])
-OUTN = Chain.new(ISO_Y, OUTP.left, [
-  [:d, "VDD", 0.34], [:g, "MNOUTHIGH"], [:d, "YH", 0.34]])
+  [:d, "high_inverted", 0.37], [:g, "MNHIGHFIRST"], [:d, "VDD", 0.41], [:g, "MNOUTHIGH"],
+  [:d, "YH", 0.34]])
 
-raise "MNBIASDELAYED is not under MPDELAYED" unless (BIASN[3][:x1] - PULL[7][:x1]).abs < 1e-6
-raise "isolated Activ beyond the nBuLay enclosure" if OUTN.right > WIDTH - NMOSI_B + 1e-6
+[[BIASN[3], PULL[7]], [BIASN[5], PULL[9]]].each do |n, p|
+  raise "#{n[:name]} is not under #{p[:name]}" unless (n[:x1] - p[:x1]).abs < 1e-6
+end
+raise "isolated Activ beyond the nBuLay enclosure" if HIGHN.right > WIDTH - NMOSI_B + 1e-6
 
-draw_chain(BIASN, { 0 => FULL, 2 => FULL, 4 => FULL })
-draw_chain(HIGHN, { 0 => FULL + [:left], 2 => FULL, 4 => FULL })
-draw_chain(OUTN,  { 0 => FULL, 2 => FULL })
+draw_chain(BIASN, { 0 => FULL, 2 => FULL, 4 => FULL, 6 => FULL })
+draw_chain(HIGHN, { 0 => FULL, 2 => FULL, 4 => FULL })
 
 # isolated PWell tie beside the MNBIAS source
 PTAP = [BIASN.left - 0.21 - 0.30, BIASN.left - 0.21]
@@ -321,7 +319,7 @@ vwire(NTAP_X, TUB_Y + 0.02, VDD_LINE + M1_W)
 # Wells and implants
 # ----------------------------------------------------------------------
 draw("NWell",  0.0, NWELL_VDDH, WIDTH, VDDH_RAIL_Y + 0.39)
-draw("pSD",    STACK.left - 0.18, BAND4_Y - 0.30, OUTP.right + 0.18, BAND4_TOP + 0.30)
+draw("pSD",    STACK.left - 0.18, BAND4_Y - 0.30, HIGHP.right + 0.18, BAND4_TOP + 0.30)
 draw("pSD",    TUBA.left - 0.18,  TUB_Y - 0.30,   TUBB.right + 0.18, TUB_TOP + 0.30)
 draw("nBuLay", 0.0, NBL_BOTTOM, WIDTH, NBL_TOP)
 
@@ -396,13 +394,13 @@ port("Metal1", "AL", al_x - 0.10, LOW_1 - 0.05, al_x + 0.10, 3.08)
 
 # VDD sources and the tub tie to the VDD line
 [TUBA[2], TUBA[6], TUBB[2], TUBB[6]].each { |item| up(item, VDD_LINE + M1_W) }
-hwire(stack_x - 0.13, [OUTN[0][:cx], NTAP_X].max + 0.08, VDD_LINE)
+hwire(stack_x - 0.13, [HIGHN[2][:cx], NTAP_X].max + 0.08, VDD_LINE)
 
 # ----------------------------------------------------------------------
 # High half wiring
 # ----------------------------------------------------------------------
 # VDD sources of the isolated NMOS to the VDD line and the track
-[BIASN[0], BIASN[4], HIGHN[2], OUTN[0]].each do |item|
+[BIASN[0], BIASN[4], HIGHN[2]].each do |item|
   down(item, VDD_LINE)
   vwire(item[:cx], item[:m1][0], VIA_Y + 0.24)
   via1(item[:cx])
@@ -410,7 +408,7 @@ end
 via1(PTAP_X)
 
 # VDDH sources to the rail
-[PULL[0], PULL[8], HIGHP[2], OUTP[0]].each { |item| up(item, VDDH_RAIL_Y) }
+[PULL[0], PULL[8], HIGHP[2]].each { |item| up(item, VDDH_RAIL_Y) }
 
 # Y: the two stack drains joined over the band, then down to MNSTACK
 [STACK[0], STACK[4]].each { |item| up(item, LEVEL_ARC + M1_W) }
@@ -446,32 +444,35 @@ poly(PULL[1], LEVEL_A2 - 0.07, PULL[1][:poly][0] + 0.1)
 poly(PULL[7], BIASN[3][:poly][1] - 0.1, PULL[7][:poly][0] + 0.1)
 poly_contact(gx(PULL[1]), LEVEL_A2)
 poly_contact(gx(PULL[7]), LEVEL_A2)
-down(HIGHP[0], LEVEL_A2)
-hwire(gx(PULL[1]) - 0.13, HIGHP[0][:cx] + 0.08, LEVEL_A2)
+down(PULL[10], LEVEL_A2)
+hwire(gx(PULL[1]) - 0.13, PULL[10][:cx] + 0.08, LEVEL_A2)
 poly_contact(gx(BIASN[3]), LEVEL_B1)
-up(HIGHN[0], LEVEL_B1 + M1_W)
-hwire(gx(BIASN[3]) - 0.13, HIGHN[0][:cx] + 0.08, LEVEL_B1)
+up(BIASN[6], LEVEL_B1 + M1_W)
+hwire(gx(BIASN[3]) - 0.13, BIASN[6][:cx] + 0.08, LEVEL_B1)
 
-# high_inverted: second stage gate shared, drains on level A and B1
-poly(HIGHP[1], HIGHN[1][:poly][1] - 0.1, HIGHP[1][:poly][0] + 0.1)
-poly_contact(gx(HIGHP[1]), LEVEL_A)
-poly_contact(gx(HIGHP[1]), LEVEL_B1)
-down(HIGHP[4], LEVEL_A)
-hwire(gx(HIGHP[1]) - 0.13, HIGHP[4][:cx] + 0.08, LEVEL_A)
-up(HIGHN[4], LEVEL_B1 + M1_W)
-hwire(gx(HIGHP[1]) - 0.13, HIGHN[4][:cx] + 0.08, LEVEL_B1)
+# high_inverted: second stage gate shared; the band 4 drain reaches it
+# by a poly stub under the high_delayed column, the isolated drain on B2
+poly(PULL[9], BIASN[5][:poly][1] - 0.1, PULL[9][:poly][0] + 0.1)
+stub_x = HIGHP[1][:x1] - 0.335
+draw("GatPoly", PULL[9][:x2] - 0.01, LEVEL_A - 0.07, stub_x, LEVEL_A + CONT + 0.07)
+poly_contact(stub_x, LEVEL_A)
+down(HIGHP[0], LEVEL_A)
+hwire(stub_x - 0.13, HIGHP[0][:cx] + 0.08, LEVEL_A)
+poly_contact(gx(PULL[9]), LEVEL_B2)
+up(HIGHN[0], LEVEL_B2 + M1_W)
+hwire(gx(PULL[9]) - 0.13, HIGHN[0][:cx] + 0.08, LEVEL_B2)
 
 # AH: first stage and output gates shared and joined under the band
+poly(HIGHP[1], HIGHN[1][:poly][1] - 0.1, HIGHP[1][:poly][0] + 0.1)
 poly(HIGHP[3], HIGHN[3][:poly][1] - 0.1, HIGHP[3][:poly][0] + 0.1)
-poly(OUTP[1],  OUTN[1][:poly][1] - 0.1,  OUTP[1][:poly][0] + 0.1)
-draw("GatPoly", HIGHP[3][:x1], POLY_BRIDGE, OUTP[1][:x2], POLY_BRIDGE + 0.13)
+draw("GatPoly", HIGHP[1][:x1], POLY_BRIDGE, HIGHP[3][:x2], POLY_BRIDGE + 0.13)
 poly_contact(gx(PULL[5]), LEVEL_AH)
-poly_contact(gx(HIGHP[3]), LEVEL_AH)
-port("Metal1", "AH", gx(PULL[5]) - 0.13, LEVEL_AH, gx(HIGHP[3]) + 0.13, LEVEL_AH + M1_W)
+poly_contact(gx(HIGHP[1]), LEVEL_AH)
+port("Metal1", "AH", gx(PULL[5]) - 0.13, LEVEL_AH, gx(HIGHP[1]) + 0.13, LEVEL_AH + M1_W)
 
 # YH strap and pin
-vwire(OUTP[2][:cx], OUTN[2][:m1][1] - 0.1, OUTP[2][:m1][0] + 0.1)
-port("Metal1", "YH", OUTP[2][:cx] - 0.08, 7.90, 7.28, 8.06)
+vwire(HIGHP[4][:cx], HIGHN[4][:m1][1] - 0.1, HIGHP[4][:m1][0] + 0.1)
+port("Metal1", "YH", HIGHP[4][:cx] - 0.08, 7.90, HIGHP[4][:cx] + 0.40, 8.06)
 
 # Y pin on the stack drain line
 port("Metal1", "Y", STACK[0][:cx] - 0.08, 7.56, STACK[0][:cx] + 0.08, 8.82)

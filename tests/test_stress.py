@@ -74,6 +74,44 @@ def test_ff_drain_source_cap_fails_a_peak_below_vdd_plus_margin():
     assert not report.passed()
 
 
+@pytest.mark.parametrize("raw, headroom, passes", [
+    ("one_gate_inside.raw", 0.005, True),
+    ("one_gate_past.raw", -0.005, False),
+])
+def test_ff_gate_pair_at_its_limit(raw, headroom, passes):
+    report = run_case("one.cdl", raw, FF_VDD)
+    assert report.transient["gs"].headroom == pytest.approx(headroom)
+    assert report.transient["ds"].headroom > 0
+    assert report.passed() is passes
+
+
+@pytest.mark.parametrize("raw, headroom, passes", [
+    ("one_settled_inside.raw", 0.005, True),
+    ("one_settled_past.raw", -0.005, False),
+])
+def test_ff_settled_pair_at_its_limit(raw, headroom, passes):
+    report = run_case("one.cdl", raw, FF_VDD, settled_times=(1e-12, 2e-12))
+    assert report.settled.headroom == pytest.approx(headroom)
+    assert report.worst_transient().headroom > 0
+    assert report.passed() is passes
+
+
+@pytest.mark.parametrize("raw, headroom, passes", [
+    ("one_forward_inside.raw", 0.005, True),
+    ("one_forward_past.raw", -0.005, False),
+])
+def test_forward_bias_at_its_limit(raw, headroom, passes):
+    report = run_case("one.cdl", raw, FF_VDD)
+    assert (report.forward.device, report.forward.pair) == ("ma", "bd")
+    assert report.forward.headroom == pytest.approx(headroom)
+    assert report.passed() is passes
+
+
+def test_settled_time_outside_the_data_fails():
+    with pytest.raises(stress.StressError, match="lies outside the data"):
+        run_case("one.cdl", "one_inside.raw", SS_VDD, settled_times=(3e-12,))
+
+
 def test_settled_sample_past_its_limit_fails():
     report = run_case("one.cdl", "one_inside.raw", SS_VDD, settled_times=(1e-12,))
     assert report.settled.headroom == pytest.approx(1.20 - 1.375)
@@ -182,3 +220,9 @@ def test_pair_agrees_with_printed_node_voltages(pair):
     device = next(item for item in circuit.devices if item.name == finding.device)
     first, second = (device.net(terminal) for terminal in pair)
     assert abs(abs(printed(first) - printed(second)) - finding.peak) < 5e-3
+
+
+@pytest.mark.parametrize("netlist", ["two.cdl", "two_swapped.cdl"])
+def test_worst_settled_sample_does_not_depend_on_order(netlist):
+    report = run_case(netlist, "two_b_worse.raw", FF_VDD, settled_times=(1e-12, 2e-12))
+    assert (report.settled.device, report.settled.peak) == ("mb", pytest.approx(1.45))

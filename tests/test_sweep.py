@@ -7,6 +7,9 @@ import numpy
 import pytest
 
 from dais import stress, sweep
+from conftest import CASES
+
+STRESS_CASES = CASES / "stress"
 
 
 def item_with_skews(*skews):
@@ -142,3 +145,28 @@ def test_worst_skew_takes_the_largest_in_either_sign(order):
 def test_worst_skew_without_chained_runs_fails():
     with pytest.raises(stress.StressError, match="no chained run"):
         sweep.worst_skew([])
+
+
+# ----------------------------------------------------------------------
+# Corner summary
+# ----------------------------------------------------------------------
+def summary_item(raw, name):
+    circuit = stress.read_netlist(STRESS_CASES / "one.cdl")
+    waves = stress.read_raw(STRESS_CASES / raw)
+    report = stress.analyse(circuit, stress.probe_names(circuit), waves, 1.08,
+                            settled_times=(2e-12,))
+    edge = {"sequencing": 1e-10, "skew": 0.0, "delay": 2e-10,
+            "input_skew": 0.0, "input_ramp": 2e-11}
+    run = sweep.Run(name, "ss", "swept", 20e-12, 1e-15, 1e-15)
+    return {"run": run, "report": report, "edges": [edge]}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_corner_summary_takes_the_worst_run_in_either_order(order):
+    items = [summary_item("one_inside.raw", "inside"), summary_item("one_past.raw", "past")]
+    results = [items[index] for index in order]
+    figures = sweep.corner_figures("ss", results)
+    assert figures["ss.ds_peak_V"] == "1.385"
+    assert figures["ss.ds_headroom_mV"].startswith("-5 (ma at 0.001 ns, past)")
+    assert not sweep.passed(results)
+    assert sweep.passed([items[0]])

@@ -206,8 +206,10 @@ def up(item, y)
   vwire(item[:cx], item[:m1][1] - 0.1, y)
 end
 
-FULL = [0.07, 9.9]
-LOW  = [0.07, 0.57]
+FULL  = [0.07, 9.9]
+LOW   = [0.07, 0.57]
+# Contacts that leave the bottom 0.41 um free for a strap along the band
+UPPER = [0.41, 9.9]
 
 # ----------------------------------------------------------------------
 # Band 1: low-half NMOS in the substrate
@@ -221,10 +223,6 @@ B1B = Chain.new(BAND1_Y, B1A.right + 0.21, [
 B1C = Chain.new(BAND1_Y, B1B.right + 0.21, [
   [:d, "low_inverted", 0.50], [:g, "MNLOWFIRST"], [:d, "VSS", 0.41], [:g, "MNOUTLOW"],
   [:d, "YL", 0.34]])
-
-# The low_series strap runs along the bottom of the band, under the
-# contacts of the outer node_b.
-UPPER = [0.41, 9.9]
 
 draw_chain(B1A, { 0 => FULL + [:left], 2 => FULL + [:right], 4 => LOW, 6 => UPPER })
 draw_chain(B1B, { 0 => FULL, 2 => FULL, 4 => FULL })

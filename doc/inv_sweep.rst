@@ -73,7 +73,7 @@ Every corner runs the cases in the following table. The chained runs replace the
      - 20/1, 1/10
      - 8
 
-A full sweep is 60 runs. The run of the final sizing below took 825 s of wall time on one ngspice process, with 13.7 CPU-s per run on average (10.9 to 25.0 CPU-s). The CPU time per corner was 273 s at tt, 273 s at ss and 277 s at ff.
+A full sweep is 60 runs. The run of the final sizing below took 874 s of wall time on one ngspice process, with 14.5 CPU-s per run on average (11.1 to 24.8 CPU-s). The CPU time per corner was 296 s at tt, 295 s at ss and 282 s at ff.
 
 3 Sizing
 --------
@@ -105,7 +105,7 @@ The sizes that the sweep set are listed in the following table. Every other devi
 4 Results
 ---------
 
-The figures below come from the run ``python3 -m dais.sweep --jobs 1 --out build/inv_sweep`` of 2026-12-22 on the CDL of the final sizing. The following table gives the peak of each pair kind over the swept runs of each corner, the device that reaches it and its headroom to the limit.
+The figures below come from the run ``python3 -m dais.sweep --jobs 1 --out build/inv_sweep`` of 2026-12-22 on the CDL of the final sizing, with the finger counts (ng) of the layout. The following table gives the peak of each pair kind over the swept runs of each corner, the device that reaches it and its headroom to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -117,19 +117,19 @@ The figures below come from the run ``python3 -m dais.sweep --jobs 1 --out build
      - Headroom (mV)
    * - tt
      - G-S
-     - 1.382
-     - MNSTACK
-     - 118
+     - 1.375
+     - MNDELAYED
+     - 125
    * - tt
      - G-D
-     - 1.379
-     - MNSTACK
-     - 121
+     - 1.375
+     - MNDELAYED
+     - 125
    * - tt
      - G-B
-     - 1.361
+     - 1.375
      - MNDELAYED
-     - 139
+     - 125
    * - tt
      - D-S
      - 1.383
@@ -137,19 +137,19 @@ The figures below come from the run ``python3 -m dais.sweep --jobs 1 --out build
      - 117
    * - ss
      - G-S
-     - 1.266
+     - 1.254
      - MNSTACK
-     - 114
+     - 126
    * - ss
      - G-D
-     - 1.262
-     - MNSTACK
-     - 118
+     - 1.249
+     - MNDELAYED
+     - 131
    * - ss
      - G-B
-     - 1.237
+     - 1.250
      - MNDELAYED
-     - 143
+     - 130
    * - ss
      - D-S
      - 1.293
@@ -157,26 +157,26 @@ The figures below come from the run ``python3 -m dais.sweep --jobs 1 --out build
      - 87
    * - ff
      - G-S
-     - 1.494
+     - 1.507
      - MNDELAYED
-     - 126
+     - 113
    * - ff
      - G-D
-     - 1.493
-     - MPDELAYED
-     - 127
+     - 1.506
+     - MNDELAYED
+     - 114
    * - ff
      - G-B
-     - 1.494
+     - 1.507
      - MNDELAYED
-     - 126
+     - 113
    * - ff
      - D-S
-     - 1.494
+     - 1.507
      - MNLOWSECOND
-     - 6
+     - -7
 
-The settled headroom of the swept runs is 10 mV at tt and 53 mV at ss (MPFUNCTION D-S in both), and -17 mV at ff (MNFUNCTION D-S, 300 ps edges, 1 fF on Y). The largest junction forward bias is 228 mV at tt, 243 mV at ss and 192 mV at ff, below the 0.3 V limit. The sequencing delay between the halves is 115 to 248 ps at tt, 193 to 403 ps at ss and 82 to 171 ps at ff. The YL to YH skew of the cell with ideal inputs is at most 4 ps.
+The settled headroom of the swept runs is 10 mV at tt (MPFUNCTION D-S), 52 mV at ss and -20 mV at ff (MNFUNCTION D-S in both, at ff with 300 ps edges and 1 fF on Y). The largest junction forward bias is 206 mV at tt, 227 mV at ss and 187 mV at ff, below the 0.3 V limit. The sequencing delay between the halves is 115 to 247 ps at tt, 193 to 401 ps at ss and 82 to 171 ps at ff. The YL to YH skew of the cell with ideal inputs is at most 4 ps.
 
 The chained and rail-skew cases are summarised in the following table, which gives the worst transient pair, its device, its headroom and the settled headroom of each case and corner.
 
@@ -195,42 +195,42 @@ The chained and rail-skew cases are summarised in the following table, which giv
      - none
      - G-D
      - MNDELAYED
-     - 155
+     - 142
      - 10
    * - tt
      - rail skew
-     - 9.6
+     - 7.4
      - D-S
-     - MPSTACK
-     - 102
+     - MNOUTHIGH
+     - 116
      - 10
    * - ss
      - chained
      - none
      - G-D
      - MNDELAYED
-     - 152
-     - 53
+     - 140
+     - 52
    * - ss
      - rail skew
-     - 10.3
+     - 7.5
      - D-S
      - MNOUTLOW
      - 86
-     - 53
+     - 52
    * - ff
      - chained
      - none
      - D-S
-     - MPFUNCTION
-     - 29
-     - 2
+     - MNLOWSECOND
+     - 27
+     - -1
    * - ff
      - rail skew
-     - 9.0
+     - 7.2
      - D-S
-     - MPSTACK
-     - -2
-     - -17
+     - MNLOWSECOND
+     - -7
+     - -20
 
-Every limit is met at tt and ss in every case. At ff the transient headroom is 6 mV for the swept runs and -2 mV with AH 9 ps ahead of AL (20 ps edges, 1 fF on Y), and the settled headroom is -17 mV. The settled miss comes from the series nodes low_series and high_series, which float while both devices of their pair are off. The series device that turns off last couples low_series to about 0.14 V below VSS (and high_series above VDDH likewise), and at -40 C the node keeps that charge through the 20 ns dwell. Changing widths and lengths trades this offset against the gate coupling of the delay chains and does not bring both within the ff limits, so the cell does not meet the stress limits at ff with this netlist.
+Every limit is met at tt and ss in every case. At ff the transient headroom is -7 mV in the swept and rail-skew runs, where low_delayed rises 0.19 V above VDD just after a 20 ps falling edge of AL (1 fF on Y), and the settled headroom is -20 mV. The settled miss comes from the series nodes low_series and high_series, which float while both devices of their pair are off. The series device that turns off last couples low_series to about 0.14 V below VSS (and high_series above VDDH likewise), and at -40 C the node keeps that charge through the 20 ns dwell. Changing widths and lengths trades this offset against the gate coupling of the delay chains and does not bring both within the ff limits, so the cell does not meet the stress limits at ff with this netlist.

@@ -14,10 +14,11 @@ MPOUTHIGH       YH            AH            VDDH         VDDH  sg13_lv_pmos w=1.
 MNOUTHIGH       YH            AH            VDD          VDD   sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * Low half, node B
-MNFUNCTION      node_b        AL            low_series   VSS   sg13_lv_nmos w=3u    l=0.13u ng=2
-MNDELAYED       low_series    low_delayed   VSS          VSS   sg13_lv_nmos w=1u    l=0.13u ng=1
+MNFUNCTION      node_b        AL            low_series   VSS   sg13_lv_nmos w=2u    l=0.13u ng=1
+MNDELAYED       low_series    low_delayed   VSS          VSS   sg13_lv_nmos w=2u    l=0.13u ng=1
 MPBIAS          node_b        AL            VDD          VDD   sg13_lv_pmos w=2u    l=0.13u ng=2
 MPBIASDELAYED   node_b        low_delayed   VDD          VDD   sg13_lv_pmos w=1u    l=0.13u ng=1
+MPKEEPLOW       low_series    low_delayed   VDD          VDD   sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * Low delay
 MNLOWFIRST      low_inverted  AL            VSS          VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -30,6 +31,7 @@ MPFUNCTION      node_a        AH            high_series  VDDH  sg13_lv_pmos w=3u
 MPDELAYED       high_series   high_delayed  VDDH         VDDH  sg13_lv_pmos w=3u    l=0.13u ng=2
 MNBIAS          node_a        AH            VDD          VDD   sg13_lv_nmos w=1u    l=0.13u ng=1
 MNBIASDELAYED   node_a        high_delayed  VDD          VDD   sg13_lv_nmos w=1u    l=0.13u ng=1
+MNKEEPHIGH      high_series   high_delayed  VDD          VDD   sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * High delay
 MNHIGHFIRST     high_inverted AH            VDD          VDD   sg13_lv_nmos w=0.15u l=0.13u ng=1

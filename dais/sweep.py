@@ -128,6 +128,16 @@ def skewed_plan(corner, skew):
 # ----------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------
+def kit_root():
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        raise stress.StressError(f"PDK_ROOT is not set, so the {KIT} models cannot be found")
+    root = Path(value)
+    if not (root / KIT / "libs.tech" / "ngspice").is_dir():
+        raise stress.StressError(f"PDK_ROOT {value} holds no {KIT}/libs.tech/ngspice")
+    return root
+
+
 def spice_netlist(source, target):
     """Copy the CDL with X in front of every MOSFET, since the kit's
     devices are subcircuits in ngspice."""
@@ -204,7 +214,7 @@ def write_deck(run, folder, netlist, circuit):
 
     folder.mkdir(parents=True, exist_ok=True)
     spice_netlist(netlist, folder / "dais_inv_1.sp")
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    init = kit_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise stress.StressError(f"{init} does not exist")
     # The kit's init leaves ngspice on several threads, so the copy pins one.
@@ -221,8 +231,7 @@ def simulate(folder):
     raw = folder / "out.raw"
     if raw.exists():
         raw.unlink()
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    environment = dict(os.environ, PDK_ROOT=str(kit_root()), PDK=KIT, OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "-r", "out.raw", "deck.cir"],
                                    cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -446,6 +455,7 @@ def main(argv=None):
         raise stress.StressError("ngspice is not on the PATH")
     if arguments.jobs < 1:
         raise stress.StressError(f"--jobs {arguments.jobs} is not a worker count")
+    kit_root()
 
     corners = arguments.corner or list(CORNERS)
     circuit = stress.read_netlist(arguments.netlist, CELL)
@@ -494,4 +504,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except stress.StressError as error:
+        sys.exit(f"sweep: {error}")

@@ -97,6 +97,30 @@ def test_chained_deck_saves_every_device_net(tmp_path, pdk_root, monkeypatch):
     assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
 
 
+def test_deck_without_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    circuit = stress.read_netlist(sweep.NETLIST, sweep.CELL)
+    run = sweep.Run("case", "tt", "swept", 20e-12, 1e-15, 1e-15)
+    with pytest.raises(stress.StressError, match="PDK_ROOT is not set"):
+        sweep.write_deck(run, tmp_path, sweep.NETLIST, circuit)
+
+
+def test_deck_with_a_wrong_kit_root_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    circuit = stress.read_netlist(sweep.NETLIST, sweep.CELL)
+    run = sweep.Run("case", "tt", "swept", 20e-12, 1e-15, 1e-15)
+    with pytest.raises(stress.StressError, match="holds no ihp-sg13g2"):
+        sweep.write_deck(run, tmp_path / "run", sweep.NETLIST, circuit)
+
+
+def test_sweep_without_pdk_root_stops_before_any_run(tmp_path, monkeypatch, run_module):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    result = run_module("dais.sweep", "--corner", "tt", "--out", tmp_path / "sweep")
+    assert result.returncode != 0
+    assert "sweep: PDK_ROOT is not set" in result.stderr
+    assert not (tmp_path / "sweep").exists()
+
+
 def test_deck_with_interpolation_fails(tmp_path, pdk_root, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(pdk_root))
     template = tmp_path / "deck.cir"

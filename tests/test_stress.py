@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_stress.py  Limits, worst picks and input failures of stress
 # ----------------------------------------------------------------------
+import importlib.util
 import re
 
 import pytest
@@ -14,11 +15,82 @@ SS_VDD = 1.08
 FF_VDD = 1.32
 
 
-def run_case(netlist, raw, vdd, **options):
-    circuit = stress.read_netlist(STRESS_CASES / netlist)
-    probes = stress.probe_names(circuit)
-    waves = stress.read_raw(STRESS_CASES / raw)
-    return stress.analyse(circuit, probes, waves, vdd, **options)
+# ----------------------------------------------------------------------
+# Raw cases
+# ----------------------------------------------------------------------
+def load_generator():
+    spec = importlib.util.spec_from_file_location("make_raw", STRESS_CASES / "make_raw.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+make_raw = load_generator()
+
+
+@pytest.fixture(scope="session")
+def raw_cases(tmp_path_factory):
+    return make_raw.write_cases(tmp_path_factory.mktemp("raw_cases"))
+
+
+@pytest.fixture(scope="session")
+def cross_case(tmp_path_factory):
+    # A missing ngspice or kit fails every test of the cross-check.
+    try:
+        return make_raw.simulate_cross(tmp_path_factory.mktemp("cross"))
+    except RuntimeError as error:
+        pytest.fail(f"cross.cir did not simulate: {error}")
+
+
+@pytest.fixture
+def run_case(raw_cases):
+    def run(netlist, raw, vdd, **options):
+        circuit = stress.read_netlist(STRESS_CASES / netlist)
+        probes = stress.probe_names(circuit)
+        waves = stress.read_raw(raw_cases / raw)
+        return stress.analyse(circuit, probes, waves, vdd, **options)
+    return run
+
+
+def test_generator_writes_every_case_once(raw_cases):
+    written = sorted(path.stem for path in raw_cases.glob("*.raw"))
+    assert written == sorted(make_raw.CASES)
+    for name in written:
+        if name != "two_garbled":
+            assert stress.read_raw(raw_cases / f"{name}.raw").time.size == 3
+
+
+def test_generator_rejects_a_short_point():
+    with pytest.raises(ValueError, match="point 1 has 2 values for 3 vectors"):
+        make_raw.raw_text("short", make_raw.ONE, [("0", "0", "0"), ("1e-12", "0")])
+
+
+def test_cross_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(RuntimeError, match="ngspice is not on the PATH"):
+        make_raw.simulate_cross(tmp_path / "cross")
+
+
+def test_cross_without_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT is not set"):
+        make_raw.simulate_cross(tmp_path / "cross")
+
+
+def test_cross_with_a_wrong_kit_root_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RuntimeError, match="holds no ihp-sg13g2"):
+        make_raw.simulate_cross(tmp_path / "cross")
+
+
+def test_cross_with_a_failing_deck_fails(tmp_path, monkeypatch, pdk_root):
+    broken = tmp_path / "broken"
+    broken.mkdir()
+    (broken / "cross.cir").write_text((STRESS_CASES / "cross.cir").read_text()
+                                      .replace("mos_tt", "mos_nokit"))
+    monkeypatch.setattr(make_raw, "HERE", broken)
+    with pytest.raises(RuntimeError, match="cross.cir exit|holds 'Error'"):
+        make_raw.simulate_cross(tmp_path / "cross")
 
 
 # ----------------------------------------------------------------------
@@ -49,7 +121,7 @@ def test_supply_must_be_positive():
 # ----------------------------------------------------------------------
 # Pair just inside and just past the limit
 # ----------------------------------------------------------------------
-def test_pair_just_inside_the_limit_passes():
+def test_pair_just_inside_the_limit_passes(run_case):
     report = run_case("one.cdl", "one_inside.raw", SS_VDD)
     finding = report.transient["ds"]
     assert finding.peak == pytest.approx(1.375)
@@ -57,7 +129,7 @@ def test_pair_just_inside_the_limit_passes():
     assert report.passed()
 
 
-def test_pair_just_past_the_limit_fails():
+def test_pair_just_past_the_limit_fails(run_case):
     report = run_case("one.cdl", "one_past.raw", SS_VDD)
     finding = report.transient["ds"]
     assert finding.headroom == pytest.approx(-0.005)
@@ -65,7 +137,7 @@ def test_pair_just_past_the_limit_fails():
     assert not report.passed()
 
 
-def test_ff_drain_source_cap_fails_a_peak_below_vdd_plus_margin():
+def test_ff_drain_source_cap_fails_a_peak_below_vdd_plus_margin(run_case):
     report = run_case("one.cdl", "one_ff.raw", FF_VDD)
     assert report.transient["ds"].peak < FF_VDD + stress.MARGIN
     assert report.transient["ds"].headroom == pytest.approx(-0.02)
@@ -78,7 +150,7 @@ def test_ff_drain_source_cap_fails_a_peak_below_vdd_plus_margin():
     ("one_gate_inside.raw", 0.005, True),
     ("one_gate_past.raw", -0.005, False),
 ])
-def test_ff_gate_pair_at_its_limit(raw, headroom, passes):
+def test_ff_gate_pair_at_its_limit(raw, headroom, passes, run_case):
     report = run_case("one.cdl", raw, FF_VDD)
     assert report.transient["gs"].headroom == pytest.approx(headroom)
     assert report.transient["ds"].headroom > 0
@@ -89,7 +161,7 @@ def test_ff_gate_pair_at_its_limit(raw, headroom, passes):
     ("one_settled_inside.raw", 0.005, True),
     ("one_settled_past.raw", -0.005, False),
 ])
-def test_ff_settled_pair_at_its_limit(raw, headroom, passes):
+def test_ff_settled_pair_at_its_limit(raw, headroom, passes, run_case):
     report = run_case("one.cdl", raw, FF_VDD, settled_times=(1e-12, 2e-12))
     assert report.settled.headroom == pytest.approx(headroom)
     assert report.worst_transient().headroom > 0
@@ -100,19 +172,19 @@ def test_ff_settled_pair_at_its_limit(raw, headroom, passes):
     ("one_forward_inside.raw", 0.005, True),
     ("one_forward_past.raw", -0.005, False),
 ])
-def test_forward_bias_at_its_limit(raw, headroom, passes):
+def test_forward_bias_at_its_limit(raw, headroom, passes, run_case):
     report = run_case("one.cdl", raw, FF_VDD)
     assert (report.forward.device, report.forward.pair) == ("ma", "bd")
     assert report.forward.headroom == pytest.approx(headroom)
     assert report.passed() is passes
 
 
-def test_settled_time_outside_the_data_fails():
+def test_settled_time_outside_the_data_fails(run_case):
     with pytest.raises(stress.StressError, match="lies outside the data"):
         run_case("one.cdl", "one_inside.raw", SS_VDD, settled_times=(3e-12,))
 
 
-def test_settled_sample_past_its_limit_fails():
+def test_settled_sample_past_its_limit_fails(run_case):
     report = run_case("one.cdl", "one_inside.raw", SS_VDD, settled_times=(1e-12,))
     assert report.settled.headroom == pytest.approx(1.20 - 1.375)
     assert not report.passed()
@@ -126,7 +198,7 @@ def test_settled_sample_past_its_limit_fails():
     ("two_b_worse.raw", "mb", 1.45, 2e-12),
     ("two_a_worse.raw", "ma", 1.45, 1e-12),
 ])
-def test_worst_device_does_not_depend_on_order(netlist, raw, device, peak, moment):
+def test_worst_device_does_not_depend_on_order(netlist, raw, device, peak, moment, run_case):
     report = run_case(netlist, raw, FF_VDD)
     finding = report.transient["ds"]
     assert finding.device == device
@@ -142,28 +214,33 @@ def test_missing_raw_file_fails(tmp_path):
         stress.read_raw(tmp_path / "absent.raw")
 
 
-def test_truncated_binary_raw_fails(tmp_path):
-    blob = (STRESS_CASES / "cross.raw").read_bytes()
+def test_truncated_binary_raw_fails(tmp_path, cross_case):
+    blob = (cross_case / "cross.raw").read_bytes()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(blob[:len(blob) - 100])
     with pytest.raises(stress.StressError, match="data is short"):
         stress.read_raw(cut)
 
 
-def test_truncated_ascii_raw_fails(tmp_path):
-    text = (STRESS_CASES / "two_a_worse.raw").read_text()
+def test_truncated_ascii_raw_fails(tmp_path, raw_cases):
+    text = (raw_cases / "two_a_worse.raw").read_text()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[:text.rindex(" 2\t")])
     with pytest.raises(stress.StressError, match="ends or breaks before point 3"):
         stress.read_raw(cut)
 
 
-def test_raw_without_data_section_fails(tmp_path):
-    text = (STRESS_CASES / "two_a_worse.raw").read_text()
+def test_raw_without_data_section_fails(tmp_path, raw_cases):
+    text = (raw_cases / "two_a_worse.raw").read_text()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[:text.index("Values:")])
-    with pytest.raises(stress.StressError):
+    with pytest.raises(stress.StressError, match="no data section"):
         stress.read_raw(cut)
+
+
+def test_garbled_raw_value_fails(raw_cases):
+    with pytest.raises(stress.StressError, match="ends or breaks before point 3"):
+        stress.read_raw(raw_cases / "two_garbled.raw")
 
 
 def test_unparsed_netlist_line_fails():
@@ -176,9 +253,9 @@ def test_missing_netlist_fails(tmp_path):
         stress.read_netlist(tmp_path / "absent.cdl")
 
 
-def test_vector_missing_from_raw_fails():
+def test_vector_missing_from_raw_fails(raw_cases):
     circuit = stress.read_netlist(STRESS_CASES / "two.cdl")
-    waves = stress.read_raw(STRESS_CASES / "one_inside.raw")
+    waves = stress.read_raw(raw_cases / "one_inside.raw")
     with pytest.raises(stress.StressError, match="not in the simulation data"):
         stress.analyse(circuit, stress.probe_names(circuit), waves, FF_VDD)
 
@@ -204,13 +281,13 @@ def printed_table(path):
 
 
 @pytest.mark.parametrize("pair", stress.PAIRS)
-def test_pair_agrees_with_printed_node_voltages(pair):
+def test_pair_agrees_with_printed_node_voltages(pair, cross_case):
     circuit = stress.read_netlist(STRESS_CASES / "cross.cdl")
     probes = stress.probe_names(circuit)
-    waves = stress.read_raw(STRESS_CASES / "cross.raw")
+    waves = stress.read_raw(cross_case / "cross.raw")
     finding = stress.analyse(circuit, probes, waves, 1.20).transient[pair]
 
-    rows = printed_table(STRESS_CASES / "cross.print")
+    rows = printed_table(cross_case / "cross.print")
     moment = min(rows, key=lambda time: abs(time - finding.time))
     assert moment == pytest.approx(finding.time, rel=1e-6)
 
@@ -223,6 +300,6 @@ def test_pair_agrees_with_printed_node_voltages(pair):
 
 
 @pytest.mark.parametrize("netlist", ["two.cdl", "two_swapped.cdl"])
-def test_worst_settled_sample_does_not_depend_on_order(netlist):
+def test_worst_settled_sample_does_not_depend_on_order(netlist, run_case):
     report = run_case(netlist, "two_b_worse.raw", FF_VDD, settled_times=(1e-12, 2e-12))
     assert (report.settled.device, report.settled.peak) == ("mb", pytest.approx(1.45))

@@ -8,6 +8,7 @@ import pytest
 
 from dais import stress, sweep
 from conftest import CASES
+from test_stress import raw_cases  # noqa: F401 (session fixture)
 
 STRESS_CASES = CASES / "stress"
 
@@ -174,9 +175,9 @@ def test_worst_skew_without_chained_runs_fails():
 # ----------------------------------------------------------------------
 # Corner summary
 # ----------------------------------------------------------------------
-def summary_item(raw, name):
+def summary_item(folder, raw, name):
     circuit = stress.read_netlist(STRESS_CASES / "one.cdl")
-    waves = stress.read_raw(STRESS_CASES / raw)
+    waves = stress.read_raw(folder / raw)
     report = stress.analyse(circuit, stress.probe_names(circuit), waves, 1.08,
                             settled_times=(2e-12,))
     edge = {"sequencing": 1e-10, "skew": 0.0, "delay": 2e-10,
@@ -186,8 +187,9 @@ def summary_item(raw, name):
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_corner_summary_takes_the_worst_run_in_either_order(order):
-    items = [summary_item("one_inside.raw", "inside"), summary_item("one_past.raw", "past")]
+def test_corner_summary_takes_the_worst_run_in_either_order(order, raw_cases):
+    items = [summary_item(raw_cases, "one_inside.raw", "inside"),
+             summary_item(raw_cases, "one_past.raw", "past")]
     results = [items[index] for index in order]
     figures = sweep.corner_figures("ss", results)
     assert figures["ss.ds_peak_V"] == "1.385"

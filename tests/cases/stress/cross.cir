@@ -2,10 +2,9 @@ stress cross-check inverter
 * ----------------------------------------------------------------------
 * cross.cir  Kit inverter for the stress cross-check raw file
 * ----------------------------------------------------------------------
-* Run twice from this folder with the kit's .spiceinit beside it, because
-* ngspice drops the .print table when it writes a raw file:
-*   ngspice -b -r cross.raw cross.cir
-*   ngspice -b cross.cir > cross.print
+* make_raw.py runs it twice at test time, once for cross.raw and once for
+* the printed table, because ngspice drops the .print table when it writes
+* a raw file.
 
 .lib cornerMOSlv.lib mos_tt
 .temp 25

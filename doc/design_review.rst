@@ -78,7 +78,7 @@ The design of the library was reviewed for failures in ordinary operation, at it
 2 Cases from the second review
 ------------------------------
 
-A second reading of the plan raised the five cases below. Each was run with the shortest simulation that shows it where the part exists, and the table gives the case, the result, the change and the row that now holds it. Figures of the power-up bench come from `signoff sim signoff/dais.toml power_up --schematic` and a plain ngspice run of the same deck at ff and at other offsets, and figures of the chained inverter from `signoff sim signoff/dais.toml chain_stress --schematic` and the same deck on the earlier schematic, all run on 2026-12-22 at commit time of this table.
+A second reading of the plan raised the five cases below. Each was run with the shortest simulation that shows it where the part exists, and the table gives the case, the result, the change and the row that now holds it. The power-up figures come from plain ngspice runs of benches/power_up/power_up.sp on the schematic of dais_inv_1 at tt, ss and ff with the offset of VDDH from VDD set in the deck, and the signoff rows from `signoff run signoff/dais.toml` on the extracted cell. The chained figures of the earlier netlist come from benches/chain_stress/chain_stress.sp run in ngspice on that schematic at tt. All runs were made on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ A second reading of the plan raised the five cases below. Each was run with the 
    * - C1
      - Two inverters in series cancel each other's sequencing, because the first cell's YL and YH were its delayed cascode nodes B and A, so the second cell's halves started together.
      - Held. With YL and YH taken from nodes B and A, the stack PMOS of the second inverter reached 1.91 V from drain to source at tt (20 fF on Y, 1 fF on the rails), 411 mV over the limit.
-     - YL and YH come from plain half inverters on AL and AH, apart from the delayed nodes A and B. The same chain then keeps 121 to 153 mV of headroom at tt and ss on the schematic.
+     - YL and YH come from plain half inverters on AL and AH, apart from the delayed nodes A and B. The same chain on the extracted cell keeps 232 to 264 mV of headroom at tt and ss.
      - Row chain_stress_headroom of signoff/dais.toml, at both Y loads and both rail loads. The chained and rail-skew cases of the schematic sweep (doc/inv_sweep.rst).
    * - C2
      - In receive, current from the pad into VDD through a stack device that is not fully off cancels in a total summed over VDD, VDDH and the pad.
@@ -111,6 +111,6 @@ A second reading of the plan raised the five cases below. Each was run with the 
      - signoff/pending rows plan:bench:stress and plan:case:turnaround_charge.
    * - C5
      - With VDD up and VDDH at 0 V, node A joins an N+ drain in the isolated PWell at VDD and a P+ drain in the VDDH NWell, so one of the two junctions is forward-biased.
-     - Held. With VDDH 1.08 V below VDD the worst junction was forward-biased by 765 mV at tt, 663 mV at ss and 828 mV at ff. The suggested window of 0.3 V below VDD is not enough (327 mV at tt and 339 mV at ff with 0.2 V below).
-     - While VDD ramps, VDDH must stay between 0.1 V below and 0.3 V above VDD, and VDD falls only after VDDH has fallen back to it. The inverter's worst junction is then 250 mV at tt, 198 mV at ss and 260 mV at ff. The datasheets state the rule.
+     - Held. With VDDH at 0 V while VDD is up, the worst junction is forward-biased by 813 mV at tt, 663 mV at ss and 918 mV at ff. The suggested window of 0.3 V below VDD is not enough, because 0.2 V below already gives 328 mV at tt and 339 mV at ff.
+     - While VDD ramps, VDDH must stay between 0.1 V below and 0.3 V above VDD, and VDD falls only after VDDH has fallen back to it. The inverter's worst junction is then 250 mV at tt, 198 mV at ss and 260 mV at ff on the schematic, and 251 mV on the extracted cell. The datasheets state the rule.
      - Row power_up_forward of signoff/dais.toml, at offsets of -0.1 and +0.3 V. The window ends where both supplies fall to 0 V, because from there charge stranded on nodes whose devices are off leaves through a drain junction at nA, as in any CMOS gate.

@@ -48,7 +48,7 @@ The design of the library was reviewed for failures in ordinary operation, at it
      - A cascode with its gate fixed at VDD holds about VDD plus its own gate-source voltage from drain to source as it starts to conduct. With both halves switching together this reached VDD + 0.50 to 0.56 V, and 1.75 to 2.31 V with light rail loads or a large driver, above the 1.5 V maximum drain-source voltage of the kit's lv model file.
      - High
      - One stress margin of 0.30 V above the run's VDD for every terminal pair, capped at 1.50 V from drain to source and 1.65 V across the gate. Every cascode output sequences its halves so that each function device turns on only after the opposite half's source-bias device, and the driver moves the pad to the middle before its function devices turn on.
-     - The stress bench on every extracted cell at both load extremes and both edge extremes, and on the driver for every code. The schematic-level sweep of dais_inv_1 (benches/inv_sweep, doc/inv_sweep.rst) is written. The bench on extracted netlists is not written yet (plan:bench:stress).
+     - The stress bench on every extracted cell at both load extremes and both edge extremes, and on the driver for every code. The schematic-level sweep of dais_inv_1 (benches/inv_sweep, doc/inv_sweep.rst) is written, and the spec row chain_stress_headroom judges the cascode and series pairs of an inverter driven by an inverter on the extracted cell. The full stress bench on extracted netlists is not written yet (plan:bench:stress).
    * - R7
      - With the NAND's source-bias PMOS pair drawn in series, node B floats but is lifted by the stack NMOS to about VDD minus a threshold, so the transient peak stays within its limit and a transient-only check passes the fault.
      - High

@@ -73,39 +73,104 @@ Every corner runs the cases in the following table. The chained runs replace the
      - 20/1, 1/10
      - 8
 
-A full sweep is 60 runs. The run of the final sizing below took 874 s of wall time on one ngspice process, with 14.5 CPU-s per run on average (11.1 to 24.8 CPU-s). The CPU time per corner was 296 s at tt, 295 s at ss and 282 s at ff.
+A full sweep is 60 runs, 20 per corner, run one at a time on one ngspice thread.
 
 3 Sizing
 --------
 
-The sizes that the sweep set are listed in the following table. Every other device keeps the size in the CDL. The second inverter of each delay chain is kept small in gate area, because its input edge is fast and its gate-drain coupling otherwise pushes the delayed gate beyond its rail when that input switches. Its length of 0.4 um is a balance between this coupling at 20 ps edges and enough delay at 300 ps edges, where a shorter delay lets the delayed series device turn off while the function device's gate is still moving. The wide function NMOS adds capacitance to low_series, which limits how far that node is pulled below VSS when the series pair turns off.
+The devices of the netlist are listed in the following table, in the groups of the CDL. A device with ``ng`` above 1 is folded in the layout into fingers of equal width.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
+     - Role
      - W (um)
      - L (um)
-   * - MNFUNCTION
-     - 3
+     - ng
+   * - MNOUTLOW, MPOUTLOW
+     - low rail output inverter
+     - 1, 1.5
      - 0.13
-   * - MNDELAYED
-     - 1
+     - 1, 2
+   * - MPOUTHIGH, MNOUTHIGH
+     - high rail output inverter
+     - 1.5, 1
      - 0.13
-   * - MPBIAS
+     - 1, 1
+   * - MNFUNCTION, MNDELAYED
+     - low-half series pair from node_b to VSS
      - 2
      - 0.13
-   * - MPFUNCTION, MPDELAYED
-     - 3
+     - 1
+   * - MPBIAS, MPBIASDELAYED
+     - source bias of node_b to VDD
+     - 2, 1
      - 0.13
-   * - MNLOWSECOND, MPLOWSECOND, MNHIGHSECOND, MPHIGHSECOND
+     - 2, 1
+   * - MPKEEPLOW
+     - keeper of low_series to VDD
+     - 1
+     - 0.13
+     - 1
+   * - MNLOWFIRST, MPLOWFIRST
+     - first stage of the low delay
+     - 0.15
+     - 0.13
+     - 1
+   * - MNLOWSECOND, MPLOWSECOND
+     - second stage of the low delay
      - 0.15
      - 0.4
+     - 1
+   * - MPFUNCTION, MPDELAYED
+     - high-half series pair from node_a to VDDH
+     - 3
+     - 0.13
+     - 2
+   * - MNBIAS, MNBIASDELAYED
+     - source bias of node_a to VDD
+     - 1
+     - 0.13
+     - 1
+   * - MNKEEPHIGH
+     - keeper of high_series to VDD
+     - 1
+     - 0.13
+     - 1
+   * - MNHIGHFIRST, MPHIGHFIRST
+     - first stage of the high delay
+     - 0.15
+     - 0.13
+     - 1
+   * - MNHIGHSECOND, MPHIGHSECOND
+     - second stage of the high delay
+     - 0.15
+     - 0.4
+     - 1
+   * - MNSTACK, MPSTACK
+     - cascode to Y
+     - 2, 3
+     - 0.13
+     - 1, 2
+
+The function device of each half sits next to its node (node_b or node_a) and the delayed device next to the rail, so the series node (low_series or high_series) lies between them. Without a keeper, both devices of a pair are off once the delayed device has turned off, and the series node floats. The device that turns off last couples the node beyond its rail (low_series to about 0.14 V below VSS, high_series above VDDH), and at -40 C the node keeps that charge through the 20 ns dwell. The same command on the netlist without keepers (commit e2b5947, 2026-12-22) gave a settled headroom of -20 mV at ff (MNFUNCTION D-S).
+
+The keepers hold each series node at VDD while its delayed device is off. MPKEEPLOW, in the VDD NWell and gated by low_delayed, pulls low_series to VDD while MNDELAYED is off, and MNKEEPHIGH, in the isolated PWell and gated by high_delayed, pulls high_series to VDD while MPDELAYED is off. Each keeper turns off as its delayed device turns on, so the two never conduct together in a static state. Both obey the well rules, because their diffusions stay between VSS and VDD (MPKEEPLOW) or between VDD and VDDH (MNKEEPHIGH).
+
+Exchanging the order of each pair, so that the function device sits next to the rail and the delayed device next to the node, was tried before the keepers and fails at ff. The series node then swings with every input edge, and the swing couples through the delayed device into the delayed gate against the small second delay stage. The run ``python3 -m dais.sweep --corner ff --jobs 1 --netlist FILE --out build/inv_sweep_swap/ff`` of 2026-12-22, on the netlist of commit e2b5947 with MNFUNCTION from low_series to VSS, MNDELAYED from node_b to low_series and the high half likewise, pulled high_delayed 0.87 V below VDD just after a 20 ps rising edge of AH. MPHIGHSECOND then reached 2.185 V from drain to source (headroom -685 mV) and the MNHIGHSECOND drain junction was forward-biased by 865 mV. With the driving cell in front (edges of 44 to 158 ps at the cell) the delayed gate still fell 0.80 V below VDD.
+
+The second inverter of each delay chain is kept small in gate area, because its input edge is fast and its gate-drain coupling otherwise pushes the delayed gate beyond its rail when that input switches. Its length of 0.4 um is a balance between this coupling at 20 ps edges and enough delay at 300 ps edges, where a shorter delay lets the delayed series device turn off while the function device's gate is still moving.
 
 4 Results
 ---------
 
-The figures below come from the run ``python3 -m dais.sweep --jobs 1 --out build/inv_sweep`` of 2026-12-22 on the CDL of the final sizing, with the finger counts (ng) of the layout. The following table gives the peak of each pair kind over the swept runs of each corner, the device that reaches it and its headroom to the limit.
+The figures below come from the run ``python3 -m dais.sweep --jobs 1 --out build/inv_sweep`` of 2026-12-22 on the CDL of commit e50ce0a. Every limit is met at tt, ss and ff in every case.
+
+4.1 Pair peaks
+~~~~~~~~~~~~~~
+
+The following table gives the peak of each pair kind over the 20 runs of each corner, the device that reaches it and its headroom to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -117,19 +182,19 @@ The figures below come from the run ``python3 -m dais.sweep --jobs 1 --out build
      - Headroom (mV)
    * - tt
      - G-S
-     - 1.375
-     - MNDELAYED
-     - 125
+     - 1.347
+     - MPSTACK
+     - 153
    * - tt
      - G-D
-     - 1.375
-     - MNDELAYED
-     - 125
+     - 1.350
+     - MPBIASDELAYED
+     - 150
    * - tt
      - G-B
-     - 1.375
-     - MNDELAYED
-     - 125
+     - 1.334
+     - MPDELAYED
+     - 166
    * - tt
      - D-S
      - 1.383
@@ -137,19 +202,19 @@ The figures below come from the run ``python3 -m dais.sweep --jobs 1 --out build
      - 117
    * - ss
      - G-S
-     - 1.254
-     - MNSTACK
-     - 126
+     - 1.225
+     - MPSTACK
+     - 155
    * - ss
      - G-D
-     - 1.249
-     - MNDELAYED
-     - 131
+     - 1.224
+     - MPBIASDELAYED
+     - 156
    * - ss
      - G-B
-     - 1.250
-     - MNDELAYED
-     - 130
+     - 1.198
+     - MPDELAYED
+     - 182
    * - ss
      - D-S
      - 1.293
@@ -157,28 +222,61 @@ The figures below come from the run ``python3 -m dais.sweep --jobs 1 --out build
      - 87
    * - ff
      - G-S
-     - 1.507
-     - MNDELAYED
-     - 113
+     - 1.468
+     - MPDELAYED
+     - 152
    * - ff
      - G-D
-     - 1.506
-     - MNDELAYED
-     - 114
+     - 1.468
+     - MPBIASDELAYED
+     - 152
    * - ff
      - G-B
-     - 1.507
-     - MNDELAYED
-     - 113
+     - 1.468
+     - MPDELAYED
+     - 152
    * - ff
      - D-S
-     - 1.507
-     - MNLOWSECOND
-     - -7
+     - 1.468
+     - MPHIGHSECOND
+     - 32
 
-The settled headroom of the swept runs is 10 mV at tt (MPFUNCTION D-S), 52 mV at ss and -20 mV at ff (MNFUNCTION D-S in both, at ff with 300 ps edges and 1 fF on Y). The largest junction forward bias is 206 mV at tt, 227 mV at ss and 187 mV at ff, below the 0.3 V limit. The sequencing delay between the halves is 115 to 247 ps at tt, 193 to 401 ps at ss and 82 to 171 ps at ff. The YL to YH skew of the cell with ideal inputs is at most 4 ps.
+The worst pair at tt and ss is the D-S of an output rail inverter on a 20 ps input edge with 1 fF on Y. At ff it is MPHIGHSECOND, whose drain high_delayed is pulled 0.15 V below VDD at 20.040 ns, just after a 20 ps rising edge of AH, by the gate-drain coupling of the second delay stage while its input falls. With 32 mV left, this is the smallest headroom of the sweep.
 
-The chained and rail-skew cases are summarised in the following table, which gives the worst transient pair, its device, its headroom and the settled headroom of each case and corner.
+4.2 Settled state and forward bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settled headroom is 120 mV at every corner and in every run, which means that no pair exceeds VDD after a dwell. The series nodes are held at VDD by the keepers and no longer float. The largest junction forward bias is 185 mV at tt (MPBIAS body to drain), 213 mV at ss (MPOUTLOW body to drain) and 154 mV at ff (MPBIAS body to drain), below the 0.3 V limit.
+
+4.3 Timing
+~~~~~~~~~~
+
+The timing figures of the swept runs are given in the following table. The sequencing delay runs from the mid-swing crossing of the leading half's input rail to that of the delayed gate of the other half. The output delay runs from the mean of the two input crossings to the crossing of Y through VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sequencing delay (ps)
+     - YL to YH skew (ps)
+     - Output delay (ps)
+   * - tt
+     - 168 to 476
+     - 0 to 3
+     - 297 to 695
+   * - ss
+     - 280 to 790
+     - 1 to 4
+     - 508 to 1174
+   * - ff
+     - 119 to 334
+     - 0 to 2
+     - 195 to 466
+
+4.4 Chained and rail-skew cases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three cases of each corner are compared in the following table, which gives the worst transient pair, its device, its headroom and the settled headroom. The applied skew is the largest YL to YH skew of the driving cell in the chained runs, rounded up to 0.1 ps.
 
 .. list-table::
    :header-rows: 1
@@ -191,46 +289,90 @@ The chained and rail-skew cases are summarised in the following table, which giv
      - Headroom (mV)
      - Settled headroom (mV)
    * - tt
-     - chained
+     - swept
      - none
-     - G-D
-     - MNDELAYED
-     - 142
-     - 10
-   * - tt
-     - rail skew
-     - 7.4
      - D-S
      - MNOUTHIGH
-     - 116
-     - 10
+     - 117
+     - 120
+   * - tt
+     - chained
+     - none
+     - G-D
+     - MPDELAYED
+     - 193
+     - 120
+   * - tt
+     - rail skew
+     - 3.1
+     - D-S
+     - MNOUTHIGH
+     - 117
+     - 120
+   * - ss
+     - swept
+     - none
+     - D-S
+     - MNOUTLOW
+     - 87
+     - 120
    * - ss
      - chained
      - none
      - G-D
-     - MNDELAYED
-     - 140
-     - 52
+     - MPDELAYED
+     - 198
+     - 120
    * - ss
      - rail skew
-     - 7.5
+     - 4.1
      - D-S
      - MNOUTLOW
-     - 86
-     - 52
+     - 87
+     - 120
+   * - ff
+     - swept
+     - none
+     - D-S
+     - MPHIGHSECOND
+     - 32
+     - 120
    * - ff
      - chained
      - none
      - D-S
-     - MNLOWSECOND
-     - 27
-     - -1
+     - MPHIGHSECOND
+     - 65
+     - 120
    * - ff
      - rail skew
-     - 7.2
+     - 3.4
      - D-S
-     - MNLOWSECOND
-     - -7
-     - -20
+     - MPHIGHSECOND
+     - 32
+     - 120
 
-Every limit is met at tt and ss in every case. At ff the transient headroom is -7 mV in the swept and rail-skew runs, where low_delayed rises 0.19 V above VDD just after a 20 ps falling edge of AL (1 fF on Y), and the settled headroom is -20 mV. The settled miss comes from the series nodes low_series and high_series, which float while both devices of their pair are off. The series device that turns off last couples low_series to about 0.14 V below VSS (and high_series above VDDH likewise), and at -40 C the node keeps that charge through the 20 ns dwell. Changing widths and lengths trades this offset against the gate coupling of the delay chains and does not bring both within the ff limits, so the cell does not meet the stress limits at ff with this netlist.
+The driving cell slows the input edges to 39 to 217 ps at the cell under test, so the chained runs keep more headroom than the swept runs with 20 ps edges. A rail skew of up to 4.1 ps in either sign leaves the worst pair of each corner unchanged.
+
+4.5 Run cost
+~~~~~~~~~~~~
+
+The run took 1017 s of wall time on one ngspice process. The CPU time per corner is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - CPU time (s)
+   * - tt
+     - 20
+     - 323
+   * - ss
+     - 20
+     - 361
+   * - ff
+     - 20
+     - 330
+
+A run took 16.9 CPU-s on average (12.4 to 32.9 CPU-s).

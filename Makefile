@@ -37,7 +37,7 @@ tech/dais_site.lef: tech/template.py dais/lef.py
 
 gds: $(GDS)
 
-build/gds/%.gds: cells/$$*/$$*.rb tech/template.rb dais/layout.py
+build/gds/%.gds: cells/$$*/$$*.rb tech/template.rb tech/cell.rb dais/layout.py
 	$(PYTHON) -m dais.layout $*
 
 lef: $(LEF)

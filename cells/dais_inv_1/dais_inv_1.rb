@@ -67,29 +67,8 @@ VIA_Y       = VDD_TRACK_Y - 0.095
 # ----------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------
-LAYOUT = RBA::Layout.new
-LAYOUT.dbu = DBU
-LAYOUT.technology_name = "sg13g2"
-TOP = LAYOUT.create_cell("dais_inv_1")
-
-LAYER = {}
-LAYERS.each { |name, (number, datatype)| LAYER[name] = LAYOUT.layer(number, datatype) }
-
-def draw(name, x1, y1, x2, y2)
-  x1, x2 = [x1, x2].minmax
-  y1, y2 = [y1, y2].minmax
-  TOP.shapes(LAYER[name]).insert(RBA::DBox.new(x1, y1, x2, y2))
-end
-
-def label(name, text, x, y)
-  TOP.shapes(LAYER[name]).insert(RBA::DText.new(text, RBA::DTrans.new(x, y)))
-end
-
-def port(metal, text, x1, y1, x2, y2)
-  draw(metal, x1, y1, x2, y2)
-  draw("#{metal}_pin", x1, y1, x2, y2)
-  label("#{metal}_text", text, (x1 + x2) / 2, (y1 + y2) / 2)
-end
+CELL_NAME = "dais_inv_1"
+load File.join($root, "tech", "cell.rb")
 
 CONT   = 0.16
 M1_W   = 0.16

@@ -29,27 +29,8 @@ NWELL_ENCLOSE  = 0.24      # NWell enclosure of the ntap (NW.e)
 # ----------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------
-LAYOUT = RBA::Layout.new
-LAYOUT.dbu = DBU
-LAYOUT.technology_name = "sg13g2"
-TOP = LAYOUT.create_cell("dais_tap")
-
-LAYER = {}
-LAYERS.each { |name, (number, datatype)| LAYER[name] = LAYOUT.layer(number, datatype) }
-
-def draw(name, x1, y1, x2, y2)
-  TOP.shapes(LAYER[name]).insert(RBA::DBox.new(x1, y1, x2, y2))
-end
-
-def label(name, text, x, y)
-  TOP.shapes(LAYER[name]).insert(RBA::DText.new(text, RBA::DTrans.new(x, y)))
-end
-
-def port(metal, text, x1, y1, x2, y2)
-  draw(metal, x1, y1, x2, y2)
-  draw("#{metal}_pin", x1, y1, x2, y2)
-  label("#{metal}_text", text, (x1 + x2) / 2, (y1 + y2) / 2)
-end
+CELL_NAME = "dais_tap"
+load File.join($root, "tech", "cell.rb")
 
 # Tie Activ centred on a rail at height y. Its contacts sit on the inner
 # site edges, as in every row cell, so cells of the rows above and below

@@ -25,7 +25,7 @@ The tests are set up and run by:
 
 ## 3 Tools
 
-The project needs the following tools on the machine, which tools/setup.sh checks for but does not install: KLayout with its Python module, ngspice, Magic, Netgen, the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`. The Python packages are listed in requirements.txt and installed by tools/setup.sh.
+The project needs the following tools on the machine, which tools/setup.sh checks for but does not install: KLayout with its Python module, ngspice, Magic, Netgen, Icarus Verilog, Ruby, the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`. The Python packages are listed in requirements.txt and installed by tools/setup.sh.
 
 `signoff run signoff/dais.toml` is the sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed with their reasons in signoff/pending, and it is not signed off. A row whose reason starts with 'tool:' marks a place where the sign-off command cannot serve the design, and names the project's own check that stands in.
 
@@ -35,9 +35,9 @@ The repository is laid out as follows.
 
 | folder | contents |
 |---|---|
-| tech/ | template constants, the Ruby file generated from them, the site LEF |
+| tech/ | template constants, the Ruby file generated from them, the shared layout helpers, the site LEF |
 | cells/NAME/ | schematic (CDL), layout macro (KLayout Ruby) and datasheet source of each cell |
-| dais/ | Python package with the layout driver, the LEF writer, the stress analysis and the schematic sweep |
+| dais/ | Python package with the layout driver, the LEF writer, the Verilog writer, the stress analysis and the schematic sweep |
 | benches/ | ngspice decks and bench drivers |
 | signoff/ | sign-off configurations, the locked limits file and the pending list |
 | lef/, verilog/ | committed views, each with a header naming its generator |

@@ -8,7 +8,7 @@ Design review of dais-stack
 1 Findings
 ----------
 
-The design of the library was reviewed for failures in ordinary operation, at its limits and mode changes, and against its budgets. Each finding below is named by its row identifier, and the table gives the failing case, the severity, the change that was made in the design (or the reason that none was made) and the test or run that must show the case to be handled. A row whose test is not written yet says so, and its test stands as a row of signoff/pending until it exists.
+The findings R1 to R11 come from the design review of the plan, which looked for failures in ordinary operation, at the limits and mode changes, and against the budgets. Each finding below is named by its row identifier, and the table gives the failing case, the severity, the change that was made in the design (or the reason that none was made) and the test or run that must show the case to be handled. A row whose test is not written yet says so, and its test stands as a row of signoff/pending until it exists.
 
 .. list-table::
    :header-rows: 1

@@ -26,14 +26,14 @@ The cell is four sites wide (1.92 um by 12.60 um, 24.19 um²). Every tie shape k
 
 ## 4 Sign-off
 
-The table below gives the result of `signoff run signoff/dais.toml --only drc,lvs,pex,lef,abutment,original -v` for dais_tap, run on 2026-12-22.
+The table below gives the result of `signoff run signoff/dais.toml` for dais_tap, run by .ci/run on a clean clone on 2026-12-22.
 
 | check | result |
 |---|---|
 | drc | no violation in the kit's KLayout deck |
-| abutment | no violation on 3 junctions in 4 rows |
+| abutment | no violation on 10 junctions in 6 rows, beside dais_inv_1 and itself |
 | lvs | 0 devices and 3 ports match |
-| pex | 0.22 fF of wiring |
+| pex | 0.36 fF of wiring |
 | lef | size, site, rails and pins agree |
 | original | not judged, because signoff leaves tap cells out |
 

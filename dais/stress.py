@@ -397,13 +397,15 @@ def analyse(circuit, probes, waves, vdd, settled_times=()):
     if missing:
         raise StressError(f"no probe for nets {', '.join(missing)}")
     voltages = {net: waves.voltage(probes[net]) for net in circuit.nets()}
+    pair_waves = [{pair: _pair_wave(device, pair, voltages) for pair in PAIRS}
+                  for device in circuit.devices]
 
     transient = {}
     for pair in PAIRS:
         limit = limits.pair(pair)
         worst = None
-        for device in circuit.devices:
-            wave = _pair_wave(device, pair, voltages)
+        for device, waves_of_device in zip(circuit.devices, pair_waves):
+            wave = waves_of_device[pair]
             index = int(numpy.argmax(wave))
             peak = float(wave[index])
             if worst is None or limit - peak < worst.headroom:
@@ -416,9 +418,9 @@ def analyse(circuit, probes, waves, vdd, settled_times=()):
         if moment < time[0] or moment > time[-1]:
             raise StressError(f"settled time {moment} lies outside the data ({time[0]} to {time[-1]})")
         index = int(numpy.searchsorted(time, moment, side="right")) - 1
-        for device in circuit.devices:
+        for device, waves_of_device in zip(circuit.devices, pair_waves):
             for pair in PAIRS:
-                value = float(_pair_wave(device, pair, voltages)[index])
+                value = float(waves_of_device[pair][index])
                 if settled is None or limits.settled - value < settled.headroom:
                     settled = Finding("settled", limits.settled - value, value,
                                       limits.settled, device.name, pair,

@@ -8,16 +8,20 @@ waveforms are the node voltages that ngspice wrote at its accepted time
 points, so a peak is never an interpolated value.
 """
 
-import re
-import struct
-from dataclasses import dataclass, field
-from pathlib import Path
+from dataclasses import dataclass
 
 import numpy
 
+from dais.raw import RawError
+from dais.spice import NetlistError
+
 
 class StressError(Exception):
-    """A netlist, waveform or limit that the analysis cannot use."""
+    """A probe, time or limit that the analysis cannot use."""
+
+
+# Every input failure of the analysis, whichever reader found it
+FAILURES = (StressError, RawError, NetlistError)
 
 
 # ----------------------------------------------------------------------
@@ -30,7 +34,6 @@ GATE_CAP        = 1.65      # gate rating of the process specification
 FORWARD_LIMIT   = 0.30      # junction forward bias
 
 PAIRS = ("gs", "gd", "gb", "ds")
-TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "body"}
 
 
 @dataclass(frozen=True)
@@ -53,157 +56,6 @@ class Limits:
 
     def pair(self, pair):
         return self.drain if pair == "ds" else self.gate
-
-
-# ----------------------------------------------------------------------
-# Netlist
-# ----------------------------------------------------------------------
-MODEL_KINDS = {
-    "sg13_lv_nmos": "nmos",
-    "sg13_lv_pmos": "pmos",
-    "sg13_hv_nmos": "nmos",
-    "sg13_hv_pmos": "pmos",
-}
-
-PARAMETER = re.compile(r"^[A-Za-z_][\w.]*=\S+$")
-
-
-@dataclass(frozen=True)
-class Device:
-    name:   str
-    kind:   str
-    drain:  str
-    gate:   str
-    source: str
-    body:   str
-    model:  str
-
-    def net(self, terminal):
-        return getattr(self, TERMINALS[terminal])
-
-
-@dataclass
-class Circuit:
-    name:    str
-    ports:   list
-    devices: list = field(default_factory=list)
-
-    def nets(self):
-        seen = []
-        for device in self.devices:
-            for terminal in "dgsb":
-                net = device.net(terminal)
-                if net not in seen:
-                    seen.append(net)
-        return seen
-
-
-def _logical_lines(text, path):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise StressError(f"{path}:{number}: continuation without a line")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-            continue
-        lines.append((number, line))
-    return lines
-
-
-def _model_kind(model, models):
-    return models.get(model.lower())
-
-
-def _device(number, line, path, models):
-    tokens = line.split()
-    where = f"{path}:{number}"
-    if len(tokens) < 6:
-        raise StressError(f"{where}: MOSFET line has fewer than four nets and a model: {line!r}")
-    name, drain, gate, source, body, model = tokens[:6]
-    kind = _model_kind(model, models)
-    if kind is None:
-        raise StressError(f"{where}: unknown MOSFET model {model!r}")
-    for token in tokens[6:]:
-        if not PARAMETER.match(token):
-            raise StressError(f"{where}: unparsed parameter {token!r}")
-    nets = [drain, gate, source, body]
-    for net in nets:
-        if "=" in net:
-            raise StressError(f"{where}: parameter in place of a net: {line!r}")
-    return Device(name=name.lower(), kind=kind, drain=drain.lower(),
-                  gate=gate.lower(), source=source.lower(), body=body.lower(),
-                  model=model.lower())
-
-
-def read_netlist(path, cell=None, models=MODEL_KINDS):
-    """Return the MOSFETs of one flat subcircuit (or of the whole file)."""
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"netlist {path} does not exist")
-    lines = _logical_lines(path.read_text(), path)
-    models = {key.lower(): value for key, value in models.items()}
-
-    circuits = []
-    current = None
-    top = Circuit(name="", ports=[])
-    for number, line in lines:
-        word = line.split()[0].lower()
-
-        if word == ".subckt":
-            tokens = line.split()
-            if current is not None:
-                raise StressError(f"{path}:{number}: nested .SUBCKT")
-            if len(tokens) < 2:
-                raise StressError(f"{path}:{number}: .SUBCKT without a name")
-            ports = [token.lower() for token in tokens[2:] if "=" not in token]
-            current = Circuit(name=tokens[1].lower(), ports=ports)
-            continue
-        if word == ".ends":
-            if current is None:
-                raise StressError(f"{path}:{number}: .ENDS without .SUBCKT")
-            circuits.append(current)
-            current = None
-            continue
-        if word.startswith("."):
-            continue
-
-        target = current if current is not None else top
-        letter = word[0]
-        if letter == "m":
-            target.devices.append(_device(number, line, path, models))
-        elif letter == "x":
-            tokens = line.split()
-            positional = [token for token in tokens if "=" not in token]
-            if len(positional) == 6 and _model_kind(positional[5], models):
-                target.devices.append(_device(number, line, path, models))
-            else:
-                raise StressError(f"{path}:{number}: subcircuit instance in a netlist that must be flat: {line!r}")
-        elif letter in "rcldvie":
-            continue
-        else:
-            raise StressError(f"{path}:{number}: unparsed line {line!r}")
-
-    if current is not None:
-        raise StressError(f"{path}: .SUBCKT {current.name} has no .ENDS")
-
-    if cell is not None:
-        chosen = [circuit for circuit in circuits if circuit.name == cell.lower()]
-        if not chosen:
-            raise StressError(f"{path}: no subcircuit {cell}")
-        circuit = chosen[0]
-    elif len(circuits) == 1:
-        circuit = circuits[0]
-    elif not circuits:
-        circuit = top
-    else:
-        raise StressError(f"{path}: several subcircuits and no cell named")
-
-    if not circuit.devices:
-        raise StressError(f"{path}: no MOSFET in {circuit.name or 'the top level'}")
-    return circuit
 
 
 # ----------------------------------------------------------------------
@@ -235,97 +87,6 @@ def save_lines(probes, width=6):
     vectors = sorted({vector for vector in probes.values() if vector})
     return [".save " + " ".join(vectors[index:index + width])
             for index in range(0, len(vectors), width)]
-
-
-# ----------------------------------------------------------------------
-# Waveforms
-# ----------------------------------------------------------------------
-@dataclass
-class Waveforms:
-    time:    numpy.ndarray
-    vectors: dict
-
-    def voltage(self, vector):
-        if vector is None:
-            return numpy.zeros_like(self.time)
-        try:
-            return self.vectors[vector.lower()]
-        except KeyError:
-            raise StressError(f"vector {vector} is not in the simulation data") from None
-
-
-def read_raw(path):
-    """Read a real-valued ngspice raw file, binary or ASCII."""
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"raw file {path} does not exist")
-    blob = path.read_bytes()
-
-    header = {}
-    names = []
-    position = 0
-    body_kind = None
-    while position < len(blob):
-        end = blob.find(b"\n", position)
-        if end < 0:
-            raise StressError(f"{path}: header ends without data")
-        line = blob[position:end].decode("latin-1").rstrip("\r")
-        position = end + 1
-        if line.startswith("Binary:") or line.startswith("Values:"):
-            body_kind = line[:-1].lower()
-            break
-        if line.startswith("Variables:"):
-            count = int(header.get("no. variables", "0"))
-            for _ in range(count):
-                end = blob.find(b"\n", position)
-                fields = blob[position:end].decode("latin-1").split()
-                position = end + 1
-                if len(fields) < 2:
-                    raise StressError(f"{path}: unparsed variable line")
-                names.append(fields[1].lower())
-            continue
-        key, _, value = line.partition(":")
-        header[key.strip().lower()] = value.strip()
-
-    if body_kind is None:
-        raise StressError(f"{path}: no data section")
-    if "complex" in header.get("flags", "").lower():
-        raise StressError(f"{path}: complex data is not a transient")
-    count = len(names)
-    points = int(header.get("no. points", "0"))
-    if count < 2 or points < 1:
-        raise StressError(f"{path}: empty data ({count} variables, {points} points)")
-
-    if body_kind == "binary":
-        size = 8 * count * points
-        if len(blob) - position < size:
-            raise StressError(f"{path}: {points} points announced, data is short")
-        table = numpy.frombuffer(blob, dtype="<f8", count=count * points, offset=position)
-        table = table.reshape(points, count)
-    else:
-        tokens = blob[position:].decode("latin-1").split()
-        table = numpy.empty((points, count))
-        cursor = 0
-        try:
-            for row in range(points):
-                if int(tokens[cursor]) != row:
-                    raise StressError(f"{path}: point {row} out of order")
-                cursor += 1
-                for column in range(count):
-                    table[row, column] = float(tokens[cursor].split(",")[0])
-                    cursor += 1
-        except (IndexError, ValueError):
-            raise StressError(f"{path}: ASCII data ends or breaks before point {points}") from None
-
-    if not numpy.all(numpy.isfinite(table)):
-        raise StressError(f"{path}: data holds a value that is not finite")
-    time = table[:, 0].copy()
-    if names[0] != "time":
-        raise StressError(f"{path}: first variable is {names[0]}, not time")
-    if numpy.any(numpy.diff(time) <= 0):
-        raise StressError(f"{path}: time does not increase")
-    vectors = {name: table[:, index].copy() for index, name in enumerate(names)}
-    return Waveforms(time=time, vectors=vectors)
 
 
 # ----------------------------------------------------------------------

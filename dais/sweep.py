@@ -10,14 +10,10 @@ skewed input rails.
 import argparse
 import csv
 import math
-import os
 import re
 import shutil
-import signal
 import string
-import subprocess
 import sys
-import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -25,7 +21,7 @@ from pathlib import Path
 
 import numpy
 
-from dais import stress
+from dais import ngspice, raw, spice, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,7 +32,6 @@ CELL        = "dais_inv_1"
 DECK        = ROOT / "benches" / "inv_sweep" / "inv_sweep.cir"
 NETLIST     = ROOT / "cells" / CELL / f"{CELL}.cdl"
 OUTPUT      = ROOT / "build" / "inv_sweep"
-KIT         = "ihp-sg13g2"
 
 
 @dataclass(frozen=True)
@@ -62,7 +57,6 @@ STEP_RATIO  = 20
 STEP        = min(EDGES) / STEP_RATIO
 SKEW_GRID   = 0.1e-12   # applied skew, rounded up to this
 JOBS        = 1
-TIMEOUT     = 900       # seconds, a run past it fails
 
 # Per corner: every edge against every load pair, then the cell driven by
 # a second dais_inv_1 at both edges and both load extremes, then the
@@ -128,27 +122,6 @@ def skewed_plan(corner, skew):
 # ----------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------
-def kit_root():
-    value = os.environ.get("PDK_ROOT", "")
-    if not value:
-        raise stress.StressError(f"PDK_ROOT is not set, so the {KIT} models cannot be found")
-    root = Path(value)
-    if not (root / KIT / "libs.tech" / "ngspice").is_dir():
-        raise stress.StressError(f"PDK_ROOT {value} holds no {KIT}/libs.tech/ngspice")
-    return root
-
-
-def spice_netlist(source, target):
-    """Copy the CDL with X in front of every MOSFET, since the kit's
-    devices are subcircuits in ngspice."""
-    lines = []
-    for line in Path(source).read_text().splitlines():
-        if line[:1] in ("m", "M"):
-            line = "X" + line
-        lines.append(line)
-    Path(target).write_text("\n".join(lines) + "\n")
-
-
 def dut_connections(run):
     if run.chained:
         return ["chain_low", "chain_high", "yl", "yh", "y", "vdd", "vddh", "vss"]
@@ -212,13 +185,8 @@ def write_deck(run, folder, netlist, circuit):
     if INTERPOLATION.search(deck):
         raise stress.StressError(f"{DECK}: the deck must leave interpolation off")
 
-    folder.mkdir(parents=True, exist_ok=True)
-    spice_netlist(netlist, folder / "dais_inv_1.sp")
-    init = kit_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise stress.StressError(f"{init} does not exist")
-    # The kit's init leaves ngspice on several threads, so the copy pins one.
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    ngspice.prepare(folder)
+    spice.spice_from_cdl(netlist, folder / "dais_inv_1.sp")
     (folder / "deck.cir").write_text(deck)
     return probes
 
@@ -226,38 +194,6 @@ def write_deck(run, folder, netlist, circuit):
 # ----------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------
-def simulate(folder):
-    """Run ngspice once, one thread, and return its CPU seconds."""
-    raw = folder / "out.raw"
-    if raw.exists():
-        raw.unlink()
-    environment = dict(os.environ, PDK_ROOT=str(kit_root()), PDK=KIT, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "-r", "out.raw", "deck.cir"],
-                                   cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   env=environment, start_new_session=True)
-        expired = threading.Event()
-
-        def stop():
-            expired.set()
-            os.killpg(process.pid, signal.SIGKILL)
-
-        timer = threading.Timer(TIMEOUT, stop)
-        timer.start()
-        _, status, usage = os.wait4(process.pid, 0)
-        timer.cancel()
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if expired.is_set():
-        raise stress.StressError(f"{folder.name}: ngspice passed {TIMEOUT} s")
-    if process.returncode != 0:
-        raise stress.StressError(f"{folder.name}: ngspice exit {process.returncode}, see {folder / 'ngspice.log'}")
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
-        if marker in text:
-            raise stress.StressError(f"{folder.name}: ngspice log holds {marker!r}")
-    return usage.ru_utime + usage.ru_stime
-
-
 def check_steps(name, time):
     """Fail a run whose accepted points lie further apart than the step."""
     widest = float(numpy.max(numpy.diff(time)))
@@ -334,8 +270,8 @@ def timing(run, waves, probes):
 def execute(run, netlist, circuit, output):
     folder = output / run.name
     probes = write_deck(run, folder, netlist, circuit)
-    cpu = simulate(folder)
-    waves = stress.read_raw(folder / "out.raw")
+    cpu = ngspice.simulate(folder)
+    waves = raw.read_raw(folder / "out.raw")
     widest = check_steps(run.name, waves.time)
     report = stress.analyse(circuit, probes, waves, CORNERS[run.corner].vdd,
                             settled_times=settled_times(run))
@@ -455,10 +391,10 @@ def main(argv=None):
         raise stress.StressError("ngspice is not on the PATH")
     if arguments.jobs < 1:
         raise stress.StressError(f"--jobs {arguments.jobs} is not a worker count")
-    kit_root()
+    ngspice.kit_root()
 
     corners = arguments.corner or list(CORNERS)
-    circuit = stress.read_netlist(arguments.netlist, CELL)
+    circuit = spice.read_netlist(arguments.netlist, CELL)
     if tuple(circuit.ports) != PORTS:
         raise stress.StressError(f"{CELL} ports are {circuit.ports}, not {list(PORTS)}")
     output = arguments.out.resolve()
@@ -506,5 +442,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except stress.StressError as error:
+    except stress.FAILURES + (ngspice.NgspiceError,) as error:
         sys.exit(f"sweep: {error}")

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from dais import stress
+from dais import raw, spice, stress
 from conftest import CASES
 
 STRESS_CASES = CASES / "stress"
@@ -44,10 +44,10 @@ def cross_case(tmp_path_factory):
 
 @pytest.fixture
 def run_case(raw_cases):
-    def run(netlist, raw, vdd, **options):
-        circuit = stress.read_netlist(STRESS_CASES / netlist)
+    def run(netlist, case, vdd, **options):
+        circuit = spice.read_netlist(STRESS_CASES / netlist)
         probes = stress.probe_names(circuit)
-        waves = stress.read_raw(raw_cases / raw)
+        waves = raw.read_raw(raw_cases / case)
         return stress.analyse(circuit, probes, waves, vdd, **options)
     return run
 
@@ -57,7 +57,7 @@ def test_generator_writes_every_case_once(raw_cases):
     assert written == sorted(make_raw.CASES)
     for name in written:
         if name != "two_garbled":
-            assert stress.read_raw(raw_cases / f"{name}.raw").time.size == 3
+            assert raw.read_raw(raw_cases / f"{name}.raw").time.size == 3
 
 
 def test_generator_rejects_a_short_point():
@@ -146,34 +146,34 @@ def test_ff_drain_source_cap_fails_a_peak_below_vdd_plus_margin(run_case):
     assert not report.passed()
 
 
-@pytest.mark.parametrize("raw, headroom, passes", [
+@pytest.mark.parametrize("case, headroom, passes", [
     ("one_gate_inside.raw", 0.005, True),
     ("one_gate_past.raw", -0.005, False),
 ])
-def test_ff_gate_pair_at_its_limit(raw, headroom, passes, run_case):
-    report = run_case("one.cdl", raw, FF_VDD)
+def test_ff_gate_pair_at_its_limit(case, headroom, passes, run_case):
+    report = run_case("one.cdl", case, FF_VDD)
     assert report.transient["gs"].headroom == pytest.approx(headroom)
     assert report.transient["ds"].headroom > 0
     assert report.passed() is passes
 
 
-@pytest.mark.parametrize("raw, headroom, passes", [
+@pytest.mark.parametrize("case, headroom, passes", [
     ("one_settled_inside.raw", 0.005, True),
     ("one_settled_past.raw", -0.005, False),
 ])
-def test_ff_settled_pair_at_its_limit(raw, headroom, passes, run_case):
-    report = run_case("one.cdl", raw, FF_VDD, settled_times=(1e-12, 2e-12))
+def test_ff_settled_pair_at_its_limit(case, headroom, passes, run_case):
+    report = run_case("one.cdl", case, FF_VDD, settled_times=(1e-12, 2e-12))
     assert report.settled.headroom == pytest.approx(headroom)
     assert report.worst_transient().headroom > 0
     assert report.passed() is passes
 
 
-@pytest.mark.parametrize("raw, headroom, passes", [
+@pytest.mark.parametrize("case, headroom, passes", [
     ("one_forward_inside.raw", 0.005, True),
     ("one_forward_past.raw", -0.005, False),
 ])
-def test_forward_bias_at_its_limit(raw, headroom, passes, run_case):
-    report = run_case("one.cdl", raw, FF_VDD)
+def test_forward_bias_at_its_limit(case, headroom, passes, run_case):
+    report = run_case("one.cdl", case, FF_VDD)
     assert (report.forward.device, report.forward.pair) == ("ma", "bd")
     assert report.forward.headroom == pytest.approx(headroom)
     assert report.passed() is passes
@@ -194,12 +194,12 @@ def test_settled_sample_past_its_limit_fails(run_case):
 # Worst device in both orders
 # ----------------------------------------------------------------------
 @pytest.mark.parametrize("netlist", ["two.cdl", "two_swapped.cdl"])
-@pytest.mark.parametrize("raw, device, peak, moment", [
+@pytest.mark.parametrize("case, device, peak, moment", [
     ("two_b_worse.raw", "mb", 1.45, 2e-12),
     ("two_a_worse.raw", "ma", 1.45, 1e-12),
 ])
-def test_worst_device_does_not_depend_on_order(netlist, raw, device, peak, moment, run_case):
-    report = run_case(netlist, raw, FF_VDD)
+def test_worst_device_does_not_depend_on_order(netlist, case, device, peak, moment, run_case):
+    report = run_case(netlist, case, FF_VDD)
     finding = report.transient["ds"]
     assert finding.device == device
     assert finding.peak == pytest.approx(peak)
@@ -210,53 +210,53 @@ def test_worst_device_does_not_depend_on_order(netlist, raw, device, peak, momen
 # Inputs that must fail
 # ----------------------------------------------------------------------
 def test_missing_raw_file_fails(tmp_path):
-    with pytest.raises(stress.StressError, match="does not exist"):
-        stress.read_raw(tmp_path / "absent.raw")
+    with pytest.raises(raw.RawError, match="does not exist"):
+        raw.read_raw(tmp_path / "absent.raw")
 
 
 def test_truncated_binary_raw_fails(tmp_path, cross_case):
     blob = (cross_case / "cross.raw").read_bytes()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(blob[:len(blob) - 100])
-    with pytest.raises(stress.StressError, match="data is short"):
-        stress.read_raw(cut)
+    with pytest.raises(raw.RawError, match="data is short"):
+        raw.read_raw(cut)
 
 
 def test_truncated_ascii_raw_fails(tmp_path, raw_cases):
     text = (raw_cases / "two_a_worse.raw").read_text()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[:text.rindex(" 2\t")])
-    with pytest.raises(stress.StressError, match="ends or breaks before point 3"):
-        stress.read_raw(cut)
+    with pytest.raises(raw.RawError, match="ends or breaks before point 3"):
+        raw.read_raw(cut)
 
 
 def test_raw_without_data_section_fails(tmp_path, raw_cases):
     text = (raw_cases / "two_a_worse.raw").read_text()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[:text.index("Values:")])
-    with pytest.raises(stress.StressError, match="no data section"):
-        stress.read_raw(cut)
+    with pytest.raises(raw.RawError, match="no data section"):
+        raw.read_raw(cut)
 
 
 def test_garbled_raw_value_fails(raw_cases):
-    with pytest.raises(stress.StressError, match="ends or breaks before point 3"):
-        stress.read_raw(raw_cases / "two_garbled.raw")
+    with pytest.raises(raw.RawError, match="ends or breaks before point 3"):
+        raw.read_raw(raw_cases / "two_garbled.raw")
 
 
 def test_unparsed_netlist_line_fails():
-    with pytest.raises(stress.StressError, match=r"garbled\.cdl:6: unparsed line 'QB"):
-        stress.read_netlist(STRESS_CASES / "garbled.cdl")
+    with pytest.raises(spice.NetlistError, match=r"garbled\.cdl:6: unparsed line 'QB"):
+        spice.read_netlist(STRESS_CASES / "garbled.cdl")
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(stress.StressError, match="does not exist"):
-        stress.read_netlist(tmp_path / "absent.cdl")
+    with pytest.raises(spice.NetlistError, match="does not exist"):
+        spice.read_netlist(tmp_path / "absent.cdl")
 
 
 def test_vector_missing_from_raw_fails(raw_cases):
-    circuit = stress.read_netlist(STRESS_CASES / "two.cdl")
-    waves = stress.read_raw(raw_cases / "one_inside.raw")
-    with pytest.raises(stress.StressError, match="not in the simulation data"):
+    circuit = spice.read_netlist(STRESS_CASES / "two.cdl")
+    waves = raw.read_raw(raw_cases / "one_inside.raw")
+    with pytest.raises(raw.RawError, match="not in the simulation data"):
         stress.analyse(circuit, stress.probe_names(circuit), waves, FF_VDD)
 
 
@@ -282,9 +282,9 @@ def printed_table(path):
 
 @pytest.mark.parametrize("pair", stress.PAIRS)
 def test_pair_agrees_with_printed_node_voltages(pair, cross_case):
-    circuit = stress.read_netlist(STRESS_CASES / "cross.cdl")
+    circuit = spice.read_netlist(STRESS_CASES / "cross.cdl")
     probes = stress.probe_names(circuit)
-    waves = stress.read_raw(cross_case / "cross.raw")
+    waves = raw.read_raw(cross_case / "cross.raw")
     finding = stress.analyse(circuit, probes, waves, 1.20).transient[pair]
 
     rows = printed_table(cross_case / "cross.print")

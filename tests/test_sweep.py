@@ -6,7 +6,7 @@ import re
 import numpy
 import pytest
 
-from dais import stress, sweep
+from dais import ngspice, raw, spice, stress, sweep
 from conftest import CASES
 from test_stress import raw_cases  # noqa: F401 (session fixture)
 
@@ -78,7 +78,7 @@ def test_timeline_delays_the_late_rail(skew):
 # ----------------------------------------------------------------------
 def test_chained_deck_saves_every_device_net(tmp_path, pdk_root, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(pdk_root))
-    circuit = stress.read_netlist(sweep.NETLIST, sweep.CELL)
+    circuit = spice.read_netlist(sweep.NETLIST, sweep.CELL)
     run = sweep.Run("case", "ff", "chained", 20e-12, 1e-15, 10e-15)
     probes = sweep.write_deck(run, tmp_path, sweep.NETLIST, circuit)
     deck = (tmp_path / "deck.cir").read_text()
@@ -100,17 +100,17 @@ def test_chained_deck_saves_every_device_net(tmp_path, pdk_root, monkeypatch):
 
 def test_deck_without_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    circuit = stress.read_netlist(sweep.NETLIST, sweep.CELL)
+    circuit = spice.read_netlist(sweep.NETLIST, sweep.CELL)
     run = sweep.Run("case", "tt", "swept", 20e-12, 1e-15, 1e-15)
-    with pytest.raises(stress.StressError, match="PDK_ROOT is not set"):
+    with pytest.raises(ngspice.NgspiceError, match="PDK_ROOT is not set"):
         sweep.write_deck(run, tmp_path, sweep.NETLIST, circuit)
 
 
 def test_deck_with_a_wrong_kit_root_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    circuit = stress.read_netlist(sweep.NETLIST, sweep.CELL)
+    circuit = spice.read_netlist(sweep.NETLIST, sweep.CELL)
     run = sweep.Run("case", "tt", "swept", 20e-12, 1e-15, 1e-15)
-    with pytest.raises(stress.StressError, match="holds no ihp-sg13g2"):
+    with pytest.raises(ngspice.NgspiceError, match="holds no ihp-sg13g2"):
         sweep.write_deck(run, tmp_path / "run", sweep.NETLIST, circuit)
 
 
@@ -128,7 +128,7 @@ def test_deck_with_interpolation_fails(tmp_path, pdk_root, monkeypatch):
     template.write_text(sweep.DECK.read_text().replace(".options reltol=1e-4",
                                                        ".options reltol=1e-4 interp"))
     monkeypatch.setattr(sweep, "DECK", template)
-    circuit = stress.read_netlist(sweep.NETLIST, sweep.CELL)
+    circuit = spice.read_netlist(sweep.NETLIST, sweep.CELL)
     run = sweep.Run("case", "tt", "swept", 20e-12, 1e-15, 1e-15)
     with pytest.raises(stress.StressError, match="interpolation"):
         sweep.write_deck(run, tmp_path / "run", sweep.NETLIST, circuit)
@@ -175,9 +175,9 @@ def test_worst_skew_without_chained_runs_fails():
 # ----------------------------------------------------------------------
 # Corner summary
 # ----------------------------------------------------------------------
-def summary_item(folder, raw, name):
-    circuit = stress.read_netlist(STRESS_CASES / "one.cdl")
-    waves = stress.read_raw(folder / raw)
+def summary_item(folder, case, name):
+    circuit = spice.read_netlist(STRESS_CASES / "one.cdl")
+    waves = raw.read_raw(folder / case)
     report = stress.analyse(circuit, stress.probe_names(circuit), waves, 1.08,
                             settled_times=(2e-12,))
     edge = {"sequencing": 1e-10, "skew": 0.0, "delay": 2e-10,

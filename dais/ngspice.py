@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------
+# ngspice.py  One-thread ngspice runs in their own folders
+# ----------------------------------------------------------------------
+"""Run folders with the kit's .spiceinit, and batch runs of one deck."""
+
+import os
+import signal
+import subprocess
+import threading
+from pathlib import Path
+
+KIT      = "ihp-sg13g2"
+TIMEOUT  = 900      # seconds, a run past it fails
+MARKERS  = ("Error", "error:", "Timestep too small", "singular matrix")
+
+
+class NgspiceError(Exception):
+    """A run that did not finish cleanly."""
+
+
+def kit_root():
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        raise NgspiceError(f"PDK_ROOT is not set, so the {KIT} models cannot be found")
+    root = Path(value)
+    if not (root / KIT / "libs.tech" / "ngspice").is_dir():
+        raise NgspiceError(f"PDK_ROOT {value} holds no {KIT}/libs.tech/ngspice")
+    return root
+
+
+def prepare(folder):
+    """Create a run folder holding the kit's .spiceinit."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = kit_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise NgspiceError(f"{init} does not exist")
+    # The kit's init leaves ngspice on several threads, so the copy pins one.
+    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    return folder
+
+
+def simulate(folder, deck="deck.cir", raw="out.raw", timeout=TIMEOUT):
+    """Run ngspice once on one thread and return its CPU seconds."""
+    folder = Path(folder)
+    if raw is not None and (folder / raw).exists():
+        (folder / raw).unlink()
+    arguments = ["ngspice", "-b"] + (["-r", raw] if raw is not None else []) + [deck]
+    environment = dict(os.environ, PDK_ROOT=str(kit_root()), PDK=KIT, OMP_NUM_THREADS="1")
+    log_path = folder / "ngspice.log"
+    with open(log_path, "w") as log:
+        try:
+            process = subprocess.Popen(arguments, cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, env=environment,
+                                       start_new_session=True)
+        except FileNotFoundError:
+            raise NgspiceError("ngspice is not on the PATH") from None
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            os.killpg(process.pid, signal.SIGKILL)
+
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        _, status, usage = os.wait4(process.pid, 0)
+        timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise NgspiceError(f"{folder.name}: ngspice passed {timeout} s")
+    if process.returncode != 0:
+        raise NgspiceError(f"{folder.name}: ngspice exit {process.returncode}, see {log_path}")
+    text = log_path.read_text(errors="replace")
+    for marker in MARKERS:
+        if marker in text:
+            raise NgspiceError(f"{folder.name}: ngspice log holds {marker!r}, see {log_path}")
+    if raw is not None and not (folder / raw).is_file():
+        raise NgspiceError(f"{folder.name}: ngspice wrote no {raw}")
+    return usage.ru_utime + usage.ru_stime

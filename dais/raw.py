@@ -27,6 +27,14 @@ class Waveforms:
             raise RawError(f"vector {vector} is not in the simulation data") from None
 
 
+def _count(header, key, path):
+    text = header.get(key, "0")
+    try:
+        return int(text)
+    except ValueError:
+        raise RawError(f"{path}: header field {key!r} is {text!r}, not a count") from None
+
+
 def read_raw(path):
     """Read a real-valued ngspice raw file, binary or ASCII."""
     path = Path(path)
@@ -48,7 +56,7 @@ def read_raw(path):
             body_kind = line[:-1].lower()
             break
         if line.startswith("Variables:"):
-            count = int(header.get("no. variables", "0"))
+            count = _count(header, "no. variables", path)
             for _ in range(count):
                 end = blob.find(b"\n", position)
                 fields = blob[position:end].decode("latin-1").split()
@@ -65,7 +73,7 @@ def read_raw(path):
     if "complex" in header.get("flags", "").lower():
         raise RawError(f"{path}: complex data is not a transient")
     count = len(names)
-    points = int(header.get("no. points", "0"))
+    points = _count(header, "no. points", path)
     if count < 2 or points < 1:
         raise RawError(f"{path}: empty data ({count} variables, {points} points)")
 

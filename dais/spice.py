@@ -83,8 +83,9 @@ def _model_kind(model, models):
 def _device(number, line, path, models):
     tokens = line.split()
     where = f"{path}:{number}"
-    if len(tokens) < 6:
-        raise NetlistError(f"{where}: MOSFET line has fewer than four nets and a model: {line!r}")
+    positional = [token for token in tokens if "=" not in token]
+    if len(positional) < 6 or any("=" in token for token in tokens[:6]):
+        raise NetlistError(f"{where}: MOSFET line needs four nets and a model before its parameters: {line!r}")
     name, drain, gate, source, body, model = tokens[:6]
     kind = _model_kind(model, models)
     if kind is None:
@@ -92,10 +93,6 @@ def _device(number, line, path, models):
     for token in tokens[6:]:
         if not PARAMETER.match(token):
             raise NetlistError(f"{where}: unparsed parameter {token!r}")
-    nets = [drain, gate, source, body]
-    for net in nets:
-        if "=" in net:
-            raise NetlistError(f"{where}: parameter in place of a net: {line!r}")
     return Device(name=name.lower(), kind=kind, drain=drain.lower(),
                   gate=gate.lower(), source=source.lower(), body=body.lower(),
                   model=model.lower())

@@ -92,6 +92,14 @@ def save_lines(probes, width=6):
 # ----------------------------------------------------------------------
 # Analysis
 # ----------------------------------------------------------------------
+def check_steps(name, time, step):
+    """Fail a run whose accepted points lie further apart than the step."""
+    widest = float(numpy.max(numpy.diff(time)))
+    if widest > step * (1 + 1e-6):
+        raise StressError(f"{name}: time points {widest * 1e12:.3f} ps apart, above the {step * 1e12:.3f} ps step")
+    return widest
+
+
 @dataclass
 class Finding:
     check:    str

@@ -192,17 +192,6 @@ def write_deck(run, folder, netlist, circuit):
 
 
 # ----------------------------------------------------------------------
-# Simulation
-# ----------------------------------------------------------------------
-def check_steps(name, time):
-    """Fail a run whose accepted points lie further apart than the step."""
-    widest = float(numpy.max(numpy.diff(time)))
-    if widest > STEP * (1 + 1e-6):
-        raise stress.StressError(f"{name}: time points {widest * 1e12:.3f} ps apart, above the {STEP * 1e12:.3f} ps step")
-    return widest
-
-
-# ----------------------------------------------------------------------
 # Timing
 # ----------------------------------------------------------------------
 def crossing(time, wave, level, after):
@@ -272,7 +261,7 @@ def execute(run, netlist, circuit, output):
     probes = write_deck(run, folder, netlist, circuit)
     cpu = ngspice.simulate(folder)
     waves = raw.read_raw(folder / "out.raw")
-    widest = check_steps(run.name, waves.time)
+    widest = stress.check_steps(run.name, waves.time, STEP)
     report = stress.analyse(circuit, probes, waves, CORNERS[run.corner].vdd,
                             settled_times=settled_times(run))
     edges = timing(run, waves, probes)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import importlib.util
 import re
+import struct
 
 import pytest
 
@@ -13,6 +14,9 @@ STRESS_CASES = CASES / "stress"
 
 SS_VDD = 1.08
 FF_VDD = 1.32
+
+UNREADABLE = {"two_garbled", "two_time_repeats", "two_time_reverses",
+              "two_nan", "two_infinite"}
 
 
 # ----------------------------------------------------------------------
@@ -56,7 +60,7 @@ def test_generator_writes_every_case_once(raw_cases):
     written = sorted(path.stem for path in raw_cases.glob("*.raw"))
     assert written == sorted(make_raw.CASES)
     for name in written:
-        if name != "two_garbled":
+        if name not in UNREADABLE:
             assert raw.read_raw(raw_cases / f"{name}.raw").time.size == 3
 
 
@@ -157,6 +161,22 @@ def test_ff_gate_pair_at_its_limit(case, headroom, passes, run_case):
     assert report.passed() is passes
 
 
+@pytest.mark.parametrize("pair, case, headroom, passes", [
+    ("gd", "four_gd_inside.raw", 0.005, True),
+    ("gd", "four_gd_past.raw", -0.005, False),
+    ("gb", "four_gb_inside.raw", 0.005, True),
+    ("gb", "four_gb_past.raw", -0.005, False),
+])
+def test_ss_gate_drain_and_gate_body_at_their_limit(pair, case, headroom, passes, run_case):
+    report = run_case("four.cdl", case, SS_VDD)
+    finding = report.transient[pair]
+    assert finding.limit == pytest.approx(1.38)
+    assert finding.headroom == pytest.approx(headroom)
+    assert (finding.device, finding.time) == ("ma", pytest.approx(1e-12))
+    assert report.worst_transient().pair == pair
+    assert report.passed() is passes
+
+
 @pytest.mark.parametrize("case, headroom, passes", [
     ("one_settled_inside.raw", 0.005, True),
     ("one_settled_past.raw", -0.005, False),
@@ -206,6 +226,18 @@ def test_worst_device_does_not_depend_on_order(netlist, case, device, peak, mome
     assert finding.time == pytest.approx(moment)
 
 
+@pytest.mark.parametrize("netlist", ["two.cdl", "two_swapped.cdl"])
+@pytest.mark.parametrize("case, device, moment", [
+    ("two_b_forward.raw", "mb", 2e-12),
+    ("two_a_forward.raw", "ma", 1e-12),
+])
+def test_worst_forward_bias_does_not_depend_on_order(netlist, case, device, moment, run_case):
+    forward = run_case(netlist, case, FF_VDD).forward
+    assert (forward.device, forward.pair) == (device, "bd")
+    assert forward.peak == pytest.approx(0.25)
+    assert forward.time == pytest.approx(moment)
+
+
 # ----------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------
@@ -243,9 +275,70 @@ def test_garbled_raw_value_fails(raw_cases):
         raw.read_raw(raw_cases / "two_garbled.raw")
 
 
+@pytest.mark.parametrize("case", ["two_time_repeats.raw", "two_time_reverses.raw"])
+def test_raw_time_that_does_not_increase_fails(case, raw_cases):
+    with pytest.raises(raw.RawError, match="time does not increase"):
+        raw.read_raw(raw_cases / case)
+
+
+@pytest.mark.parametrize("case", ["two_nan.raw", "two_infinite.raw"])
+def test_non_finite_raw_value_fails(case, raw_cases):
+    with pytest.raises(raw.RawError, match="value that is not finite"):
+        raw.read_raw(raw_cases / case)
+
+
+def patch_binary(source, target, row, column, value):
+    """Copy a binary raw file with one value of its table replaced."""
+    blob = bytearray(source.read_bytes())
+    start = blob.index(b"Binary:\n") + len(b"Binary:\n")
+    count = len(raw.read_raw(source).vectors)
+    offset = start + 8 * (row * count + column)
+    blob[offset:offset + 8] = struct.pack("<d", value)
+    target.write_bytes(bytes(blob))
+
+
+def test_non_finite_binary_value_fails(tmp_path, cross_case):
+    patched = tmp_path / "nan.raw"
+    patch_binary(cross_case / "cross.raw", patched, 5, 1, float("nan"))
+    with pytest.raises(raw.RawError, match="value that is not finite"):
+        raw.read_raw(patched)
+
+
+def test_binary_time_that_does_not_increase_fails(tmp_path, cross_case):
+    source = cross_case / "cross.raw"
+    patched = tmp_path / "repeat.raw"
+    patch_binary(source, patched, 5, 0, float(raw.read_raw(source).time[4]))
+    with pytest.raises(raw.RawError, match="time does not increase"):
+        raw.read_raw(patched)
+
+
+@pytest.mark.parametrize("field", ["No. Variables", "No. Points"])
+def test_garbled_raw_header_count_fails(field, tmp_path, raw_cases):
+    text = (raw_cases / "two_a_worse.raw").read_text()
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(re.sub(rf"^{field}: \d+$", f"{field}: four", text, flags=re.MULTILINE))
+    with pytest.raises(raw.RawError, match="not a count"):
+        raw.read_raw(garbled)
+
+
 def test_unparsed_netlist_line_fails():
     with pytest.raises(spice.NetlistError, match=r"garbled\.cdl:6: unparsed line 'QB"):
         spice.read_netlist(STRESS_CASES / "garbled.cdl")
+
+
+def test_mosfet_line_without_its_body_net_fails():
+    with pytest.raises(spice.NetlistError, match=r"missing_terminal\.cdl:5: "):
+        spice.read_netlist(STRESS_CASES / "missing_terminal.cdl")
+
+
+def test_mosfet_line_without_its_body_net_names_the_nets():
+    with pytest.raises(spice.NetlistError, match="needs four nets and a model"):
+        spice.read_netlist(STRESS_CASES / "missing_terminal.cdl")
+
+
+def test_unknown_mosfet_model_fails():
+    with pytest.raises(spice.NetlistError, match=r"unknown_model\.cdl:5: unknown MOSFET model 'nch'"):
+        spice.read_netlist(STRESS_CASES / "unknown_model.cdl")
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -139,13 +139,13 @@ def test_deck_with_interpolation_fails(tmp_path, pdk_root, monkeypatch):
 # ----------------------------------------------------------------------
 def test_points_one_step_apart_pass():
     time = numpy.arange(0, 101) * sweep.STEP
-    assert sweep.check_steps("case", time) == pytest.approx(sweep.STEP)
+    assert stress.check_steps("case", time, sweep.STEP) == pytest.approx(sweep.STEP)
 
 
 def test_points_just_over_a_step_apart_fail():
     time = numpy.array([0.0, sweep.STEP, 2.01 * sweep.STEP])
     with pytest.raises(stress.StressError, match="above the 1.000 ps step"):
-        sweep.check_steps("case", time)
+        stress.check_steps("case", time, sweep.STEP)
 
 
 def test_ramp_of_a_linear_edge_is_its_length():

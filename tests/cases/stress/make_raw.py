@@ -24,9 +24,10 @@ TIMEOUT = 120   # seconds for one ngspice run of cross.cir
 # ----------------------------------------------------------------------
 # Each case is a title, the vectors after time, and its points as
 # (time, value, ...). The one.cdl cases carry v(d) and v(g), the two.cdl
-# cases v(da), v(db) and v(g).
-ONE = ("v(d)", "v(g)")
-TWO = ("v(da)", "v(db)", "v(g)")
+# cases v(da), v(db) and v(g), the four.cdl cases v(d), v(g), v(s) and v(b).
+ONE  = ("v(d)", "v(g)")
+TWO  = ("v(da)", "v(db)", "v(g)")
+FOUR = ("v(d)", "v(g)", "v(s)", "v(b)")
 
 CASES = {
     "one_inside": ("ss drain-source 5 mV inside the limit", ONE, [
@@ -77,6 +78,46 @@ CASES = {
         ("0",     "0",      "0",     "0"),
         ("1e-12", "1.40",   "0.30",  "0"),
         ("2e-12", "0.20",   "1.4x5", "0")]),
+    "two_a_forward": ("MA drain forward bias above MB", TWO, [
+        ("0",     "0",      "0",     "0"),
+        ("1e-12", "-0.25",  "0",     "0"),
+        ("2e-12", "0",      "-0.20", "0")]),
+    "two_b_forward": ("MB drain forward bias above MA", TWO, [
+        ("0",     "0",      "0",     "0"),
+        ("1e-12", "-0.20",  "0",     "0"),
+        ("2e-12", "0",      "-0.25", "0")]),
+    "two_time_repeats": ("time repeats at point 2", TWO, [
+        ("0",     "0",      "0",     "0"),
+        ("1e-12", "1.40",   "0.30",  "0"),
+        ("1e-12", "0.20",   "1.45",  "0")]),
+    "two_time_reverses": ("time steps back at point 2", TWO, [
+        ("0",     "0",      "0",     "0"),
+        ("2e-12", "1.40",   "0.30",  "0"),
+        ("1e-12", "0.20",   "1.45",  "0")]),
+    "two_nan": ("MB drain not a number at point 2", TWO, [
+        ("0",     "0",      "0",     "0"),
+        ("1e-12", "1.40",   "0.30",  "0"),
+        ("2e-12", "0.20",   "nan",   "0")]),
+    "two_infinite": ("MB drain infinite at point 2", TWO, [
+        ("0",     "0",      "0",     "0"),
+        ("1e-12", "1.40",   "0.30",  "0"),
+        ("2e-12", "0.20",   "inf",   "0")]),
+    "four_gd_inside": ("ss gate-drain 5 mV inside the limit", FOUR, [
+        ("0",     "0",      "0",     "0",    "0"),
+        ("1e-12", "1.375",  "0",     "0.70", "0"),
+        ("2e-12", "0.1",    "0",     "0",    "0")]),
+    "four_gd_past": ("ss gate-drain 5 mV past the limit", FOUR, [
+        ("0",     "0",      "0",     "0",    "0"),
+        ("1e-12", "1.385",  "0",     "0.70", "0"),
+        ("2e-12", "0.1",    "0",     "0",    "0")]),
+    "four_gb_inside": ("ss gate-body 5 mV inside the limit", FOUR, [
+        ("0",     "0",      "0",     "0",    "0"),
+        ("1e-12", "0.70",   "1.375", "0.70", "0"),
+        ("2e-12", "0.1",    "0",     "0",    "0")]),
+    "four_gb_past": ("ss gate-body 5 mV past the limit", FOUR, [
+        ("0",     "0",      "0",     "0",    "0"),
+        ("1e-12", "0.70",   "1.385", "0.70", "0"),
+        ("2e-12", "0.1",    "0",     "0",    "0")]),
 }
 
 

@@ -48,12 +48,12 @@ The findings R1 to R11 come from the design review of the plan, which looked for
      - A cascode with its gate fixed at VDD holds about VDD plus its own gate-source voltage from drain to source as it starts to conduct. With both halves switching together this reached VDD + 0.50 to 0.56 V, and 1.75 to 2.31 V with light rail loads or a large driver, above the 1.5 V maximum drain-source voltage of the kit's lv model file.
      - High
      - One stress margin of 0.30 V above the run's VDD for every terminal pair, capped at 1.50 V from drain to source and 1.65 V across the gate. Every cascode output sequences its halves so that each function device turns on only after the opposite half's source-bias device, and the driver moves the pad to the middle before its function devices turn on.
-     - The stress bench on every extracted cell at both load extremes and both edge extremes, and on the driver for every code. The schematic-level sweep of dais_inv_1 (benches/inv_sweep, doc/inv_sweep.rst) is written, and the spec row chain_stress_headroom judges the cascode and series pairs of an inverter driven by an inverter on the extracted cell. The full stress bench on extracted netlists is not written yet (plan:bench:stress).
+     - The stress bench (dais/stress_bench.py, benches/stress/stress.cir) on the extracted dais_inv_1, at 20 and 300 ps edges against both load extremes, judged by the spec rows stress_headroom, stress_settled and stress_forward of signoff/dais.toml at tt and ss and of signoff/dais_ff.toml at ff. The limits and caps of the analysis are tested at their edges in tests/test_stress.py, and one reported pair is compared with a second ngspice measurement in tests/test_stress_bench.py. The stack-gate fault (tests/faults/stack_gate_vss.patch) is caught by both rows in the faults check. The chained row chain_stress_headroom and the schematic sweep (doc/inv_sweep.rst) remain. The driver cases are not written yet (plan:bench:stress_driver).
    * - R7
      - With the NAND's source-bias PMOS pair drawn in series, node B floats but is lifted by the stack NMOS to about VDD minus a threshold, so the transient peak stays within its limit and a transient-only check passes the fault.
      - High
      - A settled-state limit of VDD + 0.12 V for every pair after a dwell in every static state. The faulty NAND holds 1.50, 1.34 and 1.64 V at tt, ss and ff there.
-     - The series source-bias fault entry, judged by the settled headroom of the stress bench. Not written yet (plan:cell:dais_nand2_1, plan:fault:nand_series_bias).
+     - The settled headroom of the stress bench (spec row stress_settled, 20 ns dwell in every input state), whose limit is tested just inside and just past it in tests/test_stress.py. The series source-bias fault entry that it must catch waits for the NAND (plan:cell:dais_nand2_1, plan:fault:nand_series_bias).
    * - R8
      - If OE rises while the far end still holds the pad at VDDH, the stack NMOS holds 1.70 to 2.07 V for as long as the overlap lasts.
      - High

@@ -21,7 +21,7 @@ The tests are set up and run by:
 
     sh tools/setup.sh && make test
 
-`.ci/run` runs both, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`.ci/run` runs both, then `signoff run` on each configuration in signoff/ (signoff/dais.toml at tt and ss, signoff/dais_ff.toml at ff), and prints signoff/pending.
 
 ## 3 Tools
 
@@ -37,7 +37,7 @@ The repository is laid out as follows.
 |---|---|
 | tech/ | template constants, the Ruby file generated from them, the shared layout helpers, the site LEF |
 | cells/NAME/ | schematic (CDL), layout macro (KLayout Ruby) and datasheet source of each cell |
-| dais/ | Python package with the layout driver, the LEF writer, the Verilog writer, the stress analysis and the schematic sweep |
+| dais/ | Python package with the layout driver, the LEF and Verilog writers, the SPICE and raw readers, the stress analysis, the stress bench and the schematic sweep |
 | benches/ | ngspice decks and bench drivers |
 | signoff/ | sign-off configurations, the locked limits file and the pending list |
 | lef/, verilog/ | committed views, each with a header naming its generator |

@@ -14,6 +14,14 @@ TIMEOUT  = 900      # seconds, a run past it fails
 MARKERS  = ("Error", "error:", "Timestep too small", "singular matrix")
 
 
+# Model sections and conditions of each corner, as signoff writes them
+CORNERS = {
+    "tt": {"models": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt"), "vdd": 1.20, "temperature": 25},
+    "ss": {"models": ("mos_ss", "res_typ", "cap_typ", "hbt_typ", "dio_ss"), "vdd": 1.08, "temperature": 125},
+    "ff": {"models": ("mos_ff", "res_typ", "cap_typ", "hbt_typ", "dio_ff"), "vdd": 1.32, "temperature": -40},
+}
+
+
 class NgspiceError(Exception):
     """A run that did not finish cleanly."""
 
@@ -77,3 +85,28 @@ def simulate(folder, deck="deck.cir", raw="out.raw", timeout=TIMEOUT):
     if raw is not None and not (folder / raw).is_file():
         raise NgspiceError(f"{folder.name}: ngspice wrote no {raw}")
     return usage.ru_utime + usage.ru_stime
+
+
+def corner_header(folder, corner, temperature=None):
+    """Model, temperature and supply lines of a run outside signoff."""
+    if corner not in CORNERS:
+        raise NgspiceError(f"unknown corner {corner!r}")
+    models = kit_root() / KIT / "libs.tech" / "ngspice" / "models"
+    mos, res, cap, hbt, dio = CORNERS[corner]["models"]
+    vdd = CORNERS[corner]["vdd"]
+    if temperature is None:
+        temperature = CORNERS[corner]["temperature"]
+    lines = [f"* {corner}",
+             f".lib {models / 'cornerMOSlv.lib'} {mos}",
+             f".lib {models / 'cornerMOShv.lib'} {mos}",
+             f".lib {models / 'cornerRES.lib'} {res}",
+             f".lib {models / 'cornerCAP.lib'} {cap}",
+             f".lib {models / 'cornerHBT.lib'} {hbt}",
+             f".lib {models / 'cornerDIO.lib'} {dio}",
+             f".temp {temperature}",
+             f".param vdd={vdd}"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path, vdd

@@ -41,15 +41,6 @@ RAMP_STEP    = RAMP / 200
 
 SUPPLIES     = ("vss", "vdd", "vddh")
 
-# Kit model sections of a standalone run, as signoff writes them
-CORNER_MODELS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt"),
-    "ss": ("mos_ss", "res_typ", "cap_typ", "hbt_typ", "dio_ss"),
-    "ff": ("mos_ff", "res_typ", "cap_typ", "hbt_typ", "dio_ff"),
-}
-CORNER_CONDITIONS = {"tt": (1.20, 25), "ss": (1.08, 125), "ff": (1.32, -40)}
-
-
 class BenchError(Exception):
     """A cell or run that the bench cannot drive."""
 
@@ -344,27 +335,6 @@ def write_table(path, results):
 # ----------------------------------------------------------------------
 # Set-up
 # ----------------------------------------------------------------------
-def standalone_header(folder, corner):
-    """Model, temperature and supply lines of a run outside signoff."""
-    if corner not in CORNER_MODELS:
-        raise BenchError(f"unknown corner {corner!r}")
-    models = ngspice.kit_root() / ngspice.KIT / "libs.tech" / "ngspice" / "models"
-    mos, res, cap, hbt, dio = CORNER_MODELS[corner]
-    vdd, temperature = CORNER_CONDITIONS[corner]
-    lines = [f"* {corner}",
-             f".lib {models / 'cornerMOSlv.lib'} {mos}",
-             f".lib {models / 'cornerMOShv.lib'} {mos}",
-             f".lib {models / 'cornerRES.lib'} {res}",
-             f".lib {models / 'cornerCAP.lib'} {cap}",
-             f".lib {models / 'cornerHBT.lib'} {hbt}",
-             f".lib {models / 'cornerDIO.lib'} {dio}",
-             f".temp {temperature}",
-             f".param vdd={vdd}"]
-    path = folder / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path, vdd
-
-
 def arguments_from(argv):
     parser = argparse.ArgumentParser(prog="python3 -m dais.stress_bench")
     parser.add_argument("cell")
@@ -391,7 +361,7 @@ def main(argv=None):
     output.mkdir(parents=True, exist_ok=True)
 
     if arguments.corner:
-        header, vdd = standalone_header(output, arguments.corner)
+        header, vdd = ngspice.corner_header(output, arguments.corner)
     else:
         if arguments.header is None or arguments.vdd is None:
             raise BenchError("no model header and supply (SIGNOFF_HEADER and SIGNOFF_VDD, or --corner)")

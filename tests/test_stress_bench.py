@@ -198,7 +198,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_unknown_corner_fails(tmp_path):
-    with pytest.raises(stress_bench.BenchError, match="unknown corner 'nokit'"):
+    with pytest.raises(ngspice.NgspiceError, match="unknown corner 'nokit'"):
         stress_bench.main(["dais_inv_1", "--netlist", str(INVERTER), "--out", str(tmp_path), "--corner", "nokit"])
 
 
@@ -245,7 +245,7 @@ def test_worst_pair_agrees_with_a_second_ngspice_measurement(tmp_path, pdk_root,
     inputs, outputs = inverter_pins(circuit)
     netlist = tmp_path / "dais_inv_1.spice"
     spice.spice_from_cdl(INVERTER, netlist)
-    header, vdd = stress_bench.standalone_header(tmp_path, "tt")
+    header, vdd = ngspice.corner_header(tmp_path, "tt")
     run = stress_bench.Run("switch_e20_y20_r1", "switch", 20e-12, 20e-15, 1e-15)
     folder = tmp_path / run.name
     outcome = stress_bench.execute(run, folder, "dais_inv_1", circuit, inputs, outputs, header, netlist, vdd)

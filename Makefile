@@ -2,8 +2,10 @@
 # Makefile  Views, tests and sign-off of the dais library
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
-CELLS   := dais_inv_1 dais_tap
-CORNERS := tt ss ff
+CELLS       := dais_inv_1 dais_tap
+CORNERS     := tt ss ff
+LIB_CORNERS := tt ss
+LIB_NAMES   := tt_1p20V_25C ss_1p08V_125C
 
 export PDK_ROOT
 export PDK      := ihp-sg13g2
@@ -11,10 +13,12 @@ export PDK      := ihp-sg13g2
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 VERILOG  := $(CELLS:%=verilog/%.v)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB      := $(LIB_NAMES:%=build/lib/dais_%.lib)
 
 .SECONDEXPANSION:
 
-.PHONY: setup views template gds lef lef-commit verilog sweep test signoff clean
+.PHONY: setup views template gds lef lef-commit extract char liberty lib-commit verilog sweep test signoff clean
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -25,7 +29,7 @@ setup:
 # ----------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------
-views: template gds lef verilog
+views: template gds lef liberty verilog
 
 template: tech/template.rb tech/dais_site.lef
 
@@ -49,9 +53,35 @@ lef-commit: lef
 	mkdir -p lef
 	cp $(LEF) lef/
 
+# ----------------------------------------------------------------------
+# Extraction, characterisation and Liberty
+# ----------------------------------------------------------------------
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/dais.toml $*
+
+char: $(LIB_CORNERS:%=build/char/%/done)
+
+build/char/%/done: $(EXTRACTED) dais/char.py dais/ngspice.py dais/spice.py $(CELLS:%=lef/%.lef)
+	$(PYTHON) -m dais.char $(CELLS) --corner $*
+	touch $@
+
+liberty: $(LIB)
+
+build/lib/dais_%.lib: build/char/$$(firstword $$(subst _, ,$$*))/done dais/liberty.py
+	$(PYTHON) -m dais.liberty --corner $(firstword $(subst _, ,$*))
+
+lib-commit: liberty
+	mkdir -p lib
+	cp $(LIB) lib/
+
+# ----------------------------------------------------------------------
+# Verilog, with specify delays from the committed tt Liberty
+# ----------------------------------------------------------------------
 verilog: $(VERILOG)
 
-verilog/%.v: dais/verilog.py $(wildcard cells/*/*.cdl)
+verilog/%.v: dais/verilog.py $(wildcard cells/*/*.cdl) lib/dais_tt_1p20V_25C.lib
 	$(PYTHON) -m dais.verilog $*
 
 # ----------------------------------------------------------------------

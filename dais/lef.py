@@ -321,6 +321,28 @@ def cell_lef(cell, gds, cdl, template):
 # ----------------------------------------------------------------------
 # Site
 # ----------------------------------------------------------------------
+def read_size(path, cell):
+    """Width and height in um of one MACRO of a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"LEF {path} does not exist")
+    inside = False
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if fields[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and fields[:1] == ["SIZE"]:
+            if len(fields) != 5 or fields[2] != "BY" or fields[4] != ";":
+                raise LefError(f"{path}:{number}: unparsed SIZE line {line.strip()!r}")
+            try:
+                return float(fields[1]), float(fields[3])
+            except ValueError:
+                raise LefError(f"{path}:{number}: unparsed SIZE line {line.strip()!r}") from None
+        elif inside and fields[:2] == ["END", cell]:
+            break
+    raise LefError(f"{path}: no SIZE of MACRO {cell}")
+
+
 def site_lef(template):
     width = round(template.SITE_WIDTH * 1000)
     height = round(template.CELL_HEIGHT * 1000)

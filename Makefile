@@ -12,13 +12,13 @@ export PDK      := ihp-sg13g2
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
-VERILOG  := $(CELLS:%=verilog/%.v)
+VERILOG  := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB      := $(LIB_NAMES:%=build/lib/dais_%.lib)
 
 .SECONDEXPANSION:
 
-.PHONY: setup views template gds lef lef-commit extract char liberty lib-commit verilog sweep test signoff clean
+.PHONY: setup views template gds lef lef-commit extract char liberty lib-commit verilog verilog-commit sweep test signoff clean
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -81,8 +81,11 @@ lib-commit: liberty
 # ----------------------------------------------------------------------
 verilog: $(VERILOG)
 
-verilog/%.v: dais/verilog.py $(wildcard cells/*/*.cdl) lib/dais_tt_1p20V_25C.lib
-	$(PYTHON) -m dais.verilog $*
+build/verilog/%.v: dais/verilog.py $(wildcard cells/*/*.cdl) lib/dais_tt_1p20V_25C.lib
+	$(PYTHON) -m dais.verilog --out build/verilog $*
+
+verilog-commit: verilog
+	cp $(VERILOG) verilog/
 
 # ----------------------------------------------------------------------
 # Schematic stress sweep
@@ -98,6 +101,7 @@ test:
 
 signoff: views
 	signoff run signoff/dais.toml
+	signoff run signoff/dais_ff.toml
 
 clean:
 	rm -rf build

@@ -43,6 +43,52 @@ NWELL_NBL_MIN_W = 3.00      # NWell width that generates nBuLay
 NWELL_NBL_INSET = 1.00      # generated nBuLay inset from its NWell edge
 
 # ----------------------------------------------------------------------
+# Tie rows under the rails
+# ----------------------------------------------------------------------
+# Every tie shape keeps half of its spacing rule from the left and right
+# edges, so any neighbour that does the same abuts cleanly.
+TIE_INSET           = 0.24                  # tie Activ from the cell edges, NW.e at the sides
+TIE_HEIGHT          = 0.30
+TIE_PSD_INSET       = 0.165                 # half of pSD.b, on grid
+TIE_PSD_HALF        = 0.18                  # pSD.j to the band 1 gates
+TIE_NWELL_ENCLOSURE = 0.24                  # NW.e
+
+# ----------------------------------------------------------------------
+# Band plan, bottom and top edges
+# ----------------------------------------------------------------------
+BAND1_Y             = VSS_RAIL_Y + TIE_PSD_HALF + 0.30
+BAND1_TOP           = BAND1_Y + 2.00        # 2 um stack NMOS, wider devices folded
+TUB_BOTTOM          = BAND1_TOP + 0.31      # tub NWell, NW.d from band 1
+TUB_Y               = 3.30                  # two Metal1 levels above band 1
+TUB_TOP             = TUB_Y + 1.00
+
+# Magic reads PSD diffusion over a thin nBuLay-and-NWell strip as a
+# pnp, so the buried layer starts at the top of the tub PMOS.
+NBL_BOTTOM          = TUB_TOP
+ISO_Y               = max(TUB_TOP + 0.85, NBL_BOTTOM + NMOSI_B)
+ISO_TOP             = ISO_Y + 1.00
+NBL_TOP             = ISO_TOP + NMOSI_B
+
+HOLE_SIDE           = 0.85                  # tub ring at the sides, NMOSI_B less NMOSI_C
+HOLE_BOTTOM         = NBL_BOTTOM + NMOSI_D
+HOLE_TOP            = ISO_TOP + NMOSI_C
+
+NWELL_VDDH          = NBL_TOP + NBL_D
+BAND4_Y             = NWELL_VDDH + 0.31     # NW.c
+BAND4_TOP           = BAND4_Y + 1.50
+NWELL_TOP           = VDDH_RAIL_Y + TIE_HEIGHT / 2 + TIE_NWELL_ENCLOSURE
+
+# ----------------------------------------------------------------------
+# Shared routing levels, bottom edges
+# ----------------------------------------------------------------------
+LOW_1               = 2.64                  # Metal1 channel between band 1 and the tub
+LOW_2               = 2.98
+VDD_LINE            = TUB_TOP + 0.18        # Metal1 over the tub, VDD sources and tie
+TUB_POLY            = TUB_TOP + 0.36        # GatPoly over the tub
+BAND4_POLY          = BAND4_Y - 0.31        # GatPoly under band 4, folded gates
+VIA_Y               = VDD_TRACK_Y - 0.095   # Via1 row on the VDD track
+
+# ----------------------------------------------------------------------
 # Kit layers, GDS layer and datatype
 # ----------------------------------------------------------------------
 LAYERS = {

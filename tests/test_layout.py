@@ -4,10 +4,30 @@
 import shutil
 
 import klayout.db as db
+import pytest
 
-from conftest import CASES
+from conftest import CASES, REPOSITORY_ROOT
 
 CELL = "dais_probe"
+
+PLAN_MACRO = """\
+load File.join($root, "tech", "template.rb")
+include DaisTemplate
+
+SIZE      = {{ "MNPROBE" => [1.0, 0.13] }}
+WIDTH     = {sites} * SITE_WIDTH
+CELL_NAME = "dais_probe"
+load File.join($root, "tech", "cell.rb")
+
+draw_plan(WIDTH)
+draw_tub_tie(HOLE_SIDE)
+tie_x = {tie_x}
+chain = Chain.new(ISO_Y, tie_x + TIE_WIDTH + 0.21, [[:d, "VDD", 0.34], [:g, "MNPROBE"], [:d, "probe", 0.34]])
+draw_chain(chain, {{ 0 => FULL, 2 => FULL }})
+draw_iso_tie(tie_x)
+check_isolated_row(tie_x, chain.right, WIDTH)
+LAYOUT.write($out)
+"""
 
 
 def install(root, case):
@@ -38,6 +58,59 @@ def test_good_macro_writes_gds(tmp_path, run_module):
     assert [top.name for top in layout.top_cells()] == [CELL]
     boundary = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(189, 0)))
     assert boundary.bbox() == db.Box(0, 0, 480, 12600)
+
+
+# ----------------------------------------------------------------------
+# Shared row plan at several widths
+# ----------------------------------------------------------------------
+def install_plan(root, sites, tie_x="NMOSI_B"):
+    shutil.copytree(REPOSITORY_ROOT / "tech", root / "tech",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    folder = root / "cells" / CELL
+    folder.mkdir(parents=True)
+    (folder / f"{CELL}.rb").write_text(PLAN_MACRO.format(sites=sites, tie_x=tie_x))
+    return root / "build" / "gds" / f"{CELL}.gds"
+
+
+def shapes(layout, layer, datatype=0):
+    index = layout.find_layer(layer, datatype)
+    assert index is not None, f"layer {layer}/{datatype} is empty"
+    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+@pytest.mark.parametrize("sites", [10, 18, 30])
+def test_plan_scales_with_width(tmp_path, run_module, sites):
+    gds = install_plan(tmp_path, sites)
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    width = sites * 480
+    assert shapes(layout, 189).bbox() == db.Box(0, 0, width, 12600)
+    assert shapes(layout, 10).bbox() == db.Box(0, 6060, width, 6540)
+    assert shapes(layout, 8, 2).count() == 2
+
+    nbulay = shapes(layout, 32)
+    assert (nbulay ^ db.Region(db.Box(0, 4300, width, 7780))).is_empty()
+    tub = shapes(layout, 31) & db.Region(db.Box(0, 0, width, 9000))
+    hole = db.Region(db.Box(850, 4920, width - 850, 6930))
+    assert (tub ^ (db.Region(db.Box(0, 2790, width, 7780)) - hole)).is_empty()
+    assert (tub & nbulay).width_check(620).is_empty()
+    assert shapes(layout, 31).bbox().top == 12990
+
+    contacts = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(6, 0)))
+    for rail in (0, 12600):
+        row = contacts & db.Region(db.Box(0, rail - 80, width, rail + 80))
+        assert row.count() == sites - 1
+    assert shapes(layout, 19).count() == 1
+
+
+def test_isolated_row_past_the_tub_fails(tmp_path, run_module):
+    install_plan(tmp_path, 10, tie_x="NMOSI_B - 0.01")
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert_failed(result, "klayout")
+    assert "nBuLay enclosure" in result.stdout + result.stderr
 
 
 # ----------------------------------------------------------------------

@@ -16,6 +16,7 @@ from conftest import REPOSITORY_ROOT
 TECH_LEF     = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
 DBU          = 1000
 CELL_TRACKS  = 30
+VIA1_SIZE    = 190
 
 
 class TechLefError(Exception):
@@ -180,6 +181,112 @@ def test_width_at_the_minimum_passes(tech_layers, name, value):
 
 
 # ----------------------------------------------------------------------
+# Band plan
+# ----------------------------------------------------------------------
+BANDS        = ["BAND1_Y", "BAND1_TOP", "TUB_BOTTOM", "TUB_Y", "TUB_TOP", "HOLE_BOTTOM",
+                "ISO_Y", "ISO_TOP", "HOLE_TOP", "NBL_TOP", "NWELL_VDDH", "BAND4_Y",
+                "BAND4_TOP"]
+
+# level, the edge below it, the edge above it
+LEVELS       = [("LOW_1",      "BAND1_TOP",  "TUB_Y"),
+                ("LOW_2",      "LOW_1",      "TUB_Y"),
+                ("NBL_BOTTOM", "TUB_TOP",    "HOLE_BOTTOM"),
+                ("VDD_LINE",   "TUB_TOP",    "ISO_Y"),
+                ("TUB_POLY",   "VDD_LINE",   "ISO_Y"),
+                ("BAND4_POLY", "NBL_TOP",    "BAND4_Y")]
+
+# rule, lower edge, upper edge, what the spacing is
+SPACINGS     = [("NBL_D",   "NBL_TOP",     "NWELL_VDDH",  "tub nBuLay to the VDDH NWell"),
+                ("NW_B1",   "NBL_TOP",     "NWELL_VDDH",  "tub NWell to the VDDH NWell"),
+                ("NMOSI_B", "NBL_BOTTOM",  "ISO_Y",       "nBuLay below the isolated row"),
+                ("NMOSI_B", "ISO_TOP",     "NBL_TOP",     "nBuLay above the isolated row"),
+                ("NMOSI_C", "HOLE_BOTTOM", "ISO_Y",       "hole below the isolated row"),
+                ("NMOSI_C", "ISO_TOP",     "HOLE_TOP",    "hole above the isolated row"),
+                ("NMOSI_D", "NBL_BOTTOM",  "HOLE_BOTTOM", "tub ring below the hole"),
+                ("NMOSI_D", "HOLE_TOP",    "NBL_TOP",     "tub ring above the hole")]
+
+
+def plan_faults(constants):
+    def grid(name):
+        return round(getattr(constants, name) * DBU)
+
+    faults = []
+    for lower, upper in zip(BANDS, BANDS[1:]):
+        if grid(upper) <= grid(lower):
+            faults.append(f"{upper} {getattr(constants, upper)} is not above {lower}")
+    if grid("BAND1_Y") < grid("VSS_RAIL_Y") + grid("RAIL_WIDTH") / 2:
+        faults.append("BAND1_Y is under the VSS rail")
+    if grid("BAND4_TOP") > grid("VDDH_RAIL_Y") - grid("RAIL_WIDTH") / 2:
+        faults.append("BAND4_TOP is under the VDDH rail")
+
+    for name, lower, upper in LEVELS:
+        if not grid(lower) <= grid(name) < grid(upper):
+            faults.append(f"{name} {getattr(constants, name)} is not between {lower} and {upper}")
+
+    for rule, lower, upper, what in SPACINGS:
+        if grid(upper) - grid(lower) < grid(rule):
+            faults.append(f"{rule}: {what} is {(grid(upper) - grid(lower)) / DBU} um")
+
+    # The merged VDDH NWells of two flipped rows generate their own nBuLay
+    merged = 2 * (grid("CELL_HEIGHT") - grid("NWELL_VDDH"))
+    if merged >= grid("NWELL_NBL_MIN_W"):
+        spacing = grid("NWELL_VDDH") + grid("NWELL_NBL_INSET") - grid("NBL_TOP")
+        if spacing < grid("NBL_C"):
+            faults.append(f"NBL_C: tub nBuLay to the generated nBuLay is {spacing / DBU} um")
+
+    if grid("HOLE_SIDE") < grid("NMOSI_D"):
+        faults.append(f"NMOSI_D: tub ring at the sides is {constants.HOLE_SIDE} um")
+    if grid("NMOSI_B") - grid("HOLE_SIDE") < grid("NMOSI_C"):
+        faults.append(f"NMOSI_C: hole side to the isolated row is "
+                      f"{(grid('NMOSI_B') - grid('HOLE_SIDE')) / DBU} um")
+    if grid("VIA_Y") + VIA1_SIZE // 2 != grid("VDD_TRACK_Y"):
+        faults.append(f"VIA_Y {constants.VIA_Y} is not centred on the VDD track")
+    return faults
+
+
+def constants_with(name=None, value=None):
+    constants = types.SimpleNamespace(**{key: getattr(template(), key)
+                                         for key in dir(template()) if key.isupper()})
+    if name is not None:
+        setattr(constants, name, value)
+    return constants
+
+
+def test_band_plan_holds():
+    assert plan_faults(template()) == []
+
+
+def test_band_plan_numbers():
+    constants = template()
+    assert (constants.BAND1_Y, constants.TUB_Y, constants.ISO_Y) == (0.48, 3.30, 5.54)
+    assert round(constants.NBL_TOP, 3) == 7.78
+    assert round(constants.NWELL_VDDH, 3) == 9.98
+    assert round(constants.BAND4_TOP, 3) == 11.79
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("NWELL_VDDH",  9.979, "NBL_D: tub nBuLay to the VDDH NWell"),
+    ("NWELL_VDDH",  9.979, "NBL_C"),
+    ("NBL_TOP",     7.781, "NBL_D"),
+    ("NBL_TOP",     7.779, "NMOSI_B: nBuLay above"),
+    ("ISO_Y",       5.539, "NMOSI_B: nBuLay below"),
+    ("HOLE_BOTTOM", 4.919, "NMOSI_D: tub ring below"),
+    ("HOLE_TOP",    6.929, "NMOSI_C: hole above"),
+    ("HOLE_SIDE",   0.851, "NMOSI_C: hole side"),
+    ("HOLE_SIDE",   0.619, "NMOSI_D: tub ring at the sides"),
+    ("TUB_Y",       2.48,  "TUB_Y 2.48 is not above TUB_BOTTOM"),
+    ("BAND4_TOP",   12.361, "under the VDDH rail"),
+    ("BAND1_Y",     0.239, "under the VSS rail"),
+    ("LOW_2",       3.30,  "LOW_2 3.3 is not between LOW_1 and TUB_Y"),
+    ("NBL_BOTTOM",  4.29,  "NBL_BOTTOM 4.29 is not between TUB_TOP"),
+    ("VIA_Y",       6.20,  "VIA_Y"),
+])
+def test_band_plan_just_past_limit_fails(name, value, words):
+    faults = plan_faults(constants_with(name, value))
+    assert any(words in fault for fault in faults), faults
+
+
+# ----------------------------------------------------------------------
 # Reader failures
 # ----------------------------------------------------------------------
 SMALL_LEF = """\
@@ -303,7 +410,7 @@ def test_committed_ruby_matches_generator():
     assert (REPOSITORY_ROOT / "tech" / "template.rb").read_text() == rendered
 
 
-def test_ruby_loads_the_same_values():
+def ruby_constants():
     ruby = shutil.which("ruby")
     if ruby is None:
         pytest.fail("ruby is not on PATH")
@@ -313,13 +420,27 @@ def test_ruby_loads_the_same_values():
     result = subprocess.run([ruby, "-e", script, str(REPOSITORY_ROOT / "tech" / "template.rb")],
                             text=True, timeout=60, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
     assert result.returncode == 0, result.stderr
-    loaded = json.loads(result.stdout)
+    return json.loads(result.stdout)
 
+
+def test_ruby_loads_the_same_values():
+    loaded = ruby_constants()
     expected = {name: plain(getattr(template(), name))
                 for name in vars(template()) if name.isupper()}
     assert loaded == expected
     for name, value in expected.items():
         assert type(loaded[name]) is type(value), name
+
+
+def test_ruby_holds_the_band_plan():
+    loaded = ruby_constants()
+    names = set(BANDS) | {name for level in LEVELS for name in level} | {
+        "NBL_BOTTOM", "HOLE_SIDE", "NWELL_TOP", "VIA_Y", "TIE_INSET", "TIE_HEIGHT",
+        "TIE_PSD_INSET", "TIE_PSD_HALF", "TIE_NWELL_ENCLOSURE"}
+    assert names <= set(loaded), sorted(names - set(loaded))
+    for name in names:
+        assert loaded[name] == getattr(template(), name), name
+    assert plan_faults(types.SimpleNamespace(**loaded)) == []
 
 
 @pytest.mark.parametrize("value", [[1, 2], {3, 4}, None, 1j])

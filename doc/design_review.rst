@@ -68,7 +68,7 @@ The findings R1 to R11 come from the design review of the plan, which looked for
      - Liberty at three corners with 5 by 5 grids and bisected constraints needs 2.3 to 8.8 CPU-hours for the flip-flop alone, against 2 CPU-hours of CI on 2 cores.
      - High
      - Liberty is written at tt and ss only, constraints use a 3 by 3 grid with at most 5 bisection runs per point, and every bench states its count of runs.
-     - The CI time on a 2-core machine and the run count printed by the harness. The wall time of each signoff check is recorded in doc/signoff_times.rst. The harness is not written yet (plan:harness:liberty).
+     - The CI time on a 2-core machine and the run count printed by the harness. `python3 -m dais.char` prints the ngspice runs and CPU seconds of each cell and corner (27 runs per corner for dais_inv_1, 25 grid points and 2 leakage states, in one ngspice session). The wall time of each signoff check is recorded in doc/signoff_times.rst.
    * - R11
      - The leakage limits passed only because ff was never simulated at 25 or 125 C. At ff the output stage alone leaks 37 to 65 nA at 25 C and 1.4 to 2.5 uA at 125 C.
      - Medium

@@ -13,7 +13,7 @@ The cells below are built from source today. The remaining cells of the library 
 
 ## 2 Building and testing
 
-The main job sets up the machine and builds every view (GDS, LEF and Verilog):
+The main job sets up the machine and builds every view (GDS, LEF, the extracted netlists, the characterisation data at tt and ss, Liberty and Verilog):
 
     sh tools/setup.sh && make views
 
@@ -25,7 +25,7 @@ The tests are set up and run by:
 
 ## 3 Tools
 
-The project needs the following tools on the machine, which tools/setup.sh checks for but does not install: KLayout with its Python module, ngspice, Magic, Netgen, Icarus Verilog, Ruby, the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`. The Python packages are listed in requirements.txt and installed by tools/setup.sh.
+The project needs the following tools on the machine, which tools/setup.sh checks for but does not install: KLayout with its Python module, ngspice, Magic, Netgen, Icarus Verilog, Ruby, the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`. The Python packages are listed in requirements.txt and installed by tools/setup.sh. The Liberty files are rendered with jinja2 and read back with liberty-parser.
 
 `signoff run signoff/dais.toml` is the sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed with their reasons in signoff/pending, and it is not signed off. A row whose reason starts with 'tool:' marks a place where the sign-off command cannot serve the design, and names the project's own check that stands in.
 
@@ -37,9 +37,9 @@ The repository is laid out as follows.
 |---|---|
 | tech/ | template constants, the Ruby file generated from them, the shared layout helpers, the site LEF |
 | cells/NAME/ | schematic (CDL), layout macro (KLayout Ruby) and datasheet source of each cell |
-| dais/ | Python package with the layout driver, the LEF and Verilog writers, the SPICE and raw readers, the stress analysis, the stress bench and the schematic sweep |
+| dais/ | Python package with the layout driver, the LEF, Liberty and Verilog writers, the SPICE and raw readers, the characterisation harness, the stress analysis, the stress bench and the schematic sweep |
 | benches/ | ngspice decks and bench drivers |
 | signoff/ | sign-off configurations, the locked limits file and the pending list |
-| lef/, verilog/ | committed views, each with a header naming its generator |
+| lef/, lib/, verilog/ | committed views, each with a header naming its generator |
 | doc/ | design review table, bench results and sign-off run times |
 | tests/ | pytest suites, own inputs in tests/cases/, files from elsewhere in tests/fixtures/, deliberate bug patches in tests/faults/ |

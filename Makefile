@@ -18,7 +18,7 @@ LIB      := $(LIB_NAMES:%=build/lib/dais_%.lib)
 
 .SECONDEXPANSION:
 
-.PHONY: setup views template gds lef lef-commit extract char liberty lib-commit verilog verilog-commit sweep test signoff clean
+.PHONY: setup views template gds lef lef-commit extract char liberty lib-commit verilog verilog-commit datasheets sweep test signoff clean
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -86,6 +86,12 @@ build/verilog/%.v: dais/verilog.py $(wildcard cells/*/*.cdl) lib/dais_tt_1p20V_2
 
 verilog-commit: verilog
 	cp $(VERILOG) verilog/
+
+# ----------------------------------------------------------------------
+# Datasheets, after both sign-off runs
+# ----------------------------------------------------------------------
+datasheets: char
+	$(PYTHON) -m dais.datasheet dais_inv_1
 
 # ----------------------------------------------------------------------
 # Schematic stress sweep

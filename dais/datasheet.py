@@ -1,0 +1,497 @@
+# ----------------------------------------------------------------------
+# datasheet.py  Generated datasheet of one characterised row cell
+# ----------------------------------------------------------------------
+"""Write doc/datasheets/CELL.md from the schematic, the committed LEF, the
+harness data at tt and ss, the stress rows of sign-off and two leakage runs.
+
+    python3 -m dais.datasheet CELL [--out DIR] [--char DIR] [--signoff DIR]
+                                   [--runs DIR] [--netlist FILE]
+"""
+
+import argparse
+import csv
+import datetime
+import json
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from dais import char, lef, ngspice, spice
+from dais.stress_bench import SUPPLIES, signals
+
+ROOT       = Path(__file__).resolve().parent.parent
+GENERATOR  = "python3 -m dais.datasheet"
+OUTPUT     = ROOT / "doc" / "datasheets"
+CHAR       = ROOT / "build" / "char"
+SIGNOFF    = ROOT / "build" / "signoff"
+RUNS       = ROOT / "build" / "datasheet"
+NETLIST    = "build/extracted/{cell}.spice"
+SCHEMATIC  = "cells/{cell}/{cell}.cdl"
+LEF        = "lef/{cell}.lef"
+KIT_LEF    = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+CORNERS         = ("tt", "ss")
+TEMPERATURES    = (25, 125)
+CONFIGURATIONS  = ("dais", "dais_ff")
+CORNER_ORDER    = ("tt", "ss", "ff")
+KIT_EQUIVALENT  = {"dais_inv_1": "sg13g2_inv_1"}
+
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+KINDS      = {"low": "low rail", "high": "high rail", "full": "full swing"}
+OUTPUTS    = {"low": "low rail", "high": "high rail", "full": "full-swing output"}
+LEVELS     = {"low": ("VSS", "VDD"), "high": ("VDD", "VDDH"), "full": ("VSS", "VDDH")}
+STRESS     = {"stress.headroom_mv": "transient headroom",
+              "stress.settled_mv":  "settled headroom",
+              "stress.forward_mv":  "junction forward bias"}
+NOT_RUN    = "not run"
+
+
+class DatasheetError(Exception):
+    """An input that the datasheet cannot be written from."""
+
+
+FAILURES = char.FAILURES + (DatasheetError,)
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+@dataclass(frozen=True)
+class Run:
+    command:  str
+    date:     str
+    output:   str
+
+
+def file_date(path):
+    return datetime.date.fromtimestamp(Path(path).stat().st_mtime).isoformat()
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+class Ledger:
+    """Runs in the order the datasheet first cites them."""
+
+    def __init__(self):
+        self.runs = []
+
+    def cite(self, run):
+        if run is None:
+            return NOT_RUN
+        if run not in self.runs:
+            self.runs.append(run)
+        return str(self.runs.index(run) + 1)
+
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+def harness_data(cell, corner, folder):
+    path = Path(folder) / corner / f"{cell}.json"
+    if not path.is_file():
+        raise DatasheetError(f"no {shown(path)}, run make char")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{shown(path)}: {error}") from None
+    if not isinstance(data, dict) or data.get("cell") != cell or data.get("corner") != corner:
+        raise DatasheetError(f"{shown(path)} holds {data.get('cell')} at {data.get('corner')}")
+    for key in ("slews", "loads", "arcs", "leakage", "vdd", "temperature"):
+        if key not in data:
+            raise DatasheetError(f"{shown(path)} has no {key}")
+    run = Run(f"python3 -m dais.char {cell} --corner {corner}", file_date(path), shown(path))
+    return data, run
+
+
+def pins(cell, ports):
+    directions = spice.pin_directions(ROOT / SCHEMATIC.format(cell=cell), cell)
+    if list(directions) != ports:
+        raise DatasheetError(f"{cell} ports {ports} differ from the schematic's {list(directions)}")
+    inputs = signals(ports, directions, "I")
+    outputs = signals(ports, directions, "O")
+    return directions, inputs, outputs
+
+
+def configuration(name):
+    path = ROOT / "signoff" / f"{name}.toml"
+    if not path.is_file():
+        raise DatasheetError(f"no sign-off configuration {shown(path)}")
+    settings = tomllib.loads(path.read_text())
+    corners = [corner["name"] for corner in settings.get("corner", [])]
+    if not corners and "include" in settings:
+        included = tomllib.loads((ROOT / settings["include"]).read_text())
+        corners = [corner["name"] for corner in included.get("corner", [])]
+    return settings, corners
+
+
+def spec_values(path):
+    figures = {}
+    with open(path, newline="") as handle:
+        for number, row in enumerate(csv.DictReader(handle), start=2):
+            try:
+                value = float(row["value"])
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError(f"{shown(path)}:{number}: unparsed row") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{shown(path)}:{number}: {row['row']} is {row['value']}")
+            figures.setdefault((row["row"], row["where"]), []).append(value)
+    return figures
+
+
+@dataclass(frozen=True)
+class StressRow:
+    label:  str
+    corner: str
+    value:  float
+    limit:  str
+    run:    Run
+
+
+def stress_rows(cell, signoff=SIGNOFF, configurations=CONFIGURATIONS):
+    """Figures of every spec row of the cell's own stress bench. A row
+    whose sign-off run has not been made has no value and no run."""
+    rows = []
+    for name in configurations:
+        settings, corners = configuration(name)
+        benches = [bench["name"] for bench in settings.get("bench", []) if bench.get("cell") == cell]
+        path = Path(signoff) / name / "spec" / "values.csv"
+        figures, run = None, None
+        if path.is_file():
+            figures = spec_values(path)
+            run = Run(f"signoff run signoff/{name}.toml", file_date(path), shown(path))
+        for spec in settings.get("spec", []):
+            if spec["figure"] not in STRESS or spec["figure"].split(".")[0] not in benches:
+                continue
+            bound = (f"at least {spec['min']}" if "min" in spec else f"at most {spec['max']}")
+            for corner in spec.get("corners", corners):
+                value = None
+                if figures is not None:
+                    found = figures.get((spec["name"], corner), [])
+                    if len(found) != 1:
+                        raise DatasheetError(f"{shown(path)} holds {len(found)} figures "
+                                             f"{spec['name']} at {corner}")
+                    value = found[0]
+                rows.append(StressRow(STRESS[spec["figure"]], corner, value, bound, run))
+    order = list(STRESS.values())
+    return sorted(rows, key=lambda row: (order.index(row.label), CORNER_ORDER.index(row.corner)))
+
+
+def leakage_run(cell, corner, temperature, netlist, folder):
+    """Supply currents in nA of every input state from one operating
+    point session, with the harness's own leakage deck."""
+    folder = ngspice.prepare(folder)
+    header, vdd = ngspice.corner_header(folder, corner, temperature)
+    circuit = spice.read_netlist(netlist, cell)
+    _, inputs, outputs = pins(cell, circuit.ports)
+    input_pins = [pin for signal in inputs for pin in char.pins_of(signal)]
+    output_pins = [pin for signal in outputs for pin in char.pins_of(signal)]
+    states = list(char.legal_states(inputs))
+
+    body = []
+    for state in states:
+        body += char.leakage_lines(state, vdd, input_pins, inputs)
+    (folder / "deck.cir").write_text(char.deck_text(cell, circuit, header.resolve(), Path(netlist).resolve(),
+                                                    input_pins, output_pins, body))
+    results = folder / "results.txt"
+    if results.exists():
+        results.unlink()
+    ngspice.simulate(folder, raw=None)
+    values = char.read_results(results)
+
+    entries = []
+    for state in states:
+        key = "leak_" + "".join(str(int(state[signal.name])) for signal in inputs)
+        if key not in values or any(f"i_v{supply}" not in values[key] for supply in SUPPLIES):
+            raise DatasheetError(f"{cell} {corner} {temperature} C: no leakage of state {key}")
+        currents = values[key]
+        entries.append({"when": char.when(state, inputs),
+                        "currents": {"VDD": -currents["i_vvdd"] * 1e9, "VDDH": -currents["i_vvddh"] * 1e9,
+                                     "VSS": currents["i_vvss"] * 1e9}})
+    return entries
+
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+def table(heading, rows):
+    """Markdown table with every column padded to one width."""
+    cells = [list(heading)] + [[str(item) for item in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(heading))]
+
+    def line(row):
+        return "| " + " | ".join(item.ljust(width) for item, width in zip(row, widths)) + " |"
+
+    rule = "|" + "|".join("-" * (width + 2) for width in widths) + "|"
+    return [line(cells[0]), rule] + [line(row) for row in cells[1:]]
+
+
+def picoseconds(value):
+    return f"{value * 1e3:.1f}"
+
+
+def nanoamperes(value):
+    return f"{value:.3f}"
+
+
+def typical(values):
+    return values[char.MIDDLE][char.MIDDLE]
+
+
+def supply_level(supply, vdd):
+    return {"vss": 0.0, "vdd": vdd, "vddh": 2 * vdd}[supply]
+
+
+# ----------------------------------------------------------------------
+# Sections
+# ----------------------------------------------------------------------
+def function_section(cell, inputs, outputs):
+    names = [pin for signal in inputs + outputs for pin in signal.pins]
+    rows = []
+    for state in char.legal_states(inputs):
+        row = []
+        for signal in inputs:
+            for pin in char.pins_of(signal):
+                row.append(LEVELS[pin.kind][state[signal.name]])
+        for signal in outputs:
+            value = char.evaluate(char.FUNCTIONS[cell][signal.name], state)
+            for pin in char.pins_of(signal):
+                row.append(LEVELS[pin.kind][value])
+        rows.append(row)
+    functions = " and ".join(f"{name.upper()} = {expression.upper()}"
+                             for name, expression in char.FUNCTIONS[cell].items())
+    driven = [f"the {OUTPUTS[pin.kind]} {pin.name.upper()}" for signal in outputs for pin in char.pins_of(signal)]
+    driven = ", ".join(driven[:-1]) + " and " + driven[-1] if len(driven) > 1 else driven[0]
+    return ["## 1 Function", "",
+            f"{cell} computes {functions} and drives the result on {driven}. The two rails of an "
+            "input carry the same value, and a state in which they differ is outside the "
+            "specification. The levels of every pin in each input state are listed below.", "",
+            *table([name.upper() for name in names], rows), ""]
+
+
+def pin_section(cell, directions, inputs, outputs, corners, runs, ledger):
+    rows = []
+    for signal in inputs + outputs:
+        for pin in char.pins_of(signal):
+            low, high = LEVELS[pin.kind]
+            rows.append([pin.name.upper(), DIRECTIONS[directions[pin.name]], KINDS[pin.kind], low, high])
+    supplies = []
+    for supply in SUPPLIES:
+        levels = [f"{supply_level(supply, data['vdd']):.2f}" for data in corners]
+        supplies.append([supply.upper(), DIRECTIONS[directions[supply]], *levels])
+    cited = " and ".join(ledger.cite(run) for run in runs)
+    return ["## 2 Pins", "",
+            "The signal pins are listed below with the direction of the schematic's PININFO line "
+            "and the level of each logic value.", "",
+            *table(["pin", "direction", "swing", "logic 0", "logic 1"], rows), "",
+            f"The supplies take the voltages below at the corners of runs {cited}. "
+            "VDD also biases the gates of the cascode. While VDD ramps, VDDH must stay between "
+            "0.1 V below and 0.3 V above VDD, and at power-down VDDH falls back to VDD first.", "",
+            *table(["supply", "direction", *(f"{data['corner']} (V)" for data in corners)], supplies), ""]
+
+
+def area_section(cell, schematic, lef_run, ledger, kit_root):
+    width, height = lef.read_size(ROOT / LEF.format(cell=cell), cell)
+    rows = [[cell, f"{width:.2f}", f"{height:.2f}", f"{width * height:.2f}", ledger.cite(lef_run)]]
+    models = " and ".join(sorted({device.model for device in schematic.devices}))
+    devices = f"{len(schematic.devices)} MOSFETs ({models})"
+    lines = ["## 3 Area", ""]
+    kit_cell = KIT_EQUIVALENT.get(cell)
+    if kit_cell:
+        kit_width, kit_height = lef.read_size(kit_root / ngspice.KIT / KIT_LEF, kit_cell)
+        rows.append([kit_cell, f"{kit_width:.2f}", f"{kit_height:.2f}", f"{kit_width * kit_height:.2f}",
+                     "kit LEF"])
+        ratio = width * height / (kit_width * kit_height)
+        lines += [f"The size of {cell} is the SIZE of its LEF macro, and it is compared below with "
+                  f"the kit's {kit_cell} from the SIZE in the kit's sg13g2_stdcell LEF.", ""]
+        tail = [f"{cell} takes {ratio:.1f} times the area of {kit_cell}. Its schematic holds {devices}."]
+    else:
+        lines += [f"The size of {cell} is the SIZE of its LEF macro.", ""]
+        tail = [f"The schematic holds {devices}."]
+    return lines + table(["cell", "width (um)", "height (um)", "area (um²)", "run"], rows) + ["", *tail, ""]
+
+
+def timing_section(corners, runs, ledger):
+    first = corners[0]
+    slew, load = first["slews"][char.MIDDLE], first["loads"][char.MIDDLE]
+    rows = []
+    for arc_index, arc in enumerate(first["arcs"]):
+        for data, run in zip(corners, runs):
+            chosen = [item for item in data["arcs"] if (item["from"], item["to"]) == (arc["from"], arc["to"])]
+            if len(chosen) != 1:
+                raise DatasheetError(f"{data['corner']} has {len(chosen)} arcs {arc['from']} to {arc['to']}")
+            if data["slews"][char.MIDDLE] != slew or data["loads"][char.MIDDLE] != load:
+                raise DatasheetError(f"the grids of {first['corner']} and {data['corner']} differ")
+            item = chosen[0]
+            rows.append([f"{item['from']} to {item['to']}", data["corner"],
+                         *(picoseconds(typical(item[name]))
+                           for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),
+                         ledger.cite(run)])
+    return ["## 4 Timing", "",
+            f"Delay and transition are given below at the typical point of the characterisation "
+            f"grid, an input transition of {slew} ns and a load of {load} pF on every output. A "
+            "delay runs from the 50 % crossing of the input rail to that of the output, and a "
+            "transition from 20 to 80 % of the output swing. Rise and fall name the output edge.", "",
+            *table(["arc", "corner", "rise delay (ps)", "fall delay (ps)", "rise transition (ps)",
+                    "fall transition (ps)", "run"], rows), ""]
+
+
+def rail_pairs(data):
+    """(low arc, high arc) of every input rail pair driving an output rail pair."""
+    arcs = {(item["from"], item["to"]): item for item in data["arcs"]}
+    pairs = []
+    for (source, target), item in arcs.items():
+        if source.endswith("L") and target.endswith("L"):
+            partner = arcs.get((source[:-1] + "H", target[:-1] + "H"))
+            if partner:
+                pairs.append((item, partner))
+    return pairs
+
+
+def skew_section(corners, runs, ledger):
+    rows = []
+    for data, run in zip(corners, runs):
+        for low, high in rail_pairs(data):
+            rows.append([f"{low['to']} to {high['to']}", data["corner"],
+                         picoseconds(typical(low["cell_rise"]) - typical(high["cell_rise"])),
+                         picoseconds(typical(low["cell_fall"]) - typical(high["cell_fall"])),
+                         ledger.cite(run)])
+    if not rows:
+        raise DatasheetError("no pair of rail arcs to take a skew from")
+    return ["## 5 Rail skew", "",
+            "The skew of the output rails is the delay to the low rail less the delay to the high "
+            "rail, with both input rails switching together, at the typical point of Section 4. A "
+            "negative skew means that the low rail crosses first.", "",
+            *table(["outputs", "corner", "output rising (ps)", "output falling (ps)", "run"], rows), ""]
+
+
+def stress_section(rows, ledger):
+    lines = ["## 6 Stress", "",
+             "The stress rows of sign-off are listed below. Headroom is the distance of the worst "
+             "device terminal pair from its limit, which is VDD + 0.30 V during transitions (with "
+             "the caps of 1.50 V from drain to source and 1.65 V across the gate) and VDD + 0.12 V "
+             "after a dwell in each state. Forward bias is the worst body-source or body-drain "
+             f"junction over the same runs. A row whose sign-off run has not been made reads {NOT_RUN}.", ""]
+    body = []
+    for row in rows:
+        value = NOT_RUN if row.value is None else f"{row.value:.1f}"
+        body.append([row.label, row.corner, value, row.limit, ledger.cite(row.run)])
+    if not body:
+        raise DatasheetError("no stress row names this cell")
+    return lines + table(["check", "corner", "figure (mV)", "limit (mV)", "run"], body) + [""]
+
+
+def leakage_section(inputs, sets, ledger):
+    """sets holds (corner, temperature, entries, run) in table order."""
+    states = list(char.legal_states(inputs))
+    known = {char.when(state, inputs) for state in states}
+    rows = []
+    for state in states:
+        when = char.when(state, inputs)
+        label = ", ".join(f"{signal.name.upper()} = {int(state[signal.name])}" for signal in inputs)
+        for corner, temperature, entries, run in sets:
+            chosen = [entry for entry in entries if entry["when"] == when]
+            if len(chosen) != 1:
+                raise DatasheetError(f"{corner} at {temperature} C has {len(chosen)} leakage states {when}")
+            currents = chosen[0]["currents"]
+            rows.append([label, corner, str(temperature),
+                         *(nanoamperes(currents[supply]) for supply in ("VDD", "VDDH", "VSS")),
+                         ledger.cite(run)])
+    for corner, temperature, entries, _ in sets:
+        extra = sorted({entry["when"] for entry in entries} - known)
+        if extra:
+            raise DatasheetError(f"{corner} at {temperature} C has leakage states {extra} outside the function")
+    return ["## 7 Leakage", "",
+            "Leakage is the current drawn from VDD and VDDH and returned to VSS in each static input "
+            "state, from an operating point of the extracted netlist. A negative figure flows into "
+            "the supply.", "",
+            *table(["state", "corner", "temperature (C)", "VDD (nA)", "VDDH (nA)", "VSS (nA)", "run"], rows), ""]
+
+
+def runs_section(ledger):
+    rows = [[str(index), f"`{run.command}`", run.date, run.output]
+            for index, run in enumerate(ledger.runs, start=1)]
+    return ["## 8 Runs", "",
+            "Every figure above names one of the runs below. A date is the modification date of "
+            "the run's output, and for the leakage runs of the generator it is the day of generation.", "",
+            *table(["run", "command", "date", "output"], rows), ""]
+
+
+# ----------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------
+def banner(cell):
+    rule = "<!-- " + "-" * 70 + " -->"
+    title = f"{cell}.md  Datasheet generated by {GENERATOR}"
+    return [rule, f"<!-- {title.ljust(70)} -->", rule, ""]
+
+
+def datasheet(cell, char_folder=CHAR, signoff=SIGNOFF, runs=RUNS, netlist=None):
+    if cell not in char.FUNCTIONS:
+        raise DatasheetError(f"{cell} has no function in the harness")
+    netlist = Path(netlist or ROOT / NETLIST.format(cell=cell))
+    corners, corner_runs = zip(*(harness_data(cell, corner, char_folder) for corner in CORNERS))
+    schematic = spice.read_netlist(ROOT / SCHEMATIC.format(cell=cell), cell)
+    directions, inputs, outputs = pins(cell, schematic.ports)
+    stress = stress_rows(cell, signoff)
+    if not netlist.is_file():
+        raise DatasheetError(f"no netlist {shown(netlist)}, run make extract")
+    lef_path = ROOT / LEF.format(cell=cell)
+    if not lef_path.is_file():
+        raise DatasheetError(f"no {shown(lef_path)}, run make lef-commit")
+    lef_run = Run(f"{lef.GENERATOR} {cell}", file_date(lef_path), shown(lef_path))
+
+    # leakage at the temperatures the harness does not run
+    today = datetime.date.today().isoformat()
+    sets = []
+    for data, run in zip(corners, corner_runs):
+        for temperature in TEMPERATURES:
+            if temperature == data["temperature"]:
+                sets.append((data["corner"], temperature, data["leakage"], run))
+                continue
+            folder = Path(runs) / cell / f"{data['corner']}_{temperature}C"
+            entries = leakage_run(cell, data["corner"], temperature, netlist, folder)
+            sets.append((data["corner"], temperature, entries,
+                         Run(f"{GENERATOR} {cell}", today, shown(folder / "results.txt"))))
+
+    ledger = Ledger()
+    lines = banner(cell) + [f"# {cell}", ""]
+    lines += function_section(cell, inputs, outputs)
+    lines += pin_section(cell, directions, inputs, outputs, corners, corner_runs, ledger)
+    lines += area_section(cell, schematic, lef_run, ledger, ngspice.kit_root())
+    lines += timing_section(corners, corner_runs, ledger)
+    lines += skew_section(corners, corner_runs, ledger)
+    lines += stress_section(stress, ledger)
+    lines += leakage_section(inputs, sets, ledger)
+    lines += runs_section(ledger)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dais.datasheet")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", type=Path, default=OUTPUT)
+    parser.add_argument("--char", type=Path, default=CHAR)
+    parser.add_argument("--signoff", type=Path, default=SIGNOFF)
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--netlist", help="netlist of the leakage runs (default build/extracted/CELL.spice)")
+    arguments = parser.parse_args(argv)
+    for cell in arguments.cells:
+        netlist = arguments.netlist.format(cell=cell) if arguments.netlist else None
+        text = datasheet(cell, arguments.char, arguments.signoff, arguments.runs, netlist)
+        arguments.out.mkdir(parents=True, exist_ok=True)
+        target = arguments.out / f"{cell}.md"
+        target.write_text(text)
+        print(f"{cell}: {shown(target)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except FAILURES as error:
+        sys.exit(f"datasheet: {error}")

@@ -277,7 +277,7 @@ def measure_lines(case, slew, load, vdd, input_pins, output_pins, inputs, cell):
 
 
 def leakage_lines(state, vdd, input_pins, inputs):
-    key = "leak_" + "".join(str(int(state[signal.name])) for signal in inputs)
+    key = state_key(state, inputs)
     lines = []
     for pin in input_pins:
         low, high = pin.levels(vdd)
@@ -400,7 +400,7 @@ def assemble(cell, corner, vdd, inputs, outputs, input_pins, output_pins, values
 
     leakage = {}
     for state in legal_states(inputs):
-        key = "leak_" + "".join(str(int(state[signal.name])) for signal in inputs)
+        key = state_key(state, inputs)
         if key not in values:
             raise CharError(f"{cell} {corner}: no leakage of state {key}")
         currents = values[key]
@@ -469,11 +469,19 @@ def energies(cell, vdd, all_cases, inputs, output_pins, values, leakage):
 # ----------------------------------------------------------------------
 # One cell at one corner
 # ----------------------------------------------------------------------
-def characterise(cell, corner, netlist, output):
+@dataclass
+class Cell:
+    """A cell's netlist with its signals and pins in port order."""
+    circuit:      object
+    inputs:       list
+    outputs:      list
+    input_pins:   list
+    output_pins:  list
+
+
+def load_cell(cell, netlist):
     if cell not in FUNCTIONS:
         raise CharError(f"{cell} has no function in the harness")
-    folder = ngspice.prepare(output / corner / cell)
-    header, vdd = ngspice.corner_header(folder, corner)
     circuit = spice.read_netlist(netlist, cell)
     directions = spice.pin_directions(ROOT / "cells" / cell / f"{cell}.cdl", cell)
     if list(directions) != circuit.ports:
@@ -482,8 +490,49 @@ def characterise(cell, corner, netlist, output):
         raise CharError(f"{cell} lacks one of the supplies {SUPPLIES}")
     inputs = signals(circuit.ports, directions, "I")
     outputs = signals(circuit.ports, directions, "O")
-    input_pins = [pin for signal in inputs for pin in pins_of(signal)]
-    output_pins = [pin for signal in outputs for pin in pins_of(signal)]
+    return Cell(circuit, inputs, outputs,
+                [pin for signal in inputs for pin in pins_of(signal)],
+                [pin for signal in outputs for pin in pins_of(signal)])
+
+
+def state_key(state, inputs):
+    return "leak_" + "".join(str(int(state[signal.name])) for signal in inputs)
+
+
+def leakage(cell, netlist, folder, header, vdd):
+    """Supply currents in nA of every input state, from one operating
+    point session on the given model header."""
+    loaded = load_cell(cell, netlist)
+    states = list(legal_states(loaded.inputs))
+    body = []
+    for state in states:
+        body += leakage_lines(state, vdd, loaded.input_pins, loaded.inputs)
+    (folder / "deck.cir").write_text(deck_text(cell, loaded.circuit, Path(header).resolve(), Path(netlist).resolve(),
+                                               loaded.input_pins, loaded.output_pins, body))
+    results = folder / "results.txt"
+    if results.exists():
+        results.unlink()
+    ngspice.simulate(folder, raw=None)
+    values = read_results(results)
+
+    entries = []
+    for state in states:
+        key = state_key(state, loaded.inputs)
+        if key not in values or any(f"i_v{supply}" not in values[key] for supply in SUPPLIES):
+            raise CharError(f"{cell}: no leakage of state {key}")
+        currents = values[key]
+        entries.append({"when": when(state, loaded.inputs),
+                        "currents": {"VDD": -currents["i_vvdd"] * 1e9, "VDDH": -currents["i_vvddh"] * 1e9,
+                                     "VSS": currents["i_vvss"] * 1e9}})
+    return entries
+
+
+def characterise(cell, corner, netlist, output):
+    loaded = load_cell(cell, netlist)
+    circuit, inputs, outputs = loaded.circuit, loaded.inputs, loaded.outputs
+    input_pins, output_pins = loaded.input_pins, loaded.output_pins
+    folder = ngspice.prepare(output / corner / cell)
+    header, vdd = ngspice.corner_header(folder, corner)
 
     body, runs = [], 0
     for case in cases(cell, inputs):

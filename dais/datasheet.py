@@ -182,37 +182,10 @@ def stress_rows(cell, signoff=SIGNOFF, configurations=CONFIGURATIONS):
 
 
 def leakage_run(cell, corner, temperature, netlist, folder):
-    """Supply currents in nA of every input state from one operating
-    point session, with the harness's own leakage deck."""
+    """Supply currents of every input state at one corner and temperature."""
     folder = ngspice.prepare(folder)
     header, vdd = ngspice.corner_header(folder, corner, temperature)
-    circuit = spice.read_netlist(netlist, cell)
-    _, inputs, outputs = pins(cell, circuit.ports)
-    input_pins = [pin for signal in inputs for pin in char.pins_of(signal)]
-    output_pins = [pin for signal in outputs for pin in char.pins_of(signal)]
-    states = list(char.legal_states(inputs))
-
-    body = []
-    for state in states:
-        body += char.leakage_lines(state, vdd, input_pins, inputs)
-    (folder / "deck.cir").write_text(char.deck_text(cell, circuit, header.resolve(), Path(netlist).resolve(),
-                                                    input_pins, output_pins, body))
-    results = folder / "results.txt"
-    if results.exists():
-        results.unlink()
-    ngspice.simulate(folder, raw=None)
-    values = char.read_results(results)
-
-    entries = []
-    for state in states:
-        key = "leak_" + "".join(str(int(state[signal.name])) for signal in inputs)
-        if key not in values or any(f"i_v{supply}" not in values[key] for supply in SUPPLIES):
-            raise DatasheetError(f"{cell} {corner} {temperature} C: no leakage of state {key}")
-        currents = values[key]
-        entries.append({"when": char.when(state, inputs),
-                        "currents": {"VDD": -currents["i_vvdd"] * 1e9, "VDDH": -currents["i_vvddh"] * 1e9,
-                                     "VSS": currents["i_vvss"] * 1e9}})
-    return entries
+    return char.leakage(cell, netlist, folder, header, vdd)
 
 
 # ----------------------------------------------------------------------

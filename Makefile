@@ -29,7 +29,7 @@ setup:
 # ----------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------
-views: template gds lef liberty verilog
+views: template gds lef liberty verilog block
 
 template: tech/template.rb tech/dais_site.lef
 
@@ -92,6 +92,30 @@ verilog-commit: verilog
 # ----------------------------------------------------------------------
 datasheets: char
 	$(PYTHON) -m dais.datasheet dais_inv_1
+
+# ----------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------
+BLOCK        := build/block/dais_block
+BLOCK_LEF    := tech/dais_site.lef $(wildcard lef/*.lef)
+BLOCK_TIMING := $(LIB_CORNERS:%=build/block/timing_%.rpt)
+
+.PHONY: block
+
+block: $(BLOCK).v $(BLOCK).def $(BLOCK).odb $(BLOCK).gds $(BLOCK_TIMING)
+
+$(BLOCK).v: block/netlist.py signoff/dais.toml $(BLOCK_LEF)
+	$(PYTHON) -m block.netlist
+
+$(BLOCK).def $(BLOCK).odb $(BLOCK)_routed.v &: $(BLOCK).v block/flow.tcl block/dais_block.sdc $(BLOCK_LEF) lib/dais_tt_1p20V_25C.lib
+	openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; exit 1; }
+
+$(BLOCK).gds: $(BLOCK).def block/merge.py $(GDS)
+	$(PYTHON) -m block.merge
+
+build/block/timing_%.rpt: $(BLOCK)_routed.v block/timing.tcl block/dais_block.sdc $(LIB_NAMES:%=lib/dais_%.lib)
+	CORNER=$* sta -no_splash -exit block/timing.tcl > build/block/timing_$*.log 2>&1 || { cat build/block/timing_$*.log; exit 1; }
+	! grep -i -e warning -e error build/block/timing_$*.log
 
 # ----------------------------------------------------------------------
 # Schematic stress sweep

@@ -19,7 +19,7 @@ fi
 python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # Tools that come with the machine image
-for tool in klayout ngspice magic netgen signoff iverilog vvp ruby; do
+for tool in klayout ngspice magic netgen signoff iverilog vvp ruby openroad sta; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 

@@ -1,0 +1,179 @@
+.. ----------------------------------------------------------------------
+.. block.rst  Routed block of the row cells and its figures
+.. ----------------------------------------------------------------------
+
+Routed block of the row cells
+=============================
+
+1 Design
+--------
+
+dais_block is a small block placed and routed by OpenROAD from the library's own row cells. It proves that the row template carries a routed design through the kit's DRC deck and through LVS, and it is the block that signoff's routed check judges.
+
+The netlist is written by ``python3 -m block.netlist`` from the cell list of signoff/dais.toml. Every listed row cell except dais_tap is instantiated, and the cells are chained through their rails, so the YL and YH of each stage drive the AL and AH of the next. The chain starts at dais_lci_1 when that cell is listed, and otherwise at the rail-pair ports AL and AH. The gates are passed twice in list order. The second input pair of a NAND or NOR is taken from the ports BL and BH. The cascode output Y of the last gate is a block port, and every other Y is left open.
+
+With the cells drawn today, the block holds two dais_inv_1 in series (stage_1 and stage_2) and four dais_tap.
+
+2 Ports
+-------
+
+The ports of the block are listed below. A and the B pair appear only when dais_lci_1 and the two-input gates are listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 45
+
+   * - Port
+     - Direction
+     - Layer
+     - Level
+   * - AL, AH
+     - input
+     - Metal3
+     - low rail and high rail of the chain's input
+   * - A
+     - input
+     - Metal3
+     - full swing, into dais_lci_1
+   * - BL, BH
+     - input
+     - Metal3
+     - second input pair of every NAND and NOR
+   * - YL, YH
+     - output
+     - Metal3
+     - rails of the last stage
+   * - Y
+     - output
+     - Metal3
+     - cascode output of the last gate
+   * - VSS, VDDH, VDD
+     - supply
+     - Metal4
+     - straps of the power grid
+
+3 Floorplan and power grid
+--------------------------
+
+The core is sized for 35% utilisation by the row cells alone, with at least two rows. Rows of dais_site are flipped alternately, so neighbouring rows share their VSS and VDDH rails. The core sits 3.36 um inside the die on every side, which is a whole number of Metal1 and Metal2 pitches, so the tracks from the die origin fall on the cells' pin grid.
+
+OpenROAD's floorplanner moves the lower core edge to a whole row height above the die edge. The flow therefore sets the die, the rows and the core itself. dais_tap is placed by tapcell with a distance of 10 um. Inner rows then take a tap every 20 um, which keeps every point of a row within the 20 um of LU.a and LU.b.
+
+The power grid is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Net
+     - Layer
+     - Shape
+   * - VSS, VDDH
+     - Metal1
+     - followpins 0.48 um wide on the row edges, over the cells' own rails
+   * - VDD
+     - Metal2
+     - one track per row, 0.48 um wide at half row height, across the full core width
+   * - VSS, VDDH, VDD
+     - Metal4
+     - straps 1.20 um wide, one of each net every 12 um, with centres 4 um apart
+
+pdngen lays stripes only in a layer's preferred direction, and Metal2 is vertical in the kit. The flow therefore draws the horizontal VDD track of each row itself before pdngen runs. The track also bridges the gaps between cells, which stay open until fill cells exist. pdngen then places Via2, Metal3 and Via3 stacks from every track to every VDD strap that crosses it, and Via1 to Via3 stacks from the Metal1 rails to the VSS and VDDH straps. The flow stops if the VDD track of any row reaches no strap.
+
+Signal routing uses Metal2 to Metal5. The run stops if the global route fails or if the detailed route leaves any violation.
+
+4 Figures
+---------
+
+The figures below come from ``make block`` run on 2026-12-22, with dais_inv_1 and dais_tap listed in signoff/dais.toml. They are written by block/flow.tcl to build/block/figures.txt, and two runs gave the same DEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - die size
+     - 31.68 um by 31.92 um
+   * - die area
+     - 1011.23 um²
+   * - core area
+     - 628.99 um² in 2 rows
+   * - row cell area (2 dais_inv_1)
+     - 217.73 um²
+   * - tap area (4 dais_tap)
+     - 96.77 um²
+   * - utilisation, cells and taps over the core
+     - 50.0%
+   * - signal wire length
+     - 158.98 um
+   * - detailed route violations
+     - 0
+
+5 Timing
+--------
+
+The block has no clock. block/dais_block.sdc bounds every path from an input port to an output port to 4.0 ns by set_max_delay. Inputs have a transition of 0.15 ns, the rail outputs a load of 15 fF and Y a load of 35 fF. OpenSTA reads the Liberty of one corner, the netlist that OpenROAD writes and the SDC, with no warning. The worst path at both corners runs from AL through stage_1/YL to stage_2/Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 20 25
+
+   * - Corner
+     - Liberty
+     - Arrival (ns)
+     - Worst slack (ns)
+   * - tt
+     - lib/dais_tt_1p20V_25C.lib
+     - 0.805
+     - 3.195
+   * - ss
+     - lib/dais_ss_1p08V_125C.lib
+     - 1.351
+     - 2.649
+
+The arrival times hold no wire parasitics, because no SPEF is read.
+
+6 Sign-off
+----------
+
+``signoff run signoff/dais.toml --only routed`` gave the results below on the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Result
+   * - uses/dais_inv_1
+     - pass, as now drawn
+   * - uses/dais_tap
+     - pass, as now drawn
+   * - lvs
+     - pass, 48 devices match
+   * - drc/KLayout
+     - pass, no violation in the kit's deck
+
+The whole run of ``signoff run signoff/dais.toml`` then ended in SIGNOFF PASS. It took 290 s of wall time and 566 CPU-s on 2 processors. Signoff does not judge the block's timing, antennas or density.
+
+7 Building
+----------
+
+The block is built from the repository root by ``make block``, which runs the steps below in order. It took 2.0 s of wall time and 2.6 CPU-s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - Writes
+   * - ``python3 -m block.netlist``
+     - build/block/dais_block.v
+   * - ``openroad -exit -no_init block/flow.tcl``
+     - build/block/dais_block.def, .odb, _routed.v and figures.txt
+   * - ``python3 -m block.merge``
+     - build/block/dais_block.gds
+   * - ``CORNER=tt sta -no_splash -exit block/timing.tcl``
+     - build/block/timing_tt.rpt, and likewise at ss
+
+block.merge reads the DEF with KLayout's LEF/DEF reader and takes every cell from its GDS under build/gds. Routing metal and vias land on the kit's GDS layers (Metal1 8/0 to Metal5 67/0, Via1 19/0 to Via4 66/0), and each port is labelled on its metal's text layer (30/25 and 50/25).

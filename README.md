@@ -13,7 +13,7 @@ The cells below are built from source today. The remaining cells of the library 
 
 ## 2 Building and testing
 
-The main job sets up the machine and builds every view (GDS, LEF, the extracted netlists, the characterisation data at tt and ss, Liberty and Verilog):
+The main job sets up the machine and builds every view (GDS, LEF, the extracted netlists, the characterisation data at tt and ss, Liberty, Verilog and the routed block):
 
     sh tools/setup.sh && make views
 
@@ -25,7 +25,7 @@ The tests are set up and run by:
 
 ## 3 Tools
 
-The project needs the following tools on the machine, which tools/setup.sh checks for but does not install: KLayout with its Python module, ngspice, Magic, Netgen, Icarus Verilog, Ruby, the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`. The Python packages are listed in requirements.txt and installed by tools/setup.sh. The Liberty files are rendered with jinja2 and read back with liberty-parser.
+The project needs the following tools on the machine, which tools/setup.sh checks for but does not install: KLayout with its Python module, ngspice, Magic, Netgen, Icarus Verilog, Ruby, OpenROAD, OpenSTA, the IHP SG13G2 PDK under PDK_ROOT and the sign-off command `signoff`. The Python packages are listed in requirements.txt and installed by tools/setup.sh. The Liberty files are rendered with jinja2 and read back with liberty-parser.
 
 `signoff run signoff/dais.toml` is the sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed with their reasons in signoff/pending, and it is not signed off. A row whose reason starts with 'tool:' marks a place where the sign-off command cannot serve the design, and names the project's own check that stands in.
 
@@ -41,5 +41,6 @@ The repository is laid out as follows.
 | benches/ | ngspice decks and bench drivers |
 | signoff/ | sign-off configurations, the locked limits file and the pending list |
 | lef/, lib/, verilog/ | committed views, each with a header naming its generator |
-| doc/ | design review table, bench results and sign-off run times |
+| block/ | the block of the row cells: netlist generator, SDC, OpenROAD flow, GDS merge and OpenSTA script |
+| doc/ | design review table, bench results, block figures and sign-off run times |
 | tests/ | pytest suites, own inputs in tests/cases/, files from elsewhere in tests/fixtures/, deliberate bug patches in tests/faults/ |

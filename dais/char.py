@@ -42,7 +42,10 @@ MIDDLE      = 2                                     # grid index of the typical 
 # One logic function per output signal, in the signal names; every rail
 # and the full-swing output of a signal carry the same value.
 FUNCTIONS = {
-    "dais_inv_1": {"y": "!a"},
+    "dais_inv_1":   {"y": "!a"},
+    "dais_nand2_1": {"y": "!(a&b)"},
+    "dais_nor2_1":  {"y": "!(a|b)"},
+    "dais_lci_1":   {"y": "a"},
 }
 
 

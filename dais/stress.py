@@ -34,6 +34,7 @@ GATE_CAP        = 1.65      # gate rating of the process specification
 FORWARD_LIMIT   = 0.30      # junction forward bias
 
 PAIRS = ("gs", "gd", "gb", "ds")
+TIME_TOLERANCE  = 1e-9      # relative, of a settled time past the last point
 
 
 @dataclass(frozen=True)
@@ -184,6 +185,9 @@ def analyse(circuit, probes, waves, vdd, settled_times=()):
 
     settled = None
     for moment in settled_times:
+        # ngspice may end a run a rounding error short of its stop time
+        if time[-1] < moment <= time[-1] * (1 + TIME_TOLERANCE):
+            moment = float(time[-1])
         if moment < time[0] or moment > time[-1]:
             raise StressError(f"settled time {moment} lies outside the data ({time[0]} to {time[-1]})")
         index = int(numpy.searchsorted(time, moment, side="right")) - 1

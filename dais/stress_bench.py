@@ -28,7 +28,12 @@ DECK = ROOT / "benches" / "stress" / "stress.cir"
 # ----------------------------------------------------------------------
 # Plan
 # ----------------------------------------------------------------------
-EDGES        = (20e-12, 300e-12)        # fastest and slowest input edge
+EDGES        = (20e-12, 300e-12)        # fastest and slowest edge of a rail pair
+# A full-swing input is driven only by a cascode output Y or by the pad.
+# Its fastest edge lies below the fastest Y edge of the library (624 ps
+# as a full ramp at tt), and the other two are the kit's sg13g2_IOPadOut4mA
+# into 2 pF at tt and ss (1.825 and 2.876 ns from 10 to 90 %).
+FULL_EDGES   = (300e-12, 2.28e-9, 3.6e-9)
 LOAD_EXTREMES = ((20e-15, 1e-15),       # largest Y against smallest rails
                  (1e-15, 10e-15))       # smallest Y against largest rails
 STEP_RATIO   = 20
@@ -129,9 +134,9 @@ class Run:
         return STEP if self.kind == "switch" else RAMP_STEP
 
 
-def plan():
+def plan(edges=EDGES):
     runs = []
-    for edge in EDGES:
+    for edge in edges:
         for load_y, load_rails in LOAD_EXTREMES:
             label = f"e{edge * 1e12:.0f}_y{load_y * 1e15:.0f}_r{load_rails * 1e15:.0f}"
             runs.append(Run(f"switch_{label}", "switch", edge, load_y, load_rails))
@@ -385,7 +390,8 @@ def main(argv=None):
     if not outputs:
         raise BenchError(f"{cell} has no output to load")
 
-    runs = plan()
+    full_swing = all(signal.full for signal in inputs)
+    runs = plan(FULL_EDGES if full_swing else EDGES)
 
     def one(run):
         return execute(run, output / run.name, circuit.name, circuit, inputs, outputs,

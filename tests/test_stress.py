@@ -396,3 +396,13 @@ def test_pair_agrees_with_printed_node_voltages(pair, cross_case):
 def test_worst_settled_sample_does_not_depend_on_order(netlist, run_case):
     report = run_case(netlist, "two_b_worse.raw", FF_VDD, settled_times=(1e-12, 2e-12))
     assert (report.settled.device, report.settled.peak) == ("mb", pytest.approx(1.45))
+
+
+def test_settled_time_a_rounding_error_past_the_data_takes_the_last_point(run_case):
+    report = run_case("one.cdl", "one_inside.raw", SS_VDD, settled_times=(2e-12 * (1 + 1e-12),))
+    assert report.settled.time == pytest.approx(2e-12)
+
+
+def test_settled_time_just_past_the_tolerance_fails(run_case):
+    with pytest.raises(stress.StressError, match="lies outside the data"):
+        run_case("one.cdl", "one_inside.raw", SS_VDD, settled_times=(2e-12 * (1 + 2e-9),))

@@ -264,3 +264,10 @@ def test_worst_pair_agrees_with_a_second_ngspice_measurement(tmp_path, pdk_root,
     found = MEASURE.search((folder / "ngspice.log").read_text())
     assert found, "the .meas line is missing from the ngspice log"
     assert abs(abs(float(found.group(1))) - worst.peak) < 5e-3
+
+
+def test_full_swing_inputs_take_the_full_swing_edges():
+    runs = stress_bench.plan(stress_bench.FULL_EDGES)
+    edges = sorted({run.edge for run in runs if run.kind == "switch"})
+    assert edges == sorted(stress_bench.FULL_EDGES)
+    assert min(edges) < 624e-12

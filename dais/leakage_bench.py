@@ -10,10 +10,7 @@ Under signoff the netlist, header, folder and supply come from
 SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD.
 """
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 from dais import char, ngspice
 
@@ -46,26 +43,9 @@ def figures(chosen):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m dais.leakage_bench")
-    parser.add_argument("cell")
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--corner", help="write the model header of this corner")
-    arguments = parser.parse_args(argv)
-    if arguments.out is None or arguments.netlist is None:
-        raise BenchError("no run folder or netlist (SIGNOFF_DIR and SIGNOFF_NETLIST, or --out and --netlist)")
-
-    folder = ngspice.prepare(arguments.out.resolve() / "leakage")
-    if arguments.corner:
-        header, vdd = ngspice.corner_header(folder, arguments.corner)
-    elif arguments.header is None or arguments.vdd is None:
-        raise BenchError("no model header and supply (SIGNOFF_HEADER and SIGNOFF_VDD, or --corner)")
-    else:
-        header, vdd = arguments.header, float(arguments.vdd)
-    if not Path(header).is_file():
-        raise BenchError(f"model header {header} does not exist")
+    arguments = ngspice.bench_parser("python3 -m dais.leakage_bench").parse_args(argv)
+    output, header, vdd = ngspice.bench_setup(arguments)
+    folder = ngspice.prepare(output / "leakage")
 
     entries = char.leakage(arguments.cell, arguments.netlist, folder, header, vdd)
     chosen = worst(entries)

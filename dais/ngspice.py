@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 """Run folders with the kit's .spiceinit, and batch runs of one deck."""
 
+import argparse
 import os
 import signal
 import subprocess
@@ -110,3 +111,37 @@ def corner_header(folder, corner, temperature=None):
     path = folder / "header.spice"
     path.write_text("\n".join(lines) + "\n")
     return path, vdd
+
+
+# ----------------------------------------------------------------------
+# Bench commands
+# ----------------------------------------------------------------------
+def bench_parser(program):
+    """Arguments of a bench command, with signoff's variables as defaults."""
+    parser = argparse.ArgumentParser(prog=program)
+    parser.add_argument("cell")
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--corner", help="write the model header of this corner")
+    return parser
+
+
+def bench_setup(arguments):
+    """Run folder, model header and supply of a bench command."""
+    if arguments.out is None:
+        raise NgspiceError("no run folder (SIGNOFF_DIR or --out)")
+    if arguments.netlist is None:
+        raise NgspiceError("no netlist (SIGNOFF_NETLIST or --netlist)")
+    output = arguments.out.resolve()
+    output.mkdir(parents=True, exist_ok=True)
+    if arguments.corner:
+        header, vdd = corner_header(output, arguments.corner)
+    elif arguments.header is None or arguments.vdd is None:
+        raise NgspiceError("no model header and supply (SIGNOFF_HEADER and SIGNOFF_VDD, or --corner)")
+    else:
+        header, vdd = arguments.header, float(arguments.vdd)
+    if not Path(header).is_file():
+        raise NgspiceError(f"model header {header} does not exist")
+    return output, Path(header).resolve(), vdd

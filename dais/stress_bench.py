@@ -11,9 +11,7 @@ Under signoff the netlist, header, folder and supply come from
 SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD.
 """
 
-import argparse
 import csv
-import os
 import string
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -341,13 +339,7 @@ def write_table(path, results):
 # Set-up
 # ----------------------------------------------------------------------
 def arguments_from(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m dais.stress_bench")
-    parser.add_argument("cell")
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--corner", help="write the model header of this corner")
+    parser = ngspice.bench_parser("python3 -m dais.stress_bench")
     parser.add_argument("--schematic", type=Path, help="pin directions (default cells/CELL/CELL.cdl)")
     parser.add_argument("--jobs", type=int, default=1)
     return parser.parse_args(argv)
@@ -356,23 +348,9 @@ def arguments_from(argv):
 def main(argv=None):
     arguments = arguments_from(argv)
     cell = arguments.cell
-    if arguments.out is None:
-        raise BenchError("no run folder (SIGNOFF_DIR or --out)")
-    if arguments.netlist is None:
-        raise BenchError("no netlist (SIGNOFF_NETLIST or --netlist)")
     if arguments.jobs < 1:
         raise BenchError(f"--jobs {arguments.jobs} is not a worker count")
-    output = arguments.out.resolve()
-    output.mkdir(parents=True, exist_ok=True)
-
-    if arguments.corner:
-        header, vdd = ngspice.corner_header(output, arguments.corner)
-    else:
-        if arguments.header is None or arguments.vdd is None:
-            raise BenchError("no model header and supply (SIGNOFF_HEADER and SIGNOFF_VDD, or --corner)")
-        header, vdd = arguments.header, float(arguments.vdd)
-    if not Path(header).is_file():
-        raise BenchError(f"model header {header} does not exist")
+    output, header, vdd = ngspice.bench_setup(arguments)
 
     netlist = arguments.netlist.resolve()
     if netlist.suffix.lower() == ".cdl":
@@ -395,7 +373,7 @@ def main(argv=None):
 
     def one(run):
         return execute(run, output / run.name, circuit.name, circuit, inputs, outputs,
-                       Path(header).resolve(), netlist, vdd)
+                       header, netlist, vdd)
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results = list(pool.map(one, runs))

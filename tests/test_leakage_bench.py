@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 import pytest
 
-from dais import leakage_bench
+from dais import leakage_bench, ngspice
 
 from conftest import REPOSITORY_ROOT
 
@@ -38,13 +38,13 @@ def test_no_state_fails():
 
 def test_no_header_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(leakage_bench.BenchError, match="no model header"):
+    with pytest.raises(ngspice.NgspiceError, match="no model header"):
         leakage_bench.main(["dais_inv_1", "--netlist", str(INVERTER), "--out", str(tmp_path), "--vdd", "1.2"])
 
 
 def test_no_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(leakage_bench.BenchError, match="no run folder"):
+    with pytest.raises(ngspice.NgspiceError, match="no run folder"):
         leakage_bench.main(["dais_inv_1", "--netlist", str(INVERTER)])
 
 

@@ -181,13 +181,13 @@ def test_figures_are_negative_past_the_limit():
 # ----------------------------------------------------------------------
 def test_no_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(stress_bench.BenchError, match="no run folder"):
+    with pytest.raises(ngspice.NgspiceError, match="no run folder"):
         stress_bench.main(["dais_inv_1", "--netlist", str(INVERTER)])
 
 
 def test_no_header_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(stress_bench.BenchError, match="no model header"):
+    with pytest.raises(ngspice.NgspiceError, match="no model header"):
         stress_bench.main(["dais_inv_1", "--netlist", str(INVERTER), "--out", str(tmp_path), "--vdd", "1.2"])
 
 

@@ -2,7 +2,7 @@
 # Makefile  Views, tests and sign-off of the dais library
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
-CELLS       := dais_inv_1 dais_tap
+CELLS       := dais_inv_1 dais_tap dais_lci_1
 CORNERS     := tt ss ff
 LIB_CORNERS := tt ss
 LIB_NAMES   := tt_1p20V_25C ss_1p08V_125C

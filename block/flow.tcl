@@ -31,7 +31,7 @@ set tap          dais_tap
 set site         dais_site
 set utilisation  0.35
 set margin       3.36           ;# whole Metal1 and Metal2 pitches
-set tap_distance 10
+set tap_distance 20
 set strap_width  1.20
 set strap_pitch  12.00
 set strap_offset 2.00
@@ -122,8 +122,8 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 # ----------------------------------------------------------------------
 # Taps
 # ----------------------------------------------------------------------
-# Inner rows take a tap every two distances, so 10 um keeps every point of
-# a row within the 20 um of LU.a and LU.b.
+# A 20 um distance puts one tap in each short row and keeps every cell
+# within the 20 um of LU.a and LU.b, which the routed check runs.
 tapcell -tapcell_master $tap -distance $tap_distance
 
 # ----------------------------------------------------------------------

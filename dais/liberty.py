@@ -221,8 +221,11 @@ def check_cell(data, source):
         if arc.get("sense") not in SENSES:
             raise LibertyError(f"{where}: sense {arc.get('sense')!r} is not one of "
                                f"{' '.join(SENSES)}")
+        # A delay may be negative where the output switches at a threshold
+        # well below the input's 50 % point, as a level converter does.
         for kind in DELAY_TABLES:
-            check_table(arc.get(kind), rows, columns, f"{where}: table {kind}")
+            check_table(arc.get(kind), rows, columns, f"{where}: table {kind}",
+                        signed=kind.startswith("cell_"))
     timed = {target for _, target in seen}
     untimed = [name for name, pin in pins.items()
                if pin["direction"] == "output" and name not in timed]

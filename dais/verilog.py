@@ -41,6 +41,14 @@ CELLS = {
              "and z while AL is low and AH high, because neither does."),
         ],
     },
+    "dais_lci_1": {
+        "description": "Level converter I, full swing to rail pair",
+        "ports": ["A", "YL", "YH", "VDD", "VDDH", "VSS"],
+        "assign": [
+            ("YL", "A", None),
+            ("YH", "A", None),
+        ],
+    },
     "dais_tap": {
         "description": "Substrate and VDDH NWell tie",
         "ports": ["VDD", "VDDH", "VSS"],

@@ -41,6 +41,12 @@ def cell_group(path, cell):
 # ----------------------------------------------------------------------
 # Good render
 # ----------------------------------------------------------------------
+def test_a_negative_delay_reads_back(tmp_path):
+    cells = [case("dais_inv_1"), case("dais_tap")]
+    first_arc(cells[0])["cell_rise"][3][0] = -0.066879
+    read_back(write_cases(tmp_path, *cells), cells)
+
+
 def test_good_render_reads_back(tmp_path):
     cells = [case("dais_inv_1"), case("dais_tap")]
     path = write_cases(tmp_path, *cells)
@@ -141,8 +147,8 @@ def infinite_capacitance(data):
     data["pins"]["AH"]["capacitance"] = math.inf
 
 
-def negative_delay(data):
-    first_arc(data)["cell_rise"][0][0] = -0.002
+def negative_transition(data):
+    first_arc(data)["rise_transition"][0][0] = -0.002
 
 
 def unknown_arc_pin(data):
@@ -188,7 +194,7 @@ def untimed_output(data):
     (nan_delay,            ["dais_inv_1", "arc AL -> YL", "rise_transition row 1 column 3",
                             "nan"]),
     (infinite_capacitance, ["dais_inv_1", "pin AH", "capacitance is inf"]),
-    (negative_delay,       ["dais_inv_1", "cell_rise row 0 column 0", "negative"]),
+    (negative_transition,  ["dais_inv_1", "rise_transition row 0 column 0", "negative"]),
     (unknown_arc_pin,      ["dais_inv_1", "arc BL -> YL", "'BL' is not a pin of dais_inv_1"]),
     (arc_from_output,      ["dais_inv_1", "arc YH -> YL", "is an output, not an input"]),
     (unknown_when_pin,     ["dais_inv_1", "'!AL&!BH'", "names BH", "not a pin"]),

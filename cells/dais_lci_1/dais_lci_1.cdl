@@ -10,7 +10,7 @@
 * about 240 ps at ss a pass device holds more than its drain-source
 * limit before the keeper finishes the rail.
 MNPASS          A             VDD           low_rail     VSS   sg13_lv_nmos w=6u    l=0.13u ng=3
-MPPASS          A             VDD           high_rail    VDDH  sg13_lv_pmos w=12u   l=0.13u ng=6
+MPPASS          A             VDD           high_rail    VDDH  sg13_lv_pmos w=12u   l=0.13u ng=8
 
 * Low keeper
 * Both sense inverters are skewed, so each keeper turns on while its rail
@@ -28,7 +28,7 @@ MNKEEPHIGH      high_rail     high_inverted VDD          VDD   sg13_lv_nmos w=0.
 MNLOWBUFFER     low_buffer    low_rail      VSS          VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1
 MPLOWBUFFER     low_buffer    low_rail      VDD          VDD   sg13_lv_pmos w=0.15u l=0.13u ng=1
 MNOUTLOW        YL            low_buffer    VSS          VSS   sg13_lv_nmos w=1u    l=0.13u ng=1
-MPOUTLOW        YL            low_buffer    VDD          VDD   sg13_lv_pmos w=1.5u  l=0.13u ng=1
+MPOUTLOW        YL            low_buffer    VDD          VDD   sg13_lv_pmos w=1.5u  l=0.13u ng=2
 
 * High rail output
 MPHIGHBUFFER    high_buffer   high_rail     VDDH         VDDH  sg13_lv_pmos w=0.3u  l=0.13u ng=1

@@ -92,6 +92,7 @@ verilog-commit: verilog
 # ----------------------------------------------------------------------
 datasheets: char
 	$(PYTHON) -m dais.datasheet dais_inv_1
+	$(PYTHON) -m dais.datasheet dais_lci_1
 
 # ----------------------------------------------------------------------
 # Block

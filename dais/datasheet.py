@@ -42,9 +42,10 @@ DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 KINDS      = {"low": "low rail", "high": "high rail", "full": "full swing"}
 OUTPUTS    = {"low": "low rail", "high": "high rail", "full": "full-swing output"}
 LEVELS     = {"low": ("VSS", "VDD"), "high": ("VDD", "VDDH"), "full": ("VSS", "VDDH")}
-STRESS     = {"stress.headroom_mv": "transient headroom",
-              "stress.settled_mv":  "settled headroom",
-              "stress.forward_mv":  "junction forward bias"}
+STRESS     = {"headroom_mv": "transient headroom",
+              "settled_mv":  "settled headroom",
+              "forward_mv":  "junction forward bias"}
+STRESS_COMMAND = "dais.stress_bench"
 NOT_RUN    = "not run"
 
 
@@ -158,14 +159,16 @@ def stress_rows(cell, signoff=SIGNOFF, configurations=CONFIGURATIONS):
     rows = []
     for name in configurations:
         settings, corners = configuration(name)
-        benches = [bench["name"] for bench in settings.get("bench", []) if bench.get("cell") == cell]
+        benches = [bench["name"] for bench in settings.get("bench", [])
+                   if bench.get("cell") == cell and STRESS_COMMAND in bench.get("command", "")]
         path = Path(signoff) / name / "spec" / "values.csv"
         figures, run = None, None
         if path.is_file():
             figures = spec_values(path)
             run = Run(f"signoff run signoff/{name}.toml", file_date(path), shown(path))
         for spec in settings.get("spec", []):
-            if spec["figure"] not in STRESS or spec["figure"].split(".")[0] not in benches:
+            bench, _, figure = spec["figure"].partition(".")
+            if figure not in STRESS or bench not in benches:
                 continue
             bound = (f"at least {spec['min']}" if "min" in spec else f"at most {spec['max']}")
             for corner in spec.get("corners", corners):
@@ -176,7 +179,7 @@ def stress_rows(cell, signoff=SIGNOFF, configurations=CONFIGURATIONS):
                         raise DatasheetError(f"{shown(path)} holds {len(found)} figures "
                                              f"{spec['name']} at {corner}")
                     value = found[0]
-                rows.append(StressRow(STRESS[spec["figure"]], corner, value, bound, run))
+                rows.append(StressRow(STRESS[figure], corner, value, bound, run))
     order = list(STRESS.values())
     return sorted(rows, key=lambda row: (order.index(row.label), CORNER_ORDER.index(row.corner)))
 
@@ -320,8 +323,13 @@ def rail_pairs(data):
     for (source, target), item in arcs.items():
         if source.endswith("L") and target.endswith("L"):
             partner = arcs.get((source[:-1] + "H", target[:-1] + "H"))
-            if partner:
-                pairs.append((item, partner))
+        elif target.endswith("L"):
+            # a full-swing input drives both rails of its output
+            partner = arcs.get((source, target[:-1] + "H"))
+        else:
+            continue
+        if partner:
+            pairs.append((item, partner))
     return pairs
 
 

@@ -103,10 +103,10 @@ Every figure above names one of the runs below. A date is the modification date 
 
 | run | command                                       | date       | output                                         |
 |-----|-----------------------------------------------|------------|------------------------------------------------|
-| 1   | `python3 -m dais.char dais_inv_1 --corner tt` | 2026-12-22 | build/char/tt/dais_inv_1.json                  |
-| 2   | `python3 -m dais.char dais_inv_1 --corner ss` | 2026-12-22 | build/char/ss/dais_inv_1.json                  |
-| 3   | `python3 -m dais.lef dais_inv_1`              | 2026-12-22 | lef/dais_inv_1.lef                             |
-| 4   | `signoff run signoff/dais.toml`               | 2026-12-22 | build/signoff/dais/spec/values.csv             |
-| 5   | `signoff run signoff/dais_ff.toml`            | 2026-12-22 | build/signoff/dais_ff/spec/values.csv          |
-| 6   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-22 | build/datasheet/dais_inv_1/tt_125C/results.txt |
-| 7   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-22 | build/datasheet/dais_inv_1/ss_25C/results.txt  |
+| 1   | `python3 -m dais.char dais_inv_1 --corner tt` | 2026-12-23 | build/char/tt/dais_inv_1.json                  |
+| 2   | `python3 -m dais.char dais_inv_1 --corner ss` | 2026-12-23 | build/char/ss/dais_inv_1.json                  |
+| 3   | `python3 -m dais.lef dais_inv_1`              | 2026-12-23 | lef/dais_inv_1.lef                             |
+| 4   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/values.csv             |
+| 5   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/values.csv          |
+| 6   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-23 | build/datasheet/dais_inv_1/tt_125C/results.txt |
+| 7   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-23 | build/datasheet/dais_inv_1/ss_25C/results.txt  |

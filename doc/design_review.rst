@@ -28,7 +28,7 @@ The findings R1 to R11 come from the design review of the plan, which looked for
      - A level converter I that restores its low rail with an isolated-PWell NMOS whose source is YL forward-biases that diffusion when the input is at 0 V. YL then stays at 0.27 to 0.32 V and 75 to 198 uA flow from VDD into the input.
      - High
      - The low rail is restored by a PMOS keeper in the VDD NWell. Every cell obeys the two well rules, so the VDD NWell holds only PMOS with diffusions between VSS and VDD and the isolated PWell holds only NMOS with diffusions between VDD and VDDH.
-     - Logic of dais_lci_1 with YL below 0.1 VDD, the row-cell leakage limit of 1 nA, the forward-bias report of the stress analysis and the well-rule check of the domain deck. Not written yet (plan:cell:dais_lci_1, plan:bench:stress, plan:bench:leakage, plan:deck:domains).
+     - The logic check of dais_lci_1 in signoff/dais.toml (YL within 0.1 VDD of its rails), the spec rows leakage_lci_1 (1 nA per supply at tt) and stress_lci_1_forward (forward bias at most 300 mV at tt, ss and ff). The well-rule check of the domain deck is not written yet (plan:deck:domains).
    * - R3
      - A flip-flop made of split-rail NAND gates holds one state in each half. A data edge between the two sampling instants leaves QL and QH in disagreement for whole periods, so the next gates conduct from VDDH to VSS (50 to 156 uA each) and the two driver halves receive different codes.
      - High

@@ -2,7 +2,8 @@
 # Makefile  Views, tests and sign-off of the dais library
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
-CELLS       := dais_inv_1 dais_tap dais_lci_1
+CELLS       := dais_inv_1 dais_tap dais_lci_1 dais_nand2_1
+SIGNED      := dais_inv_1 dais_tap dais_lci_1
 CORNERS     := tt ss ff
 LIB_CORNERS := tt ss
 LIB_NAMES   := tt_1p20V_25C ss_1p08V_125C
@@ -12,8 +13,8 @@ export PDK      := ihp-sg13g2
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
-VERILOG  := $(CELLS:%=build/verilog/%.v)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+VERILOG  := $(SIGNED:%=build/verilog/%.v)
+EXTRACTED := $(SIGNED:%=build/extracted/%.spice)
 LIB      := $(LIB_NAMES:%=build/lib/dais_%.lib)
 
 .SECONDEXPANSION:
@@ -63,8 +64,8 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 
 char: $(LIB_CORNERS:%=build/char/%/done)
 
-build/char/%/done: $(EXTRACTED) dais/char.py dais/ngspice.py dais/spice.py $(CELLS:%=lef/%.lef)
-	$(PYTHON) -m dais.char $(CELLS) --corner $*
+build/char/%/done: $(EXTRACTED) dais/char.py dais/ngspice.py dais/spice.py $(SIGNED:%=lef/%.lef)
+	$(PYTHON) -m dais.char $(SIGNED) --corner $*
 	touch $@
 
 liberty: $(LIB)

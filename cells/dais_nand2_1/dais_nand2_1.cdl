@@ -25,11 +25,11 @@ MPBIASA           node_b             AL             VDD                VDD   sg1
 MPBIASB           node_b             BL             VDD                VDD   sg13_lv_pmos  w=0.75u  l=0.13u  ng=1
 MPKEEPLOW         low_series         low_delayed    VDD                VDD   sg13_lv_pmos  w=1u     l=0.13u  ng=1
 MPKEEPLOWMIDDLE   low_middle         low_delayed    VDD                VDD   sg13_lv_pmos  w=1u     l=0.13u  ng=1
-MPHOLDLOWMIDDLE   low_middle         BL             VDD                VDD   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+MPHOLDLOWMIDDLE   low_middle         BL             VDD                VDD   sg13_lv_pmos  w=2u     l=0.13u  ng=2
 
 * Low delay window holder
-MPWINDOWINVERTED  low_window         low_inverted   VDD                VDD   sg13_lv_pmos  w=2u     l=0.13u  ng=1
-MPWINDOWDELAYED   node_b             low_delayed    low_window         VDD   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+MPWINDOWINVERTED  low_window         low_inverted   VDD                VDD   sg13_lv_pmos  w=2u     l=0.13u  ng=2
+MPWINDOWDELAYED   node_b             low_delayed    low_window         VDD   sg13_lv_pmos  w=2u     l=0.13u  ng=2
 
 * Low delay
 MNLOWFIRSTA       low_inverted       AL             low_first_middle   VSS   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
@@ -59,6 +59,6 @@ MPHIGHSECOND      high_delayed       high_inverted  VDDH               VDDH  sg1
 
 * Cascode
 MNSTACK           Y                  VDD            node_b             VSS   sg13_lv_nmos  w=2u     l=0.13u  ng=1
-MPSTACK           Y                  VDD            node_a             VDDH  sg13_lv_pmos  w=4u     l=0.13u  ng=2
+MPSTACK           Y                  VDD            node_a             VDDH  sg13_lv_pmos  w=4u     l=0.13u  ng=4
 
 .ENDS dais_nand2_1

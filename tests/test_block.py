@@ -187,10 +187,10 @@ def test_flow_refuses_a_cell_without_lef(tmp_path, pdk_root):
     root = flow_tree(tmp_path)
     (root / "build" / "block" / "dais_block.v").write_text(
         "module dais_block (AL, AH);\n    input AL;\n    input AH;\n\n"
-        "    dais_nand2_1 stage_1 (\n        .AL (AL),\n        .AH (AH)\n    );\nendmodule\n")
+        "    dais_unknown_1 stage_1 (\n        .AL (AL),\n        .AH (AH)\n    );\nendmodule\n")
     run = run_flow(root, os.environ | {"PDK_ROOT": str(pdk_root)})
     assert run.returncode != 0
-    assert "names dais_nand2_1, which no LEF under lef/ holds" in run.stdout
+    assert "names dais_unknown_1, which no LEF under lef/ holds" in run.stdout
 
 
 def test_flow_refuses_a_missing_technology_lef(tmp_path):

@@ -53,6 +53,20 @@ def poly_contact(x, y)
   draw("Metal1",  x - CONT / 2 - 0.05, y, x + CONT / 2 + 0.05, y + CONT)
 end
 
+# Metal1 column joining two contacted diffusions
+def join(lower, upper)
+  vwire(upper[:cx], lower[:m1][1] - 0.1, upper[:m1][0] + 0.1)
+  x1, x2 = [lower[:cx], upper[:cx]].minmax
+  draw("Metal1", x1 - M1_W / 2, lower[:m1][1] - 0.26, x2 + M1_W / 2, lower[:m1][1])
+end
+
+# Poly contact on a flag from a gate
+def flag_contact(item, x, y)
+  x1, x2 = [item[:x1], x - 0.15].min, [item[:x2], x + 0.15].max
+  draw("GatPoly", x1, y - 0.07, x2, y + CONT + 0.07)
+  poly_contact(x, y)
+end
+
 # Via1 onto the VDD track at column x
 def via1(x)
   draw("Via1",   x - 0.095, VIA_Y, x + 0.095, VIA_Y + 0.19)

@@ -42,20 +42,6 @@ PIN_TOP      = 8.82
 CELL_NAME = "dais_lci_1"
 load File.join($root, "tech", "cell.rb")
 
-# Metal1 column joining two contacted diffusions
-def join(lower, upper)
-  vwire(upper[:cx], lower[:m1][1] - 0.1, upper[:m1][0] + 0.1)
-  x1, x2 = [lower[:cx], upper[:cx]].minmax
-  draw("Metal1", x1 - M1_W / 2, lower[:m1][1] - 0.26, x2 + M1_W / 2, lower[:m1][1])
-end
-
-# Poly contact on a flag from a gate
-def flag_contact(item, x, y)
-  x1, x2 = [item[:x1], x - 0.15].min, [item[:x2], x + 0.15].max
-  draw("GatPoly", x1, y - 0.07, x2, y + CONT + 0.07)
-  poly_contact(x, y)
-end
-
 # ----------------------------------------------------------------------
 # Frame, rails, rail ties and wells
 # ----------------------------------------------------------------------

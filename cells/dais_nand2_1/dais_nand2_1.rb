@@ -74,20 +74,6 @@ TOP_POLY      = BAND4_TOP + 0.18        # high_delayed over band 4
 CELL_NAME = "dais_nand2_1"
 load File.join($root, "tech", "cell.rb")
 
-# Metal1 column joining two contacted diffusions
-def join(lower, upper)
-  vwire(upper[:cx], lower[:m1][1] - 0.1, upper[:m1][0] + 0.1)
-  x1, x2 = [lower[:cx], upper[:cx]].minmax
-  draw("Metal1", x1 - M1_W / 2, lower[:m1][1] - 0.26, x2 + M1_W / 2, lower[:m1][1])
-end
-
-# Poly contact on a flag from a gate
-def flag_contact(item, x, y)
-  x1, x2 = [item[:x1], x - 0.15].min, [item[:x2], x + 0.15].max
-  draw("GatPoly", x1, y - 0.07, x2, y + CONT + 0.07)
-  poly_contact(x, y)
-end
-
 # Gate poly from a band 1 gate up to a tub gate
 def column(lower, upper)
   poly(lower, lower[:poly][1] - 0.1, upper[:poly][0] + 0.1)

@@ -125,7 +125,6 @@ def liberty_function(expression, output, inputs):
 class Case:
     signal:   Signal                # the input that toggles
     side:     tuple                 # (signal name, value) of every other input
-    start:    bool                  # value before the first edge
 
 
 def cases(cell, inputs):
@@ -141,7 +140,7 @@ def cases(cell, inputs):
                             != evaluate(function, {**state, signal.name: True})
                             for function in functions.values())
             if sensitive:
-                chosen.append(Case(signal, side, False))
+                chosen.append(Case(signal, side))
     return chosen
 
 

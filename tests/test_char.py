@@ -56,14 +56,14 @@ def test_a_function_naming_an_unknown_signal_fails():
 def test_inverter_has_one_case_and_two_states():
     inputs, _, _, _ = inverter()
     assert inputs == [RAILS_A]
-    assert char.cases("dais_inv_1", inputs) == [char.Case(RAILS_A, (), False)]
+    assert char.cases("dais_inv_1", inputs) == [char.Case(RAILS_A, ())]
     assert list(char.legal_states(inputs)) == [{"a": False}, {"a": True}]
 
 
 def test_nand_side_input_is_held_high(nand):
     inputs = [RAILS_A, RAILS_B]
-    assert char.cases(nand, inputs) == [char.Case(RAILS_A, (("b", True),), False),
-                                        char.Case(RAILS_B, (("a", True),), False)]
+    assert char.cases(nand, inputs) == [char.Case(RAILS_A, (("b", True),)),
+                                        char.Case(RAILS_B, (("a", True),))]
     assert list(char.legal_states(inputs)) == [{"a": False, "b": False}, {"a": False, "b": True},
                                                {"a": True, "b": False}, {"a": True, "b": True}]
 
@@ -190,7 +190,7 @@ def window_values(edge, internal):
 @pytest.mark.parametrize("internal", [0.0, 1e-13])
 def test_window_energy_leaves_only_the_internal_energy(edge, internal):
     _, _, _, output_pins = inverter()
-    case = char.Case(RAILS_A, (), False)
+    case = char.Case(RAILS_A, ())
     leakage = {(("a", True),): LEAK_HIGH, (("a", False),): LEAK_LOW}
     energy = char.window_energy(case, edge, ROW, COLUMN, VDD, output_pins,
                                 window_values(edge, internal), leakage, "dais_inv_1")

@@ -53,7 +53,7 @@ MPHIGHFIRSTA      high_inverted      AH             VDDH               VDDH  sg1
 MPHIGHFIRSTB      high_inverted      BH             VDDH               VDDH  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 MNHIGHFIRSTA      high_inverted      AH             high_first_middle  VDD   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 MNHIGHFIRSTB      high_first_middle  BH             VDD                VDD   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
-MPHOLDHIGHFIRST   high_first_middle  BH             VDDH               VDDH  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
+MPHOLDHIGHFIRST   high_first_middle  BH             VDDH               VDDH  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 MNHIGHSECOND      high_delayed       high_inverted  VDD                VDD   sg13_lv_nmos  w=0.15u  l=0.4u   ng=1
 MPHIGHSECOND      high_delayed       high_inverted  VDDH               VDDH  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
 

@@ -30,7 +30,7 @@ SIZE = {
   "MNBIASDELAYED"    => [1.0,  0.13], "MNKEEPHIGH"       => [1.0,  0.13],
   "MPHIGHFIRSTA"     => [0.15, 0.13], "MPHIGHFIRSTB"     => [0.15, 0.13],
   "MNHIGHFIRSTA"     => [0.15, 0.13], "MNHIGHFIRSTB"     => [0.15, 0.13],
-  "MPHOLDHIGHFIRST"  => [0.3,  0.13], "MNHIGHSECOND"     => [0.15, 0.4],
+  "MPHOLDHIGHFIRST"  => [0.15, 0.13], "MNHIGHSECOND"     => [0.15, 0.4],
   "MPHIGHSECOND"     => [0.5,  0.13],
   "MNSTACK"          => [2.0,  0.13], "MPSTACK"          => [1.0,  0.13],
 }
@@ -296,7 +296,7 @@ PULL = Chain.new(BAND4_Y, STACKP.right + 0.21, [
   [:d, "high_series", 0.41], [:g, "MPDELAYED"], [:d, "VDDH", 0.38], [:g, "MPDELAYED"],
   [:d, "high_series", 0.34]])
 FIRSTP = Chain.new(BAND4_Y, PULL.right + 0.21, [
-  [:d, "high_first_middle", 0.34], [:g, "MPHOLDHIGHFIRST"], [:d, "VDDH", 0.41],
+  [:d, "high_first_middle", 0.41], [:g, "MPHOLDHIGHFIRST"], [:d, "VDDH", 0.48],
   [:g, "MPHIGHFIRSTB"], [:d, "high_inverted", 0.44], [:g, "MPHIGHFIRSTA"], [:d, "VDDH", 0.65]])
 SECONDP = Chain.new(BAND4_Y, FIRSTP.right + 0.21, [
   [:d, "high_delayed", 0.37], [:g, "MPHIGHSECOND"], [:d, "VDDH", 0.68], [:g, "MPHIGHAND"],
@@ -419,7 +419,8 @@ draw("GatPoly", inverted_x - 0.15, LOW_CONTACT, SECONDNH[3][:x2], LOW_CONTACT + 
 poly_contact(inverted_x, LOW_CONTACT)
 
 # AH: MPFUNCTIONA and MPHIGHFIRSTA on one line, MNHIGHFIRSTA by a column
-ah_x = gx(FIRSTNH[3])
+# set off to the right of its gate to leave room for the BH column
+ah_x = gx(FIRSTNH[3]) + 0.06
 [PULL[1], FIRSTP[5]].each { |item| poly(item, AH_LEVEL, item[:poly][0] + 0.1) }
 draw("GatPoly", PULL[1][:x1], AH_LEVEL, FIRSTP[5][:x2], AH_LEVEL + 0.13)
 poly_contact(ah_x, AH_LEVEL)
@@ -429,17 +430,23 @@ vwire(ah_x, LOW_CONTACT, AH_LEVEL + CONT)
 ah_pin_x = 15 * PIN_GRID_X
 port("Metal1", "AH", ah_x - 0.08, 7.90, ah_pin_x + 0.08, 8.06)
 
-# BH: MPFUNCTIONB and the first-stage PMOS on one line, MNHIGHFIRSTB by a flag
+# BH: MPFUNCTIONB and the first-stage PMOS on one line, MNHIGHFIRSTB by
+# a column as far right of the high_first_middle column as AH allows.
+# A BH edge coupled onto high_first_middle lifts it past VDDH while
+# MPHOLDHIGHFIRST turns off.
 bh_x = FIRSTP[2][:cx]
+bh_column_x = ah_x - 0.39
 [PULL[3], FIRSTP[1], FIRSTP[3]].each { |item| poly(item, BH_LEVEL, item[:poly][0] + 0.1) }
 draw("GatPoly", PULL[3][:x1], BH_LEVEL, FIRSTP[3][:x2], BH_LEVEL + 0.13)
 draw("GatPoly", FIRSTP[1][:x1], BH_LEVEL - 0.07, FIRSTP[3][:x2], BH_LEVEL + CONT + 0.07)
 poly_contact(bh_x, BH_LEVEL)
 poly(FIRSTNH[1], FIRSTNH[1][:poly][1] - 0.1, LOW_CONTACT)
-flag_contact(FIRSTNH[1], bh_x, LOW_CONTACT)
-vwire(bh_x, LOW_CONTACT, BH_LEVEL + CONT)
+poly_contact(gx(FIRSTNH[1]), LOW_CONTACT)
+hwire(gx(FIRSTNH[1]), bh_column_x + M1_W / 2, LOW_CONTACT)
+hwire(bh_x, bh_column_x + M1_W / 2, BH_LEVEL)
+vwire(bh_column_x, LOW_CONTACT, BH_LEVEL + CONT)
 bh_pin_x = 13 * PIN_GRID_X
-port("Metal1", "BH", bh_x - 0.08, 8.74, bh_pin_x + 0.08, 8.90)
+port("Metal1", "BH", bh_pin_x - 0.08, 8.74, bh_column_x + 0.08, 8.90)
 
 # YH strap and pin
 join(OUTHN[0], OUTHP[0])

@@ -33,7 +33,7 @@ LOADS       = (0.005, 0.015, 0.035, 0.07, 0.12)     # pF
 SLEW_SHARE  = 0.6                                   # 20 to 80 % of a straight ramp
 TMAX        = 2e-12
 START       = 1e-9
-SETTLE      = 8e-9                                  # after each input edge
+SETTLE      = 12e-9                                 # after each input edge
 MIDDLE      = 2                                     # grid index of the typical point
 
 # ----------------------------------------------------------------------

@@ -245,8 +245,8 @@ def test_settle_check_fails_just_past_half_the_window(source, target, edge):
     values = fake_values()
     entry = values["a_s4_l4"]
     entry[f"d_{source}_{target}_{edge}"] = 2.5e-9
-    entry[f"t_{source}_{target}_{edge}"] = 1.501e-9
-    with pytest.raises(char.CharError, match=rf"{source} to {target} takes 4.00 ns, over half the 8 ns window"):
+    entry[f"t_{source}_{target}_{edge}"] = 3.501e-9
+    with pytest.raises(char.CharError, match=rf"{source} to {target} takes 6.00 ns, over half the 12 ns window"):
         assemble(values)
 
 
@@ -256,15 +256,15 @@ def test_settle_check_passes_just_inside_half_the_window(source, target, edge):
     values = fake_values()
     entry = values["a_s4_l4"]
     entry[f"d_{source}_{target}_{edge}"] = 2.5e-9
-    entry[f"t_{source}_{target}_{edge}"] = 1.499e-9
+    entry[f"t_{source}_{target}_{edge}"] = 3.499e-9
     data = assemble(values)
     arc = next(item for item in data["arcs"] if (item["from"], item["to"]) == (source.upper(), target.upper()))
     table = "cell_fall" if edge == "first" else "cell_rise"
     assert arc[table][4][4] == pytest.approx(2.5)
 
 
-def test_half_window_is_four_nanoseconds():
-    assert char.SETTLE / 2 == pytest.approx(4e-9)
+def test_half_window_is_six_nanoseconds():
+    assert char.SETTLE / 2 == pytest.approx(6e-9)
 
 
 def test_a_missing_measurement_fails():

@@ -2,10 +2,11 @@
 # datasheet.py  Generated datasheet of one characterised row cell
 # ----------------------------------------------------------------------
 """Write doc/datasheets/CELL.md from the schematic, the committed LEF, the
-harness data at tt and ss, the stress rows of sign-off and two leakage runs.
+harness data at tt and ss, the stress rows of sign-off, two leakage runs
+and a run of the kit's equivalent cell.
 
     python3 -m dais.datasheet CELL [--out DIR] [--char DIR] [--signoff DIR]
-                                   [--runs DIR] [--netlist FILE]
+                                   [--runs DIR] [--kit DIR] [--netlist FILE]
 """
 
 import argparse
@@ -18,7 +19,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from dais import char, lef, ngspice, spice
+from dais import char, kit_bench, lef, ngspice, spice
 from dais.stress_bench import SUPPLIES, signals
 
 ROOT       = Path(__file__).resolve().parent.parent
@@ -27,6 +28,7 @@ OUTPUT     = ROOT / "doc" / "datasheets"
 CHAR       = ROOT / "build" / "char"
 SIGNOFF    = ROOT / "build" / "signoff"
 RUNS       = ROOT / "build" / "datasheet"
+KIT_RUNS   = ROOT / "build" / "kit"
 NETLIST    = "build/extracted/{cell}.spice"
 SCHEMATIC  = "cells/{cell}/{cell}.cdl"
 LEF        = "lef/{cell}.lef"
@@ -36,7 +38,12 @@ CORNERS         = ("tt", "ss")
 TEMPERATURES    = (25, 125)
 CONFIGURATIONS  = ("dais", "dais_ff")
 CORNER_ORDER    = ("tt", "ss", "ff")
-KIT_EQUIVALENT  = {"dais_inv_1": "sg13g2_inv_1"}
+KIT_CORNER      = "tt"
+KIT_EQUIVALENT  = {"dais_inv_1":    "sg13g2_inv_1",
+                   "dais_nand2_1":  "sg13g2_nand2_1",
+                   "dais_nor2_1":   "sg13g2_nor2_1"}
+KIT_FIGURES     = (("cell_rise", "rise delay"), ("cell_fall", "fall delay"),
+                   ("rise_transition", "rise transition"), ("fall_transition", "fall transition"))
 
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 KINDS      = {"low": "low rail", "high": "high rail", "full": "full swing"}
@@ -53,7 +60,7 @@ class DatasheetError(Exception):
     """An input that the datasheet cannot be written from."""
 
 
-FAILURES = char.FAILURES + (DatasheetError,)
+FAILURES = kit_bench.FAILURES + (DatasheetError,)
 
 
 # ----------------------------------------------------------------------
@@ -191,6 +198,33 @@ def leakage_run(cell, corner, temperature, netlist, folder):
     return char.leakage(cell, netlist, folder, header, vdd)
 
 
+def kit_equivalent(cell, inputs):
+    """The kit cell of the same function, or None for a cell that the kit lacks."""
+    kit_cell = KIT_EQUIVALENT.get(cell)
+    if kit_cell is None:
+        return None
+    loaded = kit_bench.load(kit_cell)
+    names = [signal.name for signal in inputs]
+    if sorted(loaded.inputs) != sorted(names):
+        raise DatasheetError(f"{kit_cell} inputs {loaded.inputs} do not match the signals {names} of {cell}")
+    function = char.FUNCTIONS[cell].get("y")
+    for state in char.legal_states(inputs):
+        if function is None or char.evaluate(loaded.function, state) != char.evaluate(function, state):
+            raise DatasheetError(f"{kit_cell} computes Y = {loaded.function}, {cell} Y = {function}")
+    return kit_cell
+
+
+def kit_figures(kit_cell, data, folder):
+    """A run of the kit cell at the typical point of the harness data."""
+    kit = kit_bench.run(kit_cell, KIT_CORNER, folder)
+    for key, value in (("slew", data["slews"][char.MIDDLE]), ("load", data["loads"][char.MIDDLE]),
+                       ("vdd", data["vdd"]), ("temperature", data["temperature"])):
+        if kit[key] != value:
+            raise DatasheetError(f"the {kit_cell} run has {key} {kit[key]}, the harness data at "
+                                 f"{data['corner']} {value}")
+    return kit
+
+
 # ----------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------
@@ -270,25 +304,14 @@ def pin_section(cell, directions, inputs, outputs, corners, runs, ledger):
             *table(["supply", "direction", *(f"{data['corner']} (V)" for data in corners)], supplies), ""]
 
 
-def area_section(cell, schematic, lef_run, ledger, kit_root):
+def area_section(cell, schematic, lef_run, ledger):
     width, height = lef.read_size(ROOT / LEF.format(cell=cell), cell)
     rows = [[cell, f"{width:.2f}", f"{height:.2f}", f"{width * height:.2f}", ledger.cite(lef_run)]]
     models = " and ".join(sorted({device.model for device in schematic.devices}))
-    devices = f"{len(schematic.devices)} MOSFETs ({models})"
-    lines = ["## 3 Area", ""]
-    kit_cell = KIT_EQUIVALENT.get(cell)
-    if kit_cell:
-        kit_width, kit_height = lef.read_size(kit_root / ngspice.KIT / KIT_LEF, kit_cell)
-        rows.append([kit_cell, f"{kit_width:.2f}", f"{kit_height:.2f}", f"{kit_width * kit_height:.2f}",
-                     "kit LEF"])
-        ratio = width * height / (kit_width * kit_height)
-        lines += [f"The size of {cell} is the SIZE of its LEF macro, and it is compared below with "
-                  f"the kit's {kit_cell} from the SIZE in the kit's sg13g2_stdcell LEF.", ""]
-        tail = [f"{cell} takes {ratio:.1f} times the area of {kit_cell}. Its schematic holds {devices}."]
-    else:
-        lines += [f"The size of {cell} is the SIZE of its LEF macro.", ""]
-        tail = [f"The schematic holds {devices}."]
-    return lines + table(["cell", "width (um)", "height (um)", "area (um²)", "run"], rows) + ["", *tail, ""]
+    return ["## 3 Area", "",
+            f"The size of {cell} is the SIZE of its LEF macro.", "",
+            *table(["cell", "width (um)", "height (um)", "area (um²)", "run"], rows), "",
+            f"The schematic holds {len(schematic.devices)} MOSFETs ({models}).", ""]
 
 
 def timing_section(corners, runs, ledger):
@@ -393,12 +416,76 @@ def leakage_section(inputs, sets, ledger):
             *table(["state", "corner", "temperature (C)", "VDD (nA)", "VDDH (nA)", "VSS (nA)", "run"], rows), ""]
 
 
+def kit_arcs(inputs, outputs):
+    """Arcs of the cell from the low rail of its first input to the
+    full-swing output and to the low rail of that output."""
+    source = (inputs[0].low or inputs[0].full).upper()
+    targets = [signal.full for signal in outputs if signal.full] + [signal.low for signal in outputs if signal.low]
+    return [(source, target.upper()) for target in targets]
+
+
+def comparison_section(cell, inputs, outputs, data, data_run, lef_run, kit, kit_run, ledger, kit_root):
+    """The cell beside the kit's equivalent at tt, or the sentence that the
+    kit has none."""
+    lines = ["## 8 Comparison with the kit cell", ""]
+    if kit is None:
+        return lines + [f"The kit's sg13g2_stdcell library holds no cell equivalent to {cell}, "
+                        "so the cell is not compared with the kit.", ""]
+    kit_cell = kit["cell"]
+    width, height = lef.read_size(ROOT / LEF.format(cell=cell), cell)
+    kit_width, kit_height = lef.read_size(kit_root / ngspice.KIT / KIT_LEF, kit_cell)
+    data_cited, kit_cited = ledger.cite(data_run), ledger.cite(kit_run)
+
+    def row(label, value, cited, kit_value, source, text):
+        if not kit_value > 0:
+            raise DatasheetError(f"{kit_cell} {label} is {kit_value}, which is not positive")
+        return [label, text(value), cited, text(kit_value), source, f"{value / kit_value:.1f}"]
+
+    rows = [row("area (um²)", width * height, ledger.cite(lef_run), kit_width * kit_height, "kit LEF",
+                lambda value: f"{value:.2f}")]
+    arcs = {(item["from"], item["to"]): item for item in data["arcs"]}
+    for source, target in kit_arcs(inputs, outputs):
+        if (source, target) not in arcs:
+            raise DatasheetError(f"the harness data at {data['corner']} hold no arc {source} to {target}")
+        for figure, label in KIT_FIGURES:
+            rows.append(row(f"{source} to {target} {label} (ps)", typical(arcs[(source, target)][figure]),
+                            data_cited, kit["arc"][figure], kit_cited, picoseconds))
+
+    for state in char.legal_states(inputs):
+        when = char.when(state, inputs)
+        chosen = [entry for entry in data["leakage"] if entry["when"] == when]
+        kit_chosen = [entry for entry in kit["leakage"]
+                      if entry["state"] == {name: int(value) for name, value in state.items()}]
+        if len(chosen) != 1 or len(kit_chosen) != 1:
+            raise DatasheetError(f"{cell} has {len(chosen)} and {kit_cell} {len(kit_chosen)} leakage "
+                                 f"states {when} at {data['corner']}")
+        label = ", ".join(f"{signal.name.upper()} = {int(state[signal.name])}" for signal in inputs)
+        currents = chosen[0]["currents"]
+        rows.append(row(f"leakage {label} (nA)", currents["VDD"] + currents["VDDH"], data_cited,
+                        kit_chosen[0]["current"], kit_cited, nanoamperes))
+
+    arc = kit["arc"]
+    side = " and ".join(f"{pin} at {value}" for pin, value in arc["side"].items())
+    held = f" with {side}" if side else ""
+    return lines + [
+        f"{cell} is compared below with {kit_cell}, the cell of the same function in the kit's "
+        f"sg13g2_stdcell library. The kit cell is simulated from the kit's SPICE netlist at "
+        f"{data['corner']} ({kit['vdd']:.2f} V and {kit['temperature']} C) with the input transition, "
+        f"load and thresholds of Section 4, and its input and output swing from VSS to VDD. Note "
+        f"that {cell} drives that load on each of its outputs at once. The kit cell's "
+        f"figures are those of its arc {arc['from']} to {arc['to']}{held}, and its area is the SIZE "
+        f"of its macro in the kit's LEF. The leakage of {cell} is the current drawn from VDD and "
+        f"VDDH together, and that of {kit_cell} the current drawn from VDD. The ratio is the figure "
+        f"of {cell} over that of {kit_cell}.", "",
+        *table(["figure", cell, "run", kit_cell, "run", "ratio"], rows), ""]
+
+
 def runs_section(ledger):
     rows = [[str(index), f"`{run.command}`", run.date, run.output]
             for index, run in enumerate(ledger.runs, start=1)]
-    return ["## 8 Runs", "",
+    return ["## 9 Runs", "",
             "Every figure above names one of the runs below. A date is the modification date of "
-            "the run's output, and for the leakage runs of the generator it is the day of generation.", "",
+            "the run's output, and for the runs of the generator it is the day of generation.", "",
             *table(["run", "command", "date", "output"], rows), ""]
 
 
@@ -411,13 +498,14 @@ def banner(cell):
     return [rule, f"<!-- {title.ljust(70)} -->", rule, ""]
 
 
-def datasheet(cell, char_folder=CHAR, signoff=SIGNOFF, runs=RUNS, netlist=None):
+def datasheet(cell, char_folder=CHAR, signoff=SIGNOFF, runs=RUNS, netlist=None, kit_folder=KIT_RUNS):
     if cell not in char.FUNCTIONS:
         raise DatasheetError(f"{cell} has no function in the harness")
     netlist = Path(netlist or ROOT / NETLIST.format(cell=cell))
     corners, corner_runs = zip(*(harness_data(cell, corner, char_folder) for corner in CORNERS))
     schematic = spice.read_netlist(ROOT / SCHEMATIC.format(cell=cell), cell)
     directions, inputs, outputs = pins(cell, schematic.ports)
+    kit_cell = kit_equivalent(cell, inputs)
     stress = stress_rows(cell, signoff)
     if not netlist.is_file():
         raise DatasheetError(f"no netlist {shown(netlist)}, run make extract")
@@ -439,15 +527,24 @@ def datasheet(cell, char_folder=CHAR, signoff=SIGNOFF, runs=RUNS, netlist=None):
             sets.append((data["corner"], temperature, entries,
                          Run(f"{GENERATOR} {cell}", today, shown(folder / "results.txt"))))
 
+    # the kit's equivalent beside the harness data at tt
+    data, data_run = next(pair for pair in zip(corners, corner_runs) if pair[0]["corner"] == KIT_CORNER)
+    kit, kit_run = None, None
+    if kit_cell is not None:
+        kit = kit_figures(kit_cell, data, kit_folder)
+        kit_run = Run(f"{GENERATOR} {cell}", today, shown(kit_bench.figures_path(kit_cell, KIT_CORNER, kit_folder)))
+
     ledger = Ledger()
     lines = banner(cell) + [f"# {cell}", ""]
     lines += function_section(cell, inputs, outputs)
     lines += pin_section(cell, directions, inputs, outputs, corners, corner_runs, ledger)
-    lines += area_section(cell, schematic, lef_run, ledger, ngspice.kit_root())
+    lines += area_section(cell, schematic, lef_run, ledger)
     lines += timing_section(corners, corner_runs, ledger)
     lines += skew_section(corners, corner_runs, ledger)
     lines += stress_section(stress, ledger)
     lines += leakage_section(inputs, sets, ledger)
+    lines += comparison_section(cell, inputs, outputs, data, data_run, lef_run, kit, kit_run, ledger,
+                                ngspice.kit_root())
     lines += runs_section(ledger)
     return "\n".join(lines).rstrip("\n") + "\n"
 
@@ -459,11 +556,12 @@ def main(argv=None):
     parser.add_argument("--char", type=Path, default=CHAR)
     parser.add_argument("--signoff", type=Path, default=SIGNOFF)
     parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--kit", type=Path, default=KIT_RUNS, help="run folders of the kit cells")
     parser.add_argument("--netlist", help="netlist of the leakage runs (default build/extracted/CELL.spice)")
     arguments = parser.parse_args(argv)
     for cell in arguments.cells:
         netlist = arguments.netlist.format(cell=cell) if arguments.netlist else None
-        text = datasheet(cell, arguments.char, arguments.signoff, arguments.runs, netlist)
+        text = datasheet(cell, arguments.char, arguments.signoff, arguments.runs, netlist, arguments.kit)
         arguments.out.mkdir(parents=True, exist_ok=True)
         target = arguments.out / f"{cell}.md"
         target.write_text(text)

@@ -11,6 +11,7 @@ import json
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
@@ -561,6 +562,137 @@ def read_back(path, data):
         more = f" and {len(check.mismatches) - 5} more" if len(check.mismatches) > 5 else ""
         raise LibertyError(f"{path}: read-back differs from the data in "
                            f"{len(check.mismatches)} values: {shown}{more}")
+
+
+# ----------------------------------------------------------------------
+# Lookup in a library
+# ----------------------------------------------------------------------
+TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+EDGES           = ("rise", "fall")
+
+
+@dataclass(frozen=True)
+class Table:
+    slews:   list        # index_1
+    loads:   list        # index_2
+    values:  list        # one row per slew
+
+
+@dataclass(frozen=True)
+class TimingArc:
+    sense:   str
+    tables:  dict        # DELAY_TABLES name to Table
+
+
+def read_library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path} does not exist")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise LibertyError(f"{path}: liberty-parser cannot read it "
+                           f"({str(error).strip() or type(error).__name__})") from None
+
+
+def attribute(group, name):
+    value = group.get(name)
+    if not is_number(value) or not math.isfinite(value):
+        raise LibertyError(f"{name} is {text_of(value)!r}, not a number")
+    return float(value)
+
+
+def thresholds(library):
+    """Per edge the slew thresholds in percent and the slew derating, and
+    the input and output delay thresholds."""
+    found = {}
+    for edge in EDGES:
+        found[edge] = {"lower":  attribute(library, f"slew_lower_threshold_pct_{edge}"),
+                       "upper":  attribute(library, f"slew_upper_threshold_pct_{edge}"),
+                       "input":  attribute(library, f"input_threshold_pct_{edge}"),
+                       "output": attribute(library, f"output_threshold_pct_{edge}"),
+                       "derate": attribute(library, "slew_derate_from_library")}
+        if not 0 <= found[edge]["lower"] < found[edge]["upper"] <= 100:
+            raise LibertyError(f"slew thresholds of {edge} are {found[edge]['lower']} and "
+                               f"{found[edge]['upper']} %")
+        if found[edge]["derate"] <= 0:
+            raise LibertyError(f"slew_derate_from_library is {found[edge]['derate']}")
+    return found
+
+
+def index_of(group, template, key, where):
+    source = group if key in group else template
+    try:
+        values = [float(value) for value in source.get_array(key).ravel().tolist()]
+    except Exception as error:
+        raise LibertyError(f"{where} {key} cannot be read ({error})") from None
+    if len(values) < 2 or any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise LibertyError(f"{where} {key} does not strictly increase over two points or more")
+    return values
+
+
+def read_table(library, group, where):
+    name = group.args[0] if group.args else None
+    templates = [item for item in library.get_groups("lu_table_template") if item.args[0] == name]
+    if len(templates) != 1:
+        raise LibertyError(f"{where} names {len(templates)} templates {name}")
+    template = templates[0]
+    variables = tuple(text_of(template.get(f"variable_{number}")) for number in (1, 2))
+    if variables != TABLE_VARIABLES:
+        raise LibertyError(f"{where} template {name} indexes {' by '.join(map(str, variables))}, "
+                           f"not {' by '.join(TABLE_VARIABLES)}")
+    slews = index_of(group, template, "index_1", where)
+    loads = index_of(group, template, "index_2", where)
+    try:
+        values = group.get_array("values").tolist()
+    except Exception as error:
+        raise LibertyError(f"{where} values cannot be read ({error})") from None
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise LibertyError(f"{where} values do not fill {len(slews)} by {len(loads)}")
+    return Table(slews, loads, [[float(value) for value in row] for row in values])
+
+
+def timing_arc(library, cell, pin, related):
+    """Delay and transition tables of one combinational arc of a cell."""
+    groups = [group for group in library.get_groups("cell") if group.args[0] == cell]
+    if len(groups) != 1:
+        raise LibertyError(f"library holds {len(groups)} cells {cell}")
+    pins = [group for group in groups[0].get_groups("pin") if group.args[0] == pin]
+    if len(pins) != 1:
+        raise LibertyError(f"{cell} holds {len(pins)} pins {pin}")
+    timings = [group for group in pins[0].get_groups("timing")
+               if text_of(group.get("related_pin")) == related]
+    if len(timings) != 1:
+        raise LibertyError(f"{cell} pin {pin} holds {len(timings)} timing groups from {related}")
+    where = f"{cell} {related} to {pin}"
+    sense = text_of(timings[0].get("timing_sense"))
+    if sense not in ("positive_unate", "negative_unate"):
+        raise LibertyError(f"{where} is {sense}, not unate")
+    tables = {}
+    for kind in DELAY_TABLES:
+        found = timings[0].get_groups(kind)
+        if len(found) != 1:
+            raise LibertyError(f"{where} holds {len(found)} {kind} tables")
+        tables[kind] = read_table(library, found[0], f"{where} {kind}")
+    return TimingArc(sense, tables)
+
+
+def segment(index, value, name):
+    if not index[0] <= value <= index[-1]:
+        raise LibertyError(f"{name} {value} lies outside the table ({index[0]} to {index[-1]})")
+    for position in range(len(index) - 1):
+        if value <= index[position + 1]:
+            return position, (value - index[position]) / (index[position + 1] - index[position])
+    raise LibertyError(f"{name} {value} has no segment")
+
+
+def lookup(table, slew, load):
+    """Bilinear interpolation inside the table, as a timer reads it."""
+    row, u = segment(table.slews, slew, "slew")
+    column, v = segment(table.loads, load, "load")
+    values = table.values
+    return ((1 - u) * (1 - v) * values[row][column] + u * (1 - v) * values[row + 1][column]
+            + (1 - u) * v * values[row][column + 1] + u * v * values[row + 1][column + 1])
 
 
 # ----------------------------------------------------------------------

@@ -199,6 +199,19 @@ def pin_directions(path, cell):
     return {port: directions[port] for port in ports}
 
 
+def subcircuit_ports(path, cell):
+    """Ports of one subcircuit in order, from its .SUBCKT line alone, so
+    that the other subcircuits of a library may hold any device."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist {path} does not exist")
+    for number, line in _logical_lines(path.read_text(), path):
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
+            return [token.lower() for token in tokens[2:] if "=" not in token]
+    raise NetlistError(f"{path}: no subcircuit {cell}")
+
+
 # ----------------------------------------------------------------------
 # CDL to ngspice
 # ----------------------------------------------------------------------

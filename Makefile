@@ -2,8 +2,8 @@
 # Makefile  Views, tests and sign-off of the dais library
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
-CELLS       := dais_inv_1 dais_tap dais_lci_1 dais_nand2_1
-SIGNED      := dais_inv_1 dais_tap dais_lci_1
+CELLS       := dais_inv_1 dais_tap dais_lci_1 dais_nand2_1 dais_nor2_1
+SIGNED      := dais_inv_1 dais_tap dais_lci_1 dais_nand2_1 dais_nor2_1
 CORNERS     := tt ss ff
 LIB_CORNERS := tt ss
 LIB_NAMES   := tt_1p20V_25C ss_1p08V_125C
@@ -92,8 +92,7 @@ verilog-commit: verilog
 # Datasheets, after both sign-off runs
 # ----------------------------------------------------------------------
 datasheets: char
-	$(PYTHON) -m dais.datasheet dais_inv_1
-	$(PYTHON) -m dais.datasheet dais_lci_1
+	for cell in $(filter-out dais_tap,$(SIGNED)); do $(PYTHON) -m dais.datasheet $$cell || exit 1; done
 
 # ----------------------------------------------------------------------
 # Block

@@ -31,9 +31,10 @@ LEF      = "lef/{cell}.lef"
 SLEWS       = (0.01, 0.04, 0.15, 0.6, 2.4)          # ns, 20 to 80 %
 LOADS       = (0.005, 0.015, 0.035, 0.07, 0.12)     # pF
 SLEW_SHARE  = 0.6                                   # 20 to 80 % of a straight ramp
-TMAX        = 2e-12
+TMAX        = 5e-12                                 # largest step
 START       = 1e-9
-SETTLE      = 12e-9                                 # after each input edge
+SETTLE      = 9e-9                                  # after each input edge, at no load
+SETTLE_LOAD = 110e-9                                # more per pF of load
 MIDDLE      = 2                                     # grid index of the typical point
 
 # ----------------------------------------------------------------------
@@ -164,10 +165,15 @@ def ramp(slew):
     return slew * 1e-9 / SLEW_SHARE
 
 
-def timeline(slew):
+def window(load):
+    """Time left after each edge for the outputs to settle, load in pF."""
+    return SETTLE + SETTLE_LOAD * load
+
+
+def timeline(slew, load):
     first = START
-    second = first + ramp(slew) + SETTLE
-    stop = second + ramp(slew) + SETTLE
+    second = first + ramp(slew) + window(load)
+    stop = second + ramp(slew) + window(load)
     return first, second, stop
 
 
@@ -228,7 +234,7 @@ def tag(case):
 
 def measure_lines(case, slew, load, vdd, input_pins, output_pins, inputs, cell):
     """Measurements of one transient, echoed as 'key value' lines."""
-    first, second, stop = timeline(slew)
+    first, second, stop = timeline(slew, load)
     edge = ramp(slew)
     lines = [f"alterparam slew = {slew * 1e-9!r}", f"alterparam load = {load * 1e-12!r}",
              f"alterparam edge = {edge!r}", f"alterparam first = {first!r}",
@@ -391,13 +397,16 @@ def assemble(cell, corner, vdd, inputs, outputs, input_pins, output_pins, values
                                         ("rise_transition", "t", rise), ("fall_transition", "t", fall)):
                 tables = [grid(case, f"{prefix}_{base}_{edge}") for case in chosen]
                 arc[table] = [[value * 1e9 for value in row] for row in worst_table(tables)]
-            settle_ns = max(delay + transition for delays, transitions in
-                            ((arc["cell_rise"], arc["rise_transition"]), (arc["cell_fall"], arc["fall_transition"]))
-                            for delay_row, transition_row in zip(delays, transitions)
-                            for delay, transition in zip(delay_row, transition_row))
-            if settle_ns > SETTLE * 1e9 / 2:
-                raise CharError(f"{cell} {corner}: {pin.name} to {output.name} takes {settle_ns:.2f} ns, "
-                                f"over half the {SETTLE * 1e9:.0f} ns window of each edge")
+            for delays, transitions in ((arc["cell_rise"], arc["rise_transition"]),
+                                        (arc["cell_fall"], arc["fall_transition"])):
+                for row, (delay_row, transition_row) in enumerate(zip(delays, transitions)):
+                    for column, (delay, transition) in enumerate(zip(delay_row, transition_row)):
+                        span_ns = window(LOADS[column]) * 1e9
+                        if delay + transition > span_ns / 2:
+                            raise CharError(
+                                f"{cell} {corner}: {pin.name} to {output.name} takes {delay + transition:.2f} ns "
+                                f"at {SLEWS[row]} ns and {LOADS[column]} pF, over half the {span_ns:.2f} ns "
+                                f"window of each edge")
             data["arcs"].append(arc)
 
     leakage = {}
@@ -425,7 +434,7 @@ def window_energy(case, edge, row, column, vdd, output_pins, values, leakage, ce
     the state it leaves behind and the energy that the loads take or give
     back: a rising load draws C dV V_high, a falling one returns C dV V_low."""
     key = f"{tag(case)}_s{row}_l{column}"
-    first, second, stop = timeline(SLEWS[row])
+    first, second, stop = timeline(SLEWS[row], LOADS[column])
     span = (second - first) if edge == "first" else (stop - second)
     value = edge == "first"
     state = {**dict(case.side), case.signal.name: value}

@@ -138,7 +138,7 @@ def transient_lines(cell, vdd, side):
     """One transient with the first input rising then falling, measured
     with the thresholds of dais.char: delay from 50 % to 50 % of VDD,
     transition from 20 to 80 % of the output swing."""
-    first, second, stop = char.timeline(SLEW)
+    first, second, stop = char.timeline(SLEW, LOAD)
     toggled = cell.inputs[0]
     middle = vdd / 2
     lower, upper = 0.2 * vdd, 0.8 * vdd
@@ -167,7 +167,7 @@ def leakage_lines(cell, vdd, state):
 
 
 def deck_text(cell, header, vdd, side):
-    first, second, stop = char.timeline(SLEW)
+    first, second, stop = char.timeline(SLEW, LOAD)
     sources = []
     for pin in cell.inputs:
         sources += [f".param base_{pin} = 0 swing_{pin} = 0",

@@ -49,6 +49,28 @@ CELLS = {
             ("YH", "A", None),
         ],
     },
+    "dais_nand2_1": {
+        "description": "Split-rail NAND2 with sequenced halves",
+        "ports": ["AL", "AH", "BL", "BH", "YL", "YH", "Y", "VDD", "VDDH", "VSS"],
+        "assign": [
+            ("YL", "~(AL & BL)", None),
+            ("YH", "~(AH & BH)", None),
+            ("Y",  "(AL && BL) ? ((AH && BH) ? 1'b0 : 1'bx) : ((AH && BH) ? 1'bz : 1'b1)",
+             "Y is x while both stacks conduct and z while neither does, which "
+             "happens only while the rails of an input disagree."),
+        ],
+    },
+    "dais_nor2_1": {
+        "description": "Split-rail NOR2 with sequenced halves",
+        "ports": ["AL", "AH", "BL", "BH", "YL", "YH", "Y", "VDD", "VDDH", "VSS"],
+        "assign": [
+            ("YL", "~(AL | BL)", None),
+            ("YH", "~(AH | BH)", None),
+            ("Y",  "(AL || BL) ? ((AH || BH) ? 1'b0 : 1'bx) : ((AH || BH) ? 1'bz : 1'b1)",
+             "Y is x while both stacks conduct and z while neither does, which "
+             "happens only while the rails of an input disagree."),
+        ],
+    },
     "dais_tap": {
         "description": "Substrate and VDDH NWell tie",
         "ports": ["VDD", "VDDH", "VSS"],

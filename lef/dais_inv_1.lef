@@ -41,7 +41,7 @@ MACRO dais_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.170 5.560 7.330 11.590 ;
+        RECT 7.170 5.560 7.330 11.620 ;
         RECT 7.330 7.900 7.650 8.060 ;
     END
   END YH
@@ -50,10 +50,10 @@ MACRO dais_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.415 0.500 0.575 11.390 ;
-        RECT 1.435 10.310 1.595 11.590 ;
-        RECT 0.415 11.390 1.435 11.550 ;
-        RECT 0.415 11.550 0.575 11.590 ;
+        RECT 0.415 0.500 0.575 11.420 ;
+        RECT 1.435 10.340 1.595 11.620 ;
+        RECT 0.415 11.420 1.435 11.580 ;
+        RECT 0.415 11.580 0.575 11.620 ;
     END
   END Y
   PIN VDD
@@ -71,9 +71,9 @@ MACRO dais_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 3.675 10.310 3.835 12.360 ;
-        RECT 4.710 10.310 4.870 12.360 ;
-        RECT 6.660 10.310 6.820 12.360 ;
+        RECT 3.675 10.340 3.835 12.360 ;
+        RECT 4.710 10.340 4.870 12.360 ;
+        RECT 6.660 10.340 6.820 12.360 ;
         RECT 0.000 12.360 8.640 12.840 ;
     END
   END VDDH
@@ -113,7 +113,7 @@ MACRO dais_inv_1
       RECT 2.130 4.640 2.290 6.155 ;
       RECT 4.710 4.640 4.870 6.155 ;
       RECT 6.660 4.640 6.820 6.155 ;
-      RECT 2.640 5.560 2.800 10.910 ;
+      RECT 2.640 5.560 2.800 10.940 ;
       RECT 3.150 5.560 3.310 6.155 ;
       RECT 3.660 5.560 3.820 6.880 ;
       RECT 5.565 5.560 5.725 7.260 ;
@@ -129,21 +129,21 @@ MACRO dais_inv_1
       RECT 3.150 6.445 3.310 6.500 ;
       RECT 6.660 6.445 6.820 6.500 ;
       RECT 3.150 6.720 3.660 6.880 ;
-      RECT 3.150 6.880 3.310 9.970 ;
+      RECT 3.150 6.880 3.310 10.000 ;
       RECT 3.895 7.100 5.565 7.260 ;
       RECT 5.080 7.500 6.250 7.660 ;
-      RECT 3.895 8.940 5.565 9.100 ;
-      RECT 5.565 8.940 5.725 10.570 ;
-      RECT 0.925 9.340 2.640 9.500 ;
-      RECT 5.925 9.340 6.250 9.500 ;
-      RECT 0.925 9.500 1.085 10.910 ;
-      RECT 6.090 9.500 6.250 10.570 ;
-      RECT 3.150 9.970 4.200 10.130 ;
-      RECT 4.200 9.970 4.360 11.590 ;
-      RECT 3.150 10.130 3.310 11.590 ;
-      RECT 2.130 10.310 2.290 11.390 ;
-      RECT 2.130 11.390 3.150 11.550 ;
-      RECT 2.130 11.550 2.290 11.590 ;
+      RECT 3.895 8.970 5.565 9.130 ;
+      RECT 5.565 8.970 5.725 10.600 ;
+      RECT 0.925 9.370 2.640 9.530 ;
+      RECT 5.925 9.370 6.250 9.530 ;
+      RECT 0.925 9.530 1.085 10.940 ;
+      RECT 6.090 9.530 6.250 10.600 ;
+      RECT 3.150 10.000 4.200 10.160 ;
+      RECT 4.200 10.000 4.360 11.620 ;
+      RECT 3.150 10.160 3.310 11.620 ;
+      RECT 2.130 10.340 2.290 11.420 ;
+      RECT 2.130 11.420 3.150 11.580 ;
+      RECT 2.130 11.580 2.290 11.620 ;
   END
 END dais_inv_1
 

@@ -18,13 +18,13 @@ MACRO dais_lci_1
     PORT
       LAYER Metal1 ;
         RECT 0.415 0.500 1.755 0.660 ;
-        RECT 0.415 0.660 0.575 11.450 ;
+        RECT 0.415 0.660 0.575 11.480 ;
         RECT 1.595 0.660 1.755 2.460 ;
-        RECT 1.435 10.310 1.595 11.450 ;
-        RECT 2.455 10.310 2.615 11.450 ;
-        RECT 3.475 10.310 3.635 11.450 ;
-        RECT 4.495 10.310 4.655 11.610 ;
-        RECT 0.415 11.450 4.495 11.610 ;
+        RECT 1.435 10.340 1.595 11.480 ;
+        RECT 2.455 10.340 2.615 11.480 ;
+        RECT 3.475 10.340 3.635 11.480 ;
+        RECT 4.495 10.340 4.655 11.640 ;
+        RECT 0.415 11.480 4.495 11.640 ;
     END
   END A
   PIN YL
@@ -42,7 +42,7 @@ MACRO dais_lci_1
       LAYER Metal1 ;
         RECT 3.300 4.820 7.745 4.980 ;
         RECT 3.300 4.980 3.460 6.500 ;
-        RECT 7.585 4.980 7.745 11.590 ;
+        RECT 7.585 4.980 7.745 11.620 ;
     END
   END YH
   PIN VDD
@@ -60,9 +60,9 @@ MACRO dais_lci_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 5.005 10.310 5.165 12.360 ;
-        RECT 6.025 10.310 6.185 12.360 ;
-        RECT 7.075 10.310 7.235 12.360 ;
+        RECT 5.005 10.340 5.165 12.360 ;
+        RECT 6.025 10.340 6.185 12.360 ;
+        RECT 7.075 10.340 7.235 12.360 ;
         RECT 0.000 12.360 8.160 12.840 ;
     END
   END VDDH
@@ -97,13 +97,13 @@ MACRO dais_lci_1
       RECT 2.790 4.640 2.950 6.155 ;
       RECT 3.665 5.160 6.785 5.320 ;
       RECT 6.625 5.320 6.785 5.820 ;
-      RECT 1.770 5.560 1.930 9.970 ;
+      RECT 1.770 5.560 1.930 10.000 ;
       RECT 3.970 5.560 4.130 6.155 ;
       RECT 5.485 5.560 5.675 5.820 ;
       RECT 6.055 5.560 6.215 6.155 ;
-      RECT 6.565 5.560 6.625 10.570 ;
-      RECT 5.515 5.820 5.675 11.590 ;
-      RECT 6.625 5.820 6.725 10.570 ;
+      RECT 6.565 5.560 6.625 10.600 ;
+      RECT 5.515 5.820 5.675 11.620 ;
+      RECT 6.625 5.820 6.725 10.600 ;
       RECT 1.120 6.105 1.400 6.505 ;
       RECT 2.255 6.155 2.465 6.445 ;
       RECT 2.765 6.155 2.975 6.445 ;
@@ -112,12 +112,12 @@ MACRO dais_lci_1
       RECT 2.790 6.445 2.950 6.500 ;
       RECT 3.970 6.445 4.130 6.500 ;
       RECT 2.320 7.300 5.515 7.460 ;
-      RECT 0.925 9.970 5.075 10.130 ;
-      RECT 6.725 9.970 7.280 10.130 ;
-      RECT 0.925 10.130 1.085 11.250 ;
-      RECT 1.945 10.130 2.105 11.250 ;
-      RECT 2.965 10.130 3.125 11.250 ;
-      RECT 3.985 10.130 4.145 11.250 ;
+      RECT 0.925 10.000 5.075 10.160 ;
+      RECT 6.725 10.000 7.280 10.160 ;
+      RECT 0.925 10.160 1.085 11.280 ;
+      RECT 1.945 10.160 2.105 11.280 ;
+      RECT 2.965 10.160 3.125 11.280 ;
+      RECT 3.985 10.160 4.145 11.280 ;
   END
 END dais_lci_1
 

@@ -25,10 +25,10 @@ MACRO dais_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.860 7.020 7.120 7.180 ;
-        RECT 6.910 7.180 7.070 8.900 ;
-        RECT 7.070 7.900 7.280 8.060 ;
-        RECT 6.860 8.900 7.120 9.060 ;
+        RECT 7.060 7.020 7.320 7.180 ;
+        RECT 7.110 7.180 7.270 8.900 ;
+        RECT 7.270 7.900 7.280 8.060 ;
+        RECT 7.060 8.900 7.320 9.060 ;
     END
   END AH
   PIN BL
@@ -45,10 +45,10 @@ MACRO dais_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.005 7.020 6.265 7.180 ;
-        RECT 6.055 7.180 6.215 9.390 ;
-        RECT 6.215 8.740 6.320 8.900 ;
-        RECT 6.005 9.390 6.265 9.550 ;
+        RECT 6.430 7.020 6.880 7.180 ;
+        RECT 6.720 7.180 6.880 9.390 ;
+        RECT 6.160 8.740 6.720 8.900 ;
+        RECT 6.125 9.390 6.880 9.550 ;
     END
   END BH
   PIN YL
@@ -65,7 +65,7 @@ MACRO dais_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.990 5.560 11.150 11.590 ;
+        RECT 10.990 5.560 11.150 11.620 ;
     END
   END YH
   PIN Y
@@ -73,10 +73,10 @@ MACRO dais_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.415 0.500 0.575 11.390 ;
-        RECT 1.435 10.310 1.595 11.390 ;
-        RECT 2.455 10.310 2.615 11.550 ;
-        RECT 0.415 11.390 2.455 11.550 ;
+        RECT 0.415 0.500 0.575 11.420 ;
+        RECT 1.435 10.340 1.595 11.420 ;
+        RECT 2.455 10.340 2.615 11.580 ;
+        RECT 0.415 11.420 2.455 11.580 ;
     END
   END Y
   PIN VDD
@@ -94,11 +94,11 @@ MACRO dais_nand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.525 10.310 4.685 12.360 ;
-        RECT 6.055 10.310 6.215 12.360 ;
-        RECT 7.335 10.310 7.495 12.360 ;
-        RECT 8.660 10.310 8.820 12.360 ;
-        RECT 11.500 10.310 11.660 12.360 ;
+        RECT 4.525 10.340 4.685 12.360 ;
+        RECT 6.175 10.340 6.335 12.360 ;
+        RECT 7.475 10.340 7.635 12.360 ;
+        RECT 8.800 10.340 8.960 12.360 ;
+        RECT 11.500 10.340 11.660 12.360 ;
         RECT 0.000 12.360 14.400 12.840 ;
     END
   END VDDH
@@ -164,49 +164,49 @@ MACRO dais_nand2_1
       RECT 2.020 4.820 12.580 4.980 ;
       RECT 1.510 5.160 11.850 5.320 ;
       RECT 2.965 5.560 3.125 6.155 ;
-      RECT 3.475 5.560 3.635 10.910 ;
+      RECT 3.475 5.560 3.635 10.940 ;
       RECT 3.985 5.560 4.145 6.155 ;
-      RECT 4.495 5.560 4.655 9.970 ;
-      RECT 6.055 5.560 6.215 6.155 ;
-      RECT 6.625 5.560 6.785 6.840 ;
-      RECT 7.475 5.560 7.635 7.020 ;
-      RECT 7.985 5.560 8.160 5.820 ;
-      RECT 8.825 5.560 8.985 6.155 ;
-      RECT 9.335 5.560 9.495 7.920 ;
+      RECT 4.495 5.560 4.655 10.000 ;
+      RECT 6.195 5.560 6.355 6.155 ;
+      RECT 6.765 5.560 6.925 6.840 ;
+      RECT 7.615 5.560 7.775 7.020 ;
+      RECT 8.125 5.560 8.300 5.820 ;
+      RECT 8.965 5.560 9.125 6.155 ;
+      RECT 9.475 5.560 9.635 7.920 ;
       RECT 11.875 5.560 12.035 6.155 ;
-      RECT 8.000 5.820 8.160 7.430 ;
+      RECT 8.140 5.820 8.300 7.430 ;
       RECT 0.970 6.155 1.400 6.445 ;
       RECT 2.940 6.155 3.150 6.445 ;
       RECT 3.960 6.155 4.170 6.445 ;
-      RECT 6.030 6.155 6.240 6.445 ;
-      RECT 8.800 6.155 9.010 6.445 ;
+      RECT 6.170 6.155 6.380 6.445 ;
+      RECT 8.940 6.155 9.150 6.445 ;
       RECT 11.850 6.155 12.060 6.445 ;
       RECT 12.735 6.155 12.945 6.445 ;
       RECT 2.965 6.445 3.125 6.500 ;
       RECT 3.985 6.445 4.145 6.500 ;
       RECT 11.875 6.445 12.035 6.500 ;
       RECT 12.760 6.445 12.920 6.500 ;
-      RECT 5.545 6.680 6.625 6.840 ;
-      RECT 5.545 6.840 5.705 10.570 ;
-      RECT 7.425 7.020 7.685 7.180 ;
-      RECT 7.475 7.180 7.635 8.410 ;
-      RECT 7.935 7.430 8.195 7.590 ;
-      RECT 8.000 7.590 8.160 11.970 ;
-      RECT 9.285 7.920 9.545 8.080 ;
-      RECT 9.335 8.080 9.495 10.570 ;
-      RECT 7.425 8.410 7.685 8.570 ;
-      RECT 7.475 8.570 7.635 9.960 ;
+      RECT 5.565 6.680 6.765 6.840 ;
+      RECT 5.565 6.840 5.725 10.600 ;
+      RECT 7.565 7.020 7.825 7.180 ;
+      RECT 7.615 7.180 7.775 8.410 ;
+      RECT 8.075 7.430 8.335 7.590 ;
+      RECT 8.140 7.590 8.300 12.000 ;
+      RECT 9.425 7.920 9.685 8.080 ;
+      RECT 9.475 8.080 9.635 10.600 ;
+      RECT 7.565 8.410 7.825 8.570 ;
+      RECT 7.615 8.570 7.775 9.960 ;
       RECT 0.925 9.800 3.475 9.960 ;
-      RECT 6.625 9.800 6.785 10.570 ;
-      RECT 6.785 9.800 7.475 9.960 ;
-      RECT 0.925 9.960 1.085 10.910 ;
-      RECT 1.945 9.960 2.105 10.910 ;
-      RECT 4.015 9.970 5.195 10.130 ;
-      RECT 4.015 10.130 4.175 11.590 ;
-      RECT 5.035 10.130 5.195 11.590 ;
-      RECT 2.965 10.310 3.125 11.390 ;
-      RECT 2.965 11.390 4.015 11.550 ;
-      RECT 7.950 11.970 8.210 12.130 ;
+      RECT 6.765 9.800 6.925 10.600 ;
+      RECT 6.925 9.800 7.615 9.960 ;
+      RECT 0.925 9.960 1.085 10.940 ;
+      RECT 1.945 9.960 2.105 10.940 ;
+      RECT 4.015 10.000 5.195 10.160 ;
+      RECT 4.015 10.160 4.175 11.620 ;
+      RECT 5.035 10.160 5.195 11.620 ;
+      RECT 2.965 10.340 3.125 11.420 ;
+      RECT 2.965 11.420 4.015 11.580 ;
+      RECT 8.090 12.000 8.350 12.160 ;
   END
 END dais_nand2_1
 

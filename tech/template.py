@@ -39,7 +39,7 @@ NBL_E           = 1.00      # nBuLay to unrelated N+ Activ
 NMOSI_B         = 1.24      # nBuLay enclosure of isolated Activ
 NMOSI_C         = 0.39      # NWell to isolated Activ
 NMOSI_D         = 0.62      # NWell-and-nBuLay ring width
-NWELL_NBL_MIN_W = 3.00      # NWell width that generates nBuLay
+NWELL_NBL_MIN_W = 2.99      # NWell width that generates nBuLay, twice the deck's 1.495 um undersize
 NWELL_NBL_INSET = 1.00      # generated nBuLay inset from its NWell edge
 
 # ----------------------------------------------------------------------
@@ -73,10 +73,13 @@ HOLE_SIDE           = 0.85                  # tub ring at the sides, NMOSI_B les
 HOLE_BOTTOM         = NBL_BOTTOM + NMOSI_D
 HOLE_TOP            = ISO_TOP + NMOSI_C
 
-NWELL_VDDH          = NBL_TOP + NBL_D
+# The VDDH NWell of one row stays under the width that generates nBuLay.
+# The buried layer then appears only where flipped rows merge their bands,
+# as a plain rectangle, and never as a notched sliver at a cell edge.
+NWELL_TOP           = VDDH_RAIL_Y + TIE_HEIGHT / 2 + TIE_NWELL_ENCLOSURE
+NWELL_VDDH          = max(NBL_TOP + NBL_D, NWELL_TOP - NWELL_NBL_MIN_W + 0.01)
 BAND4_Y             = NWELL_VDDH + 0.31     # NW.c
 BAND4_TOP           = BAND4_Y + 1.50
-NWELL_TOP           = VDDH_RAIL_Y + TIE_HEIGHT / 2 + TIE_NWELL_ENCLOSURE
 
 # ----------------------------------------------------------------------
 # Shared routing levels, bottom edges

@@ -24,7 +24,7 @@ module DaisTemplate
   NMOSI_B             = 1.24
   NMOSI_C             = 0.39
   NMOSI_D             = 0.62
-  NWELL_NBL_MIN_W     = 3.0
+  NWELL_NBL_MIN_W     = 2.99
   NWELL_NBL_INSET     = 1.0
   TIE_INSET           = 0.24
   TIE_HEIGHT          = 0.3
@@ -43,15 +43,15 @@ module DaisTemplate
   HOLE_SIDE           = 0.85
   HOLE_BOTTOM         = 4.92
   HOLE_TOP            = 6.93
-  NWELL_VDDH          = 9.98
-  BAND4_Y             = 10.290000000000001
-  BAND4_TOP           = 11.790000000000001
   NWELL_TOP           = 12.99
+  NWELL_VDDH          = 10.01
+  BAND4_Y             = 10.32
+  BAND4_TOP           = 11.82
   LOW_1               = 2.64
   LOW_2               = 2.98
   VDD_LINE            = 4.4799999999999995
   TUB_POLY            = 4.66
-  BAND4_POLY          = 9.98
+  BAND4_POLY          = 10.01
   VIA_Y               = 6.205
   LAYERS              = { "Activ" => [1, 0], "GatPoly" => [5, 0], "Cont" => [6, 0], "nSD" => [7, 0], "Metal1" => [8, 0], "Metal1_pin" => [8, 2], "Metal1_text" => [8, 25], "pSD" => [14, 0], "Via1" => [19, 0], "Metal2" => [10, 0], "Metal2_pin" => [10, 2], "Metal2_text" => [10, 25], "NWell" => [31, 0], "nBuLay" => [32, 0], "PWell" => [46, 0], "prBoundary" => [189, 0] }
 end

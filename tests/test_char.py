@@ -172,7 +172,7 @@ def window_values(edge, internal):
     """Charges of a cell that only moves its loads and leaks, plus an
     internal energy drawn from VDDH."""
     load = char.LOADS[COLUMN] * 1e-12
-    first, second, stop = char.timeline(char.SLEWS[ROW])
+    first, second, stop = char.timeline(char.SLEWS[ROW], char.LOADS[COLUMN])
     if edge == "first":
         # outputs fall, and YH gives C VDD back into VDD
         leak, span = LEAK_HIGH, second - first
@@ -241,30 +241,42 @@ def test_assembly_of_fake_values():
 
 @pytest.mark.parametrize("source, target", ARCS)
 @pytest.mark.parametrize("edge", ["first", "second"])
-def test_settle_check_fails_just_past_half_the_window(source, target, edge):
+@pytest.mark.parametrize("column, half", [(4, 11.1), (0, 4.775)])
+def test_settle_check_fails_just_past_half_the_window(source, target, edge, column, half):
     values = fake_values()
-    entry = values["a_s4_l4"]
+    entry = values[f"a_s4_l{column}"]
     entry[f"d_{source}_{target}_{edge}"] = 2.5e-9
-    entry[f"t_{source}_{target}_{edge}"] = 3.501e-9
-    with pytest.raises(char.CharError, match=rf"{source} to {target} takes 6.00 ns, over half the 12 ns window"):
+    entry[f"t_{source}_{target}_{edge}"] = (half - 2.5 + 0.001) * 1e-9
+    with pytest.raises(char.CharError, match=rf"{source} to {target} takes {half + 0.001:.2f} ns "
+                                             rf"at 2.4 ns and {char.LOADS[column]} pF, "
+                                             rf"over half the {2 * half:.2f} ns window"):
         assemble(values)
 
 
 @pytest.mark.parametrize("source, target", ARCS)
 @pytest.mark.parametrize("edge", ["first", "second"])
-def test_settle_check_passes_just_inside_half_the_window(source, target, edge):
+@pytest.mark.parametrize("column, half", [(4, 11.1), (0, 4.775)])
+def test_settle_check_passes_just_inside_half_the_window(source, target, edge, column, half):
     values = fake_values()
-    entry = values["a_s4_l4"]
+    entry = values[f"a_s4_l{column}"]
     entry[f"d_{source}_{target}_{edge}"] = 2.5e-9
-    entry[f"t_{source}_{target}_{edge}"] = 3.499e-9
+    entry[f"t_{source}_{target}_{edge}"] = (half - 2.5 - 0.001) * 1e-9
     data = assemble(values)
     arc = next(item for item in data["arcs"] if (item["from"], item["to"]) == (source.upper(), target.upper()))
     table = "cell_fall" if edge == "first" else "cell_rise"
-    assert arc[table][4][4] == pytest.approx(2.5)
+    assert arc[table][4][column] == pytest.approx(2.5)
 
 
-def test_half_window_is_six_nanoseconds():
-    assert char.SETTLE / 2 == pytest.approx(6e-9)
+def test_a_settle_time_that_fits_the_largest_load_fails_at_the_smallest():
+    values = fake_values()
+    values["a_s0_l0"]["t_al_y_first"] = 5e-9
+    values["a_s0_l4"]["t_al_y_first"] = 5e-9
+    with pytest.raises(char.CharError, match=r"al to y takes 5.05 ns at 0.01 ns and 0.005 pF"):
+        assemble(values)
+
+
+def test_window_grows_with_the_load():
+    assert [round(char.window(load) * 1e9, 3) for load in char.LOADS] == [9.55, 10.65, 12.85, 16.7, 22.2]
 
 
 def test_a_missing_measurement_fails():

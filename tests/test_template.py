@@ -227,7 +227,11 @@ def plan_faults(constants):
         if grid(upper) - grid(lower) < grid(rule):
             faults.append(f"{rule}: {what} is {(grid(upper) - grid(lower)) / DBU} um")
 
-    # The merged VDDH NWells of two flipped rows generate their own nBuLay
+    # One row's VDDH NWell generates no nBuLay, the merged NWells of two
+    # flipped rows generate their own
+    band = grid("NWELL_TOP") - grid("NWELL_VDDH")
+    if band >= grid("NWELL_NBL_MIN_W"):
+        faults.append(f"NWELL_NBL_MIN_W: one row's VDDH NWell is {band / DBU} um, which generates nBuLay")
     merged = 2 * (grid("CELL_HEIGHT") - grid("NWELL_VDDH"))
     if merged >= grid("NWELL_NBL_MIN_W"):
         spacing = grid("NWELL_VDDH") + grid("NWELL_NBL_INSET") - grid("NBL_TOP")
@@ -260,14 +264,15 @@ def test_band_plan_numbers():
     constants = template()
     assert (constants.BAND1_Y, constants.TUB_Y, constants.ISO_Y) == (0.48, 3.30, 5.54)
     assert round(constants.NBL_TOP, 3) == 7.78
-    assert round(constants.NWELL_VDDH, 3) == 9.98
-    assert round(constants.BAND4_TOP, 3) == 11.79
+    assert round(constants.NWELL_VDDH, 3) == 10.01
+    assert round(constants.BAND4_TOP, 3) == 11.82
 
 
 @pytest.mark.parametrize("name, value, words", [
     ("NWELL_VDDH",  9.979, "NBL_D: tub nBuLay to the VDDH NWell"),
     ("NWELL_VDDH",  9.979, "NBL_C"),
-    ("NBL_TOP",     7.781, "NBL_D"),
+    ("NWELL_VDDH",  10.0,  "NWELL_NBL_MIN_W: one row's VDDH NWell is 2.99 um"),
+    ("NBL_TOP",     7.811, "NBL_D"),
     ("NBL_TOP",     7.779, "NMOSI_B: nBuLay above"),
     ("ISO_Y",       5.539, "NMOSI_B: nBuLay below"),
     ("HOLE_BOTTOM", 4.919, "NMOSI_D: tub ring below"),

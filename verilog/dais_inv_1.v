@@ -25,9 +25,9 @@ module dais_inv_1 (AL, AH, YL, YH, Y, VDD, VDDH, VSS);
     assign Y  = (AL == AH) ? ~AL : (AL && !AH) ? 1'bx : 1'bz;
 
     specify
-        (AL => YL) = (0.145555, 0.130292);
-        (AH => YH) = (0.146427, 0.130936);
-        (AL => Y)  = (0.526943, 0.736482);
+        (AL => YL) = (0.145559, 0.130289);
+        (AH => YH) = (0.146435, 0.130937);
+        (AL => Y)  = (0.527157, 0.736499);
     endspecify
 endmodule
 `endcelldefine

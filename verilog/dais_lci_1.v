@@ -20,8 +20,8 @@ module dais_lci_1 (A, YL, YH, VDD, VDDH, VSS);
     assign YH = A;
 
     specify
-        (A => YL) = (0.175474, 0.279685);
-        (A => YH) = (0.273669, 0.209053);
+        (A => YL) = (0.175495, 0.279677);
+        (A => YH) = (0.273737, 0.209153);
     endspecify
 endmodule
 `endcelldefine

@@ -10,6 +10,8 @@ The cells below are built from source today. The remaining cells of the library 
 |---|---|---|---|
 | dais_inv_1 | Y = !A on both rails and the full-swing output | cells/dais_inv_1/dais_inv_1.rb | doc/datasheets/dais_inv_1.md |
 | dais_lci_1 | YL = YH = A, a full-swing input split into a rail pair | cells/dais_lci_1/dais_lci_1.rb | doc/datasheets/dais_lci_1.md |
+| dais_nand2_1 | Y = !(A & B) on both rails and the full-swing output | cells/dais_nand2_1/dais_nand2_1.rb | doc/datasheets/dais_nand2_1.md |
+| dais_nor2_1 | Y = !(A \| B) on both rails and the full-swing output | cells/dais_nor2_1/dais_nor2_1.rb | doc/datasheets/dais_nor2_1.md |
 | dais_tap | substrate tie to VSS and VDDH NWell tie to VDDH | cells/dais_tap/dais_tap.rb | cells/dais_tap/dais_tap.md |
 
 ## 2 Building and testing

@@ -18,6 +18,7 @@ MACRO dais_nor2_1
     PORT
       LAYER Metal1 ;
         RECT 2.460 4.820 7.885 4.980 ;
+        RECT 3.215 4.980 3.505 5.030 ;
     END
   END AL
   PIN AH
@@ -33,11 +34,11 @@ MACRO dais_nor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.930 4.820 2.190 4.980 ;
+        RECT 1.775 4.820 2.190 4.980 ;
         RECT 8.165 4.820 8.425 4.980 ;
-        RECT 1.980 4.980 2.140 5.160 ;
-        RECT 8.215 4.980 8.375 5.320 ;
-        RECT 1.980 5.160 8.215 5.320 ;
+        RECT 1.775 4.980 2.140 5.210 ;
+        RECT 8.215 4.980 8.375 5.370 ;
+        RECT 1.775 5.210 8.215 5.370 ;
     END
   END BL
   PIN BH
@@ -69,6 +70,7 @@ MACRO dais_nor2_1
         RECT 12.705 5.560 12.865 6.240 ;
         RECT 12.495 6.240 12.865 6.500 ;
         RECT 12.495 6.500 12.655 11.620 ;
+        RECT 12.335 8.040 12.495 8.330 ;
     END
   END YH
   PIN Y

@@ -53,7 +53,9 @@ NODE_B_LEVEL  = LOW_1                      # node_b, low_first_middle, low_delay
 OR_LEVEL      = TUB_Y + 0.54               # low_or over the first stage
 OR_POLY       = TUB_POLY                   # low_or to MPBIAS
 AL_LINE       = VDD_LINE + 0.34            # also the level of every line contact
-BL_LINE       = VDD_LINE + 0.68
+AL_PAD_TOP    = AL_LINE + 0.21             # short Metal1 cover of a Via1
+BL_LINE       = AL_PAD_TOP + 0.18
+PAD_WIDTH     = 0.29                       # long Metal1 cover of a Via1
 
 # Between the isolated row and band 4, bottom edges
 NEAR_ISO      = ISO_TOP + 0.14             # Metal1 jogs and isolated gate contacts
@@ -266,10 +268,12 @@ bl_columns.each { |item| vwire(gx(item), AL_LINE, BL_LINE + M1_W) }
 hwire(gx(al_columns[0]) - 0.13, gx(al_columns[1]) + 0.13, AL_LINE)
 hwire(gx(bl_columns[0]) - 0.08, gx(bl_columns[1]) + 0.08, BL_LINE)
 
+# Via1 landing pads on the Metal2 grid. The AL pad fills the space
+# between the VDD and BL lines, and the BL pad widens the left riser.
 al_x = (gx(al_columns[0]) / PIN_GRID_X).ceil * PIN_GRID_X + PIN_GRID_X
-bl_x = al_x + PIN_GRID_X
-port("Metal1", "AL", al_x - 0.08, AL_LINE, al_x + 0.08, AL_LINE + M1_W)
-port("Metal1", "BL", bl_x - 0.08, BL_LINE, bl_x + 0.08, BL_LINE + M1_W)
+bl_x = (gx(bl_columns[0]) / PIN_GRID_X).floor * PIN_GRID_X
+port("Metal1", "AL", al_x - PAD_WIDTH / 2, AL_LINE, al_x + PAD_WIDTH / 2, AL_PAD_TOP)
+port("Metal1", "BL", bl_x - PAD_WIDTH / 2, AL_LINE, gx(bl_columns[0]) + 0.08, BL_LINE + M1_W)
 
 # ----------------------------------------------------------------------
 # High half in band 4 and the isolated row
@@ -430,9 +434,10 @@ out_high_x = OUTNH[1][:x2] + 0.33
 flag_contact(OUTNH[3], out_high_x, BH_LOW)
 hwire(OUTNH[0][:cx] - 0.08, out_high_x + 0.13, BH_LOW)
 
-# YH strap and pin
+# YH strap and pin, with a landing pad on the Metal2 grid
 join(OUTNH[4], OUTPH[4])
-port("Metal1", "YH", OUTPH[4][:cx] - 0.08, 7.56, OUTPH[4][:cx] + 0.08, 8.82)
+yh_x = (OUTPH[4][:cx] / PIN_GRID_X).floor * PIN_GRID_X
+port("Metal1", "YH", yh_x - PAD_WIDTH / 2, 8.04, OUTPH[4][:cx] + 0.08, 8.04 + PAD_WIDTH)
 
 # AH and BH reach the band 4 first stage from outside it, so no input
 # poly runs beside high_first_middle. The isolated MNHOLDHIGHFIRST

@@ -37,6 +37,9 @@ LOAD_EXTREMES = ((20e-15, 1e-15),       # largest Y against smallest rails
 STEP_RATIO   = 20
 STEP         = min(EDGES) / STEP_RATIO
 DWELL        = 20e-9
+# The walk starts from the DC operating point, which is settled already,
+# so the first edge comes after a short lead instead of a whole dwell.
+LEAD         = 1e-9
 
 RAMP         = 1e-6                     # each supply ramp
 RAMP_HOLD    = 0.5e-6                   # between the ramps
@@ -145,8 +148,8 @@ def plan(edges=EDGES):
 
 def switch_timeline(run, walk):
     """Start time of each transition and the stop time."""
-    starts = [DWELL + index * (run.edge + DWELL) for index in range(len(walk) - 1)]
-    stop = DWELL + (len(walk) - 1) * (run.edge + DWELL)
+    starts = [LEAD + index * (run.edge + DWELL) for index in range(len(walk) - 1)]
+    stop = LEAD + (len(walk) - 1) * (run.edge + DWELL)
     return starts, stop
 
 

@@ -12,7 +12,7 @@ dais_block is a small block placed and routed by OpenROAD from the library's own
 
 The netlist is written by ``python3 -m block.netlist`` from the cell list of signoff/dais.toml. Every listed row cell except dais_tap is instantiated, and the cells are chained through their rails, so the YL and YH of each stage drive the AL and AH of the next. The chain starts at dais_lci_1 when that cell is listed, and otherwise at the rail-pair ports AL and AH. The gates are passed twice in list order. The second input pair of a NAND or NOR is taken from the ports BL and BH. The cascode output Y of the last gate is a block port, and every other Y is left open.
 
-With the cells drawn today, the block holds dais_lci_1 (convert) followed by two dais_inv_1 in series (stage_1 and stage_2), and two dais_tap.
+With the cells drawn today, the block holds dais_lci_1 (convert) followed by dais_inv_1, dais_nand2_1 and dais_nor2_1 twice over (stage_1 to stage_6), and nine dais_tap.
 
 2 Ports
 -------
@@ -57,7 +57,7 @@ The ports of the block are listed below. A and the B pair appear only when dais_
 
 The core is sized for 35% utilisation by the row cells alone, with at least two rows. Rows of dais_site are flipped alternately, so neighbouring rows share their VSS and VDDH rails. The core sits 3.36 um inside the die on every side, which is a whole number of Metal1 and Metal2 pitches, so the tracks from the die origin fall on the cells' pin grid.
 
-OpenROAD's floorplanner moves the lower core edge to a whole row height above the die edge. The flow therefore sets the die, the rows and the core itself. dais_tap is placed by tapcell with a distance of 20 um, which puts one tap in each row of this block. A distance of 10 um put taps 9.6 um apart in the edge rows, and an 18-site cell no longer fitted between them. The kit's LU.a and LU.b rules run in the DRC of the routed check, which passes.
+OpenROAD's floorplanner moves the lower core edge to a whole row height above the die edge. The flow therefore sets the die, the rows and the core itself. dais_tap is placed by tapcell with a distance of 20 um. A distance of 10 um put taps 9.6 um apart in the edge rows, and an 18-site cell no longer fitted between them. The kit's LU.a and LU.b rules run in the DRC of the routed check, which passes.
 
 The power grid is listed below.
 
@@ -85,7 +85,7 @@ Signal routing uses Metal2 to Metal5. The run stops if the global route fails or
 4 Figures
 ---------
 
-The figures below come from ``make block`` run on 2026-12-23, with dais_inv_1, dais_lci_1 and dais_tap listed in signoff/dais.toml. They are written by block/flow.tcl to build/block/figures.txt.
+The figures below come from ``make block`` run on 2026-12-23, with dais_inv_1, dais_lci_1, dais_nand2_1, dais_nor2_1 and dais_tap listed in signoff/dais.toml. They are written by block/flow.tcl to build/block/figures.txt.
 
 .. list-table::
    :header-rows: 1
@@ -94,26 +94,26 @@ The figures below come from ``make block`` run on 2026-12-23, with dais_inv_1, d
    * - Figure
      - Value
    * - die size
-     - 43.20 um by 31.92 um
+     - 66.24 um by 57.12 um
    * - die area
-     - 1378.94 um²
+     - 3783.63 um²
    * - core area
-     - 919.30 um² in 2 rows
-   * - row cell area (dais_lci_1 and 2 dais_inv_1)
-     - 320.54 um²
-   * - tap area (2 dais_tap)
-     - 48.38 um²
+     - 2999.81 um² in 4 rows
+   * - row cell area (dais_lci_1 and 2 each of dais_inv_1, dais_nand2_1 and dais_nor2_1)
+     - 1046.30 um²
+   * - tap area (9 dais_tap)
+     - 217.73 um²
    * - utilisation, cells and taps over the core
-     - 40.1%
+     - 42.1%
    * - signal wire length
-     - 96.26 um
+     - 552.26 um
    * - detailed route violations
      - 0
 
 5 Timing
 --------
 
-The block has no clock. block/dais_block.sdc bounds every path from an input port to an output port to 4.0 ns by set_max_delay. Inputs have a transition of 0.15 ns, the rail outputs a load of 15 fF and Y a load of 35 fF. OpenSTA reads the Liberty of one corner, the netlist that OpenROAD writes and the SDC, with no warning. The worst path at both corners runs from A through convert and stage_1 to stage_2/Y.
+The block has no clock. block/dais_block.sdc bounds every path from an input port to an output port to 4.0 ns by set_max_delay. Inputs have a transition of 0.15 ns, the rail outputs a load of 15 fF and Y a load of 35 fF. OpenSTA reads the Liberty of one corner, the netlist that OpenROAD writes and the SDC, with no warning. The worst path at both corners runs from A through convert and stage_1 to stage_5 to stage_6/Y, the cascode output of dais_nor2_1.
 
 .. list-table::
    :header-rows: 1
@@ -125,12 +125,12 @@ The block has no clock. block/dais_block.sdc bounds every path from an input por
      - Worst slack (ns)
    * - tt
      - lib/dais_tt_1p20V_25C.lib
-     - 1.001
-     - 2.999
+     - 2.237
+     - 1.763
    * - ss
      - lib/dais_ss_1p08V_125C.lib
-     - 1.665
-     - 2.335
+     - 3.779
+     - 0.221
 
 The arrival times hold no wire parasitics, because no SPEF is read.
 

@@ -172,6 +172,20 @@ def poly(item, y1, y2)
   draw("GatPoly", item[:x1], y1, item[:x2], y2)
 end
 
+# Gate poly from a lower gate up to the gate above it
+def column(lower, upper)
+  poly(lower, lower[:poly][1] - 0.1, upper[:poly][0] + 0.1)
+end
+
+# Gate poly up or down from a gate to level y
+def rise(item, y)
+  poly(item, item[:poly][1] - 0.1, y)
+end
+
+def drop(item, y)
+  poly(item, y, item[:poly][0] + 0.1)
+end
+
 # Metal1 from a contacted diffusion down or up to level y
 def down(item, y)
   vwire(item[:cx], y, item[:m1][0] + 0.1)

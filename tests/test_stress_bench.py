@@ -115,8 +115,8 @@ def test_switch_deck_drives_both_rails_through_rise_and_fall():
     inputs, outputs = inverter_pins(circuit)
     run = stress_bench.Run("case", "switch", 20e-12, 20e-15, 1e-15)
     parts, instances = stress_bench.switch_deck(run, circuit, inputs, outputs, [0, 1, 0])
-    dwell, edge = stress_bench.DWELL, 20e-12
-    first, second = dwell, 2 * dwell + edge
+    lead, dwell, edge = stress_bench.LEAD, stress_bench.DWELL, 20e-12
+    first, second = lead, lead + dwell + edge
     low = re.search(r"^Val\s+al\s+0\s+pwl\((.*)\)$", parts["inputs"], re.MULTILINE).group(1)
     high = re.search(r"^Vah\s+ah\s+0\s+pwl\((.*)\)$", parts["inputs"], re.MULTILINE).group(1)
     times = [float(value) for value in low.split()[0::2]]
@@ -125,7 +125,7 @@ def test_switch_deck_drives_both_rails_through_rise_and_fall():
     assert high.replace("{2 * vdd}", "{top}").split()[1::2] == ["{vdd}", "{vdd}", "{top}", "{top}", "{vdd}"]
     assert "Cdut_y  y  0  2e-14" in parts["cells"]
     assert "Cdut_yl  yl  0  1e-15" in parts["cells"]
-    assert instances[0].settled == pytest.approx((first, second, 3 * dwell + 2 * edge), abs=1e-18)
+    assert instances[0].settled == pytest.approx((first, second, lead + 2 * dwell + 2 * edge), abs=1e-18)
 
 
 def test_ramp_deck_ties_each_state_to_the_supplies():

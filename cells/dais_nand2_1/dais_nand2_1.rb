@@ -74,16 +74,6 @@ TOP_POLY      = BAND4_TOP + 0.18        # high_delayed over band 4
 CELL_NAME = "dais_nand2_1"
 load File.join($root, "tech", "cell.rb")
 
-# Gate poly from a band 1 gate up to a tub gate
-def column(lower, upper)
-  poly(lower, lower[:poly][1] - 0.1, upper[:poly][0] + 0.1)
-end
-
-# Gate poly up from a tub gate to a line over the tub
-def rise(item, y)
-  poly(item, item[:poly][1] - 0.1, y)
-end
-
 # ----------------------------------------------------------------------
 # Frame, rails, rail ties and wells
 # ----------------------------------------------------------------------

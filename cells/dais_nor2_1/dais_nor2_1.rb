@@ -73,21 +73,7 @@ BRIDGE_ISO    = ISO_Y - 0.49               # MNHOLDHIGHFIRST to MNHIGHFIRSTA
 CELL_NAME = "dais_nor2_1"
 load File.join($root, "tech", "cell.rb")
 
-# Gate poly from a band 1 gate up to a tub gate
-def column(lower, upper)
-  poly(lower, lower[:poly][1] - 0.1, upper[:poly][0] + 0.1)
-end
-
-# Gate poly up from a gate to level y
-def rise(item, y)
-  poly(item, item[:poly][1] - 0.1, y)
-end
-
-# Gate poly down from a gate to level y
-def drop(item, y)
-  poly(item, y, item[:poly][0] + 0.1)
-end
-
+# Gate centres of two chains in one column
 def aligned(upper, lower)
   raise "#{upper[:name]} is not over #{lower[:name]}" unless (gx(upper) - gx(lower)).abs < 1e-6
 end

@@ -18,7 +18,7 @@ The cells below are built from source today. The remaining cells of the library 
 
 The main job sets up the machine and builds every view (GDS, LEF, the extracted netlists, the characterisation data at tt and ss, Liberty, Verilog and the routed block):
 
-    sh tools/setup.sh && make views
+    sh tools/setup.sh && make -j2 views
 
 The tests are set up and run by:
 

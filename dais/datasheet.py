@@ -360,7 +360,7 @@ def skew_section(corners, runs, ledger):
     rows = []
     for data, run in zip(corners, runs):
         for low, high in rail_pairs(data):
-            rows.append([f"{low['to']} to {high['to']}", data["corner"],
+            rows.append([f"{low['from']} and {high['from']}", f"{low['to']} to {high['to']}", data["corner"],
                          picoseconds(typical(low["cell_rise"]) - typical(high["cell_rise"])),
                          picoseconds(typical(low["cell_fall"]) - typical(high["cell_fall"])),
                          ledger.cite(run)])
@@ -368,9 +368,9 @@ def skew_section(corners, runs, ledger):
         raise DatasheetError("no pair of rail arcs to take a skew from")
     return ["## 5 Rail skew", "",
             "The skew of the output rails is the delay to the low rail less the delay to the high "
-            "rail, with both input rails switching together, at the typical point of Section 4. A "
-            "negative skew means that the low rail crosses first.", "",
-            *table(["outputs", "corner", "output rising (ps)", "output falling (ps)", "run"], rows), ""]
+            "rail, with both rails of one input switching together, at the typical point of Section 4. "
+            "A negative skew means that the low rail crosses first.", "",
+            *table(["inputs", "outputs", "corner", "output rising (ps)", "output falling (ps)", "run"], rows), ""]
 
 
 def stress_section(rows, ledger):

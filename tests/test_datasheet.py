@@ -320,3 +320,21 @@ def test_generated_comparison_cites_the_kit_run(tmp_path, pdk_root):
     assert rows[1][3] == f"{kit['arc']['cell_rise'] * 1e3:.1f}"
     assert rows[-1][3] == f"{kit['leakage'][1]['current']:.3f}"
     assert "## 9 Runs" in text.splitlines()
+
+
+def flat_arc(source, target, rise, fall):
+    size = len(char.SLEWS)
+    return {"from": source, "to": target,
+            "cell_rise": [[rise] * size for _ in range(size)],
+            "cell_fall": [[fall] * size for _ in range(size)]}
+
+
+def test_skew_table_names_the_input_pair_of_each_row():
+    data = {"corner": "tt", "arcs": [flat_arc("AL", "YL", 0.30, 0.40), flat_arc("AH", "YH", 0.25, 0.45),
+                                     flat_arc("BL", "YL", 0.20, 0.40), flat_arc("BH", "YH", 0.30, 0.35)]}
+    lines = datasheet.skew_section([data], ["run"], datasheet.Ledger())
+    rows = [line for line in lines if line.startswith("| AL") or line.startswith("| BL")]
+    assert [row.split("|")[1:4] for row in rows] == [[" AL and AH ", " YL to YH ", " tt     "],
+                                                     [" BL and BH ", " YL to YH ", " tt     "]]
+    assert "50.0" in rows[0] and "-50.0" in rows[0]
+    assert "-100.0" in rows[1] and "50.0" in rows[1]

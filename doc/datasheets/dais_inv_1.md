@@ -35,14 +35,13 @@ The supplies take the voltages below at the corners of runs 1 and 2. VDD also bi
 
 ## 3 Area
 
-The size of dais_inv_1 is the SIZE of its LEF macro, and it is compared below with the kit's sg13g2_inv_1 from the SIZE in the kit's sg13g2_stdcell LEF.
+The size of dais_inv_1 is the SIZE of its LEF macro.
 
-| cell         | width (um) | height (um) | area (um²) | run     |
-|--------------|------------|-------------|------------|---------|
-| dais_inv_1   | 8.64       | 12.60       | 108.86     | 3       |
-| sg13g2_inv_1 | 1.44       | 3.78        | 5.44       | kit LEF |
+| cell       | width (um) | height (um) | area (um²) | run |
+|------------|------------|-------------|------------|-----|
+| dais_inv_1 | 8.64       | 12.60       | 108.86     | 3   |
 
-dais_inv_1 takes 20.0 times the area of sg13g2_inv_1. Its schematic holds 24 MOSFETs (sg13_lv_nmos and sg13_lv_pmos).
+The schematic holds 24 MOSFETs (sg13_lv_nmos and sg13_lv_pmos).
 
 ## 4 Timing
 
@@ -50,21 +49,21 @@ Delay and transition are given below at the typical point of the characterisatio
 
 | arc      | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | run |
 |----------|--------|-----------------|-----------------|----------------------|----------------------|-----|
-| AL to YL | tt     | 145.6           | 130.3           | 115.7                | 87.9                 | 1   |
-| AL to YL | ss     | 194.1           | 173.0           | 170.2                | 132.3                | 2   |
-| AH to YH | tt     | 146.4           | 130.9           | 118.9                | 88.6                 | 1   |
-| AH to YH | ss     | 196.5           | 174.2           | 175.7                | 133.8                | 2   |
-| AL to Y  | tt     | 526.9           | 736.5           | 531.5                | 675.1                | 1   |
-| AL to Y  | ss     | 872.2           | 1257.9          | 898.1                | 1180.9               | 2   |
+| AL to YL | tt     | 145.6           | 130.3           | 115.7                | 88.0                 | 1   |
+| AL to YL | ss     | 194.1           | 173.0           | 170.2                | 132.4                | 2   |
+| AH to YH | tt     | 146.4           | 130.9           | 119.0                | 88.8                 | 1   |
+| AH to YH | ss     | 196.5           | 174.2           | 175.7                | 133.9                | 2   |
+| AL to Y  | tt     | 527.2           | 736.5           | 531.7                | 675.1                | 1   |
+| AL to Y  | ss     | 872.6           | 1257.9          | 898.5                | 1180.9               | 2   |
 
 ## 5 Rail skew
 
-The skew of the output rails is the delay to the low rail less the delay to the high rail, with both input rails switching together, at the typical point of Section 4. A negative skew means that the low rail crosses first.
+The skew of the output rails is the delay to the low rail less the delay to the high rail, with both rails of one input switching together, at the typical point of Section 4. A negative skew means that the low rail crosses first.
 
-| outputs  | corner | output rising (ps) | output falling (ps) | run |
-|----------|--------|--------------------|---------------------|-----|
-| YL to YH | tt     | -0.9               | -0.6                | 1   |
-| YL to YH | ss     | -2.4               | -1.1                | 2   |
+| inputs    | outputs  | corner | output rising (ps) | output falling (ps) | run |
+|-----------|----------|--------|--------------------|---------------------|-----|
+| AL and AH | YL to YH | tt     | -0.9               | -0.6                | 1   |
+| AL and AH | YL to YH | ss     | -2.5               | -1.2                | 2   |
 
 ## 6 Stress
 
@@ -72,9 +71,9 @@ The stress rows of sign-off are listed below. Headroom is the distance of the wo
 
 | check                 | corner | figure (mV) | limit (mV)  | run |
 |-----------------------|--------|-------------|-------------|-----|
-| transient headroom    | tt     | 150.2       | at least 0  | 4   |
+| transient headroom    | tt     | 149.3       | at least 0  | 4   |
 | transient headroom    | ss     | 142.5       | at least 0  | 4   |
-| transient headroom    | ff     | 21.0        | at least 0  | 5   |
+| transient headroom    | ff     | 20.1        | at least 0  | 5   |
 | settled headroom      | tt     | 120.0       | at least 0  | 4   |
 | settled headroom      | ss     | 120.0       | at least 0  | 4   |
 | settled headroom      | ff     | 120.0       | at least 0  | 5   |
@@ -97,9 +96,27 @@ Leakage is the current drawn from VDD and VDDH and returned to VSS in each stati
 | A = 1 | ss     | 25              | 0.003    | 0.019     | 0.042    | 7   |
 | A = 1 | ss     | 125             | -0.480   | 3.489     | 3.041    | 2   |
 
-## 8 Runs
+## 8 Comparison with the kit cell
 
-Every figure above names one of the runs below. A date is the modification date of the run's output, and for the leakage runs of the generator it is the day of generation.
+dais_inv_1 is compared below with sg13g2_inv_1, the cell of the same function in the kit's sg13g2_stdcell library. The kit cell is simulated from the kit's SPICE netlist at tt (1.20 V and 25 C) with the input transition, load and thresholds of Section 4, and its input and output swing from VSS to VDD. Note that dais_inv_1 drives that load on each of its outputs at once. The kit cell's figures are those of its arc A to Y, and its area is the SIZE of its macro in the kit's LEF. The leakage of dais_inv_1 is the current drawn from VDD and VDDH together, and that of sg13g2_inv_1 the current drawn from VDD. The ratio is the figure of dais_inv_1 over that of sg13g2_inv_1.
+
+| figure                        | dais_inv_1 | run | sg13g2_inv_1 | run     | ratio |
+|-------------------------------|------------|-----|--------------|---------|-------|
+| area (um²)                    | 108.86     | 3   | 5.44         | kit LEF | 20.0  |
+| AL to Y rise delay (ps)       | 527.2      | 1   | 171.2        | 8       | 3.1   |
+| AL to Y fall delay (ps)       | 736.5      | 1   | 153.5        | 8       | 4.8   |
+| AL to Y rise transition (ps)  | 531.7      | 1   | 148.9        | 8       | 3.6   |
+| AL to Y fall transition (ps)  | 675.1      | 1   | 112.5        | 8       | 6.0   |
+| AL to YL rise delay (ps)      | 145.6      | 1   | 171.2        | 8       | 0.9   |
+| AL to YL fall delay (ps)      | 130.3      | 1   | 153.5        | 8       | 0.8   |
+| AL to YL rise transition (ps) | 115.7      | 1   | 148.9        | 8       | 0.8   |
+| AL to YL fall transition (ps) | 88.0       | 1   | 112.5        | 8       | 0.8   |
+| leakage A = 0 (nA)            | 0.271      | 1   | 0.034        | 8       | 8.0   |
+| leakage A = 1 (nA)            | 0.331      | 1   | 0.045        | 8       | 7.3   |
+
+## 9 Runs
+
+Every figure above names one of the runs below. A date is the modification date of the run's output, and for the runs of the generator it is the day of generation.
 
 | run | command                                       | date       | output                                         |
 |-----|-----------------------------------------------|------------|------------------------------------------------|
@@ -110,3 +127,4 @@ Every figure above names one of the runs below. A date is the modification date 
 | 5   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/values.csv          |
 | 6   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-23 | build/datasheet/dais_inv_1/tt_125C/results.txt |
 | 7   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-23 | build/datasheet/dais_inv_1/ss_25C/results.txt  |
+| 8   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-23 | build/kit/sg13g2_inv_1/tt/sg13g2_inv_1.json    |

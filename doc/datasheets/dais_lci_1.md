@@ -48,18 +48,18 @@ Delay and transition are given below at the typical point of the characterisatio
 | arc     | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | run |
 |---------|--------|-----------------|-----------------|----------------------|----------------------|-----|
 | A to YL | tt     | 175.5           | 279.7           | 114.6                | 99.7                 | 1   |
-| A to YL | ss     | 332.9           | 414.8           | 178.5                | 167.3                | 2   |
-| A to YH | tt     | 273.7           | 209.1           | 128.3                | 107.9                | 1   |
-| A to YH | ss     | 382.0           | 392.4           | 200.9                | 176.7                | 2   |
+| A to YL | ss     | 332.9           | 414.7           | 178.5                | 167.3                | 2   |
+| A to YH | tt     | 273.7           | 209.2           | 128.3                | 108.0                | 1   |
+| A to YH | ss     | 382.0           | 392.6           | 201.0                | 176.7                | 2   |
 
 ## 5 Rail skew
 
-The skew of the output rails is the delay to the low rail less the delay to the high rail, with both input rails switching together, at the typical point of Section 4. A negative skew means that the low rail crosses first.
+The skew of the output rails is the delay to the low rail less the delay to the high rail, with both rails of one input switching together, at the typical point of Section 4. A negative skew means that the low rail crosses first.
 
-| outputs  | corner | output rising (ps) | output falling (ps) | run |
-|----------|--------|--------------------|---------------------|-----|
-| YL to YH | tt     | -98.2              | 70.6                | 1   |
-| YL to YH | ss     | -49.0              | 22.4                | 2   |
+| inputs  | outputs  | corner | output rising (ps) | output falling (ps) | run |
+|---------|----------|--------|--------------------|---------------------|-----|
+| A and A | YL to YH | tt     | -98.2              | 70.5                | 1   |
+| A and A | YL to YH | ss     | -49.1              | 22.2                | 2   |
 
 ## 6 Stress
 
@@ -73,7 +73,7 @@ The stress rows of sign-off are listed below. Headroom is the distance of the wo
 | settled headroom      | tt     | 120.0       | at least 0  | 4   |
 | settled headroom      | ss     | 120.0       | at least 0  | 4   |
 | settled headroom      | ff     | 120.0       | at least 0  | 5   |
-| junction forward bias | tt     | 244.0       | at most 300 | 4   |
+| junction forward bias | tt     | 244.1       | at most 300 | 4   |
 | junction forward bias | ss     | 176.8       | at most 300 | 4   |
 | junction forward bias | ff     | 286.7       | at most 300 | 5   |
 
@@ -92,9 +92,13 @@ Leakage is the current drawn from VDD and VDDH and returned to VSS in each stati
 | A = 1 | ss     | 25              | -0.040   | 0.012     | 0.011    | 7   |
 | A = 1 | ss     | 125             | -1.414   | 1.440     | 0.255    | 2   |
 
-## 8 Runs
+## 8 Comparison with the kit cell
 
-Every figure above names one of the runs below. A date is the modification date of the run's output, and for the leakage runs of the generator it is the day of generation.
+The kit's sg13g2_stdcell library holds no cell equivalent to dais_lci_1, so the cell is not compared with the kit.
+
+## 9 Runs
+
+Every figure above names one of the runs below. A date is the modification date of the run's output, and for the runs of the generator it is the day of generation.
 
 | run | command                                       | date       | output                                         |
 |-----|-----------------------------------------------|------------|------------------------------------------------|

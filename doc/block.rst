@@ -137,7 +137,7 @@ The arrival times hold no wire parasitics, because no SPEF is read.
 6 Sign-off
 ----------
 
-``signoff run signoff/dais.toml`` gave the routed results below on 2026-12-23.
+``signoff run signoff/dais.toml`` gave the routed results below in the run of .ci/run on a clean clone at commit b263361 on 2026-12-23 (doc/signoff_times.rst).
 
 .. list-table::
    :header-rows: 1
@@ -149,10 +149,14 @@ The arrival times hold no wire parasitics, because no SPEF is read.
      - pass, as now drawn
    * - uses/dais_lci_1
      - pass, as now drawn
+   * - uses/dais_nand2_1
+     - pass, as now drawn
+   * - uses/dais_nor2_1
+     - pass, as now drawn
    * - uses/dais_tap
      - pass, as now drawn
    * - lvs
-     - pass, 64 devices match
+     - pass, 222 devices match
    * - drc/KLayout
      - pass, no violation in the kit's deck
 
@@ -161,7 +165,7 @@ The whole run ended in SIGNOFF PASS. Signoff does not judge the block's timing, 
 7 Building
 ----------
 
-The block is built from the repository root by ``make block``, which runs the steps below in order. It took 2.0 s of wall time and 2.6 CPU-s.
+The block is built from the repository root by ``make block``, which runs the steps below in order. It took 15.0 s of wall time and 22.0 CPU-s on 2026-12-23.
 
 .. list-table::
    :header-rows: 1

@@ -1,75 +1,81 @@
 .. ----------------------------------------------------------------------
-.. signoff_times.rst  Wall time of each signoff check
+.. signoff_times.rst  Wall time of CI and of each signoff check
 .. ----------------------------------------------------------------------
 
 Sign-off run times
 ==================
 
-1 Runs
-------
+1 Run
+-----
 
-`signoff run signoff/dais.toml` was run twice on 2026-12-22 on the views built by `make views` at the commit that adds this file, with the cells dais_inv_1 and dais_tap, the two spec rows power_up_forward and chain_stress_headroom, and no Liberty or routed block. The first run had the machine's 8 processors. The second was limited to 2 of them by ``taskset -c 0,1``, as on the CI machine, while one ngspice sweep of another job shared the machine. Both ended SIGNOFF OPEN, with routed, liberty and arcs open and listed in signoff/pending.
+`.ci/run` was run once on 2026-12-23 on a clean clone of main at commit b263361, with an empty environment (``env -i PATH=$PATH HOME= CI=true``) and limited to 2 of the machine's 8 processors by ``taskset -c 0,1``, as on the CI machine. Other jobs of the same session ran on the remaining processors. The library held dais_inv_1, dais_lci_1, dais_nand2_1, dais_nor2_1 and dais_tap, and both configurations ended in SIGNOFF PASS. Lock read N/A, because ../shared is not beside the clone.
 
-The whole run took 27 s of wall time and 162 CPU-s with 8 processors, and 73 s of wall time and 145 CPU-s with 2. Signoff runs its checks side by side, so the times of the checks below overlap and do not add up to the whole.
+The whole run took 2592 s of wall time (43.2 min) and 4654 CPU-s. The phases below are taken from the modification times of the files that each phase writes last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Last file written
+     - Wall time (min)
+   * - set-up and ``make -j2 views``
+     - build/block/timing_ss.rpt
+     - 7.5
+   * - ``make test`` (443 tests)
+     - .pytest_cache
+     - 1.2
+   * - ``signoff run signoff/dais.toml``
+     - build/signoff/dais/report.json
+     - 19.3
+   * - ``signoff run signoff/dais_ff.toml``
+     - build/signoff/dais_ff/report.json
+     - 15.2
 
 2 Checks
 --------
 
-The table gives the wall time of each check from the ``seconds`` field of build/signoff/dais/report.json.
+The table gives the wall time of each check from the ``seconds`` field of each report.json. Signoff runs its checks side by side, so the times of one configuration overlap and do not add up to its whole.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - Result
-     - 8 processors (s)
-     - 2 processors (s)
-   * - lock
-     - pass
-     - 0.0
-     - 0.1
+     - signoff/dais.toml (s)
+     - signoff/dais_ff.toml (s)
    * - drc
-     - pass
-     - 6.8
-     - 11.0
+     - 26.7
+     - 56.2
    * - abutment
-     - pass
-     - 6.4
-     - 19.0
+     - 33.0
+     - not run
    * - lvs
-     - pass
-     - 0.6
-     - 1.0
+     - 3.1
+     - 1.4
    * - pex
-     - pass
-     - 0.6
-     - 1.0
-   * - lef
-     - pass
-     - 0.2
-     - 0.1
-   * - original
-     - pass
-     - 0.1
-     - 0.2
+     - 3.1
+     - 1.4
+   * - routed
+     - 21.0
+     - not run
    * - logic
-     - pass
-     - 10.8
-     - 19.0
+     - 52.1
+     - not run
+   * - arcs
+     - 145.5
+     - not run
    * - spec
-     - pass
-     - 26.2
-     - 72.6
-   * - rebuilt
-     - pass
-     - 0.1
-     - 0.0
-   * - routed, liberty, arcs
-     - open
-     - 0.0
-     - 0.0
+     - 1063.4
+     - 477.2
+   * - faults
+     - 92.3
+     - 432.5
+   * - lef, original, liberty, rebuilt
+     - under 1.0 each
+     - not applicable
 
 3 Budget
 --------
 
-The spec rows take most of the time. The chained stress bench runs 4 load pairs at each of tt and ss with a 1 ps step over 25 ns, and the power-up bench 2 supply offsets at each corner. The drawn-layout checks (drc, abutment, lvs, pex, lef, original) take under 20 s each with two cells. The abutment check grows with the square of the number of row cells, so its time must be measured again as cells are added.
+The stress benches take most of the time. Each switch run of a two-input gate walks 12 transitions with a 20 ns dwell at a 1 ps step and costs about 110 CPU-s, and the bench makes 4 of them and a supply ramp at every corner. The faults check plants the series source-bias fault of dais_nand2_1 in signoff/dais_ff.toml, so the NAND bench runs once for it and not at both tt and ss. The characterisation of the five cells at tt and ss runs both corners side by side under ``make -j2`` and takes about 6.5 min of the views phase.
+
+The faults check reruns the spec rows of a clean copy only when the project tree exceeds the 3 GB that signoff copies whole. The build folder of the clone held 1.6 GB after the run, most of it the raw files of the stress runs in build/signoff, so the limit must be watched as cells are added.

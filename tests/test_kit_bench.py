@@ -16,7 +16,7 @@ MEASURED    = {"cell_rise": 0.17, "cell_fall": 0.15, "rise_transition": 0.15, "f
 
 
 def kit_cell(function="!a", inputs=("a",)):
-    """A kit cell made by hand, so that no kit is read."""
+    """A kit cell written out in the test, so that no kit is read."""
     return kit_bench.KitCell("nokit_cell", ["y", *inputs, "vdd", "vss"], list(inputs), "y", function,
                              Path("nokit.spice"))
 

@@ -137,7 +137,7 @@ The arrival times hold no wire parasitics, because no SPEF is read.
 6 Sign-off
 ----------
 
-``signoff run signoff/dais.toml`` gave the routed results below in the run of .ci/run on a clean clone at commit b263361 on 2026-12-23 (doc/signoff_times.rst).
+``signoff run signoff/dais.toml`` gave the routed results below in the run of .ci/run on a clean clone at commit 6dcabbb on 2026-12-23 (doc/signoff_times.rst).
 
 .. list-table::
    :header-rows: 1

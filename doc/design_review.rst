@@ -53,7 +53,7 @@ The findings R1 to R11 come from the design review of the plan, which looked for
      - With the NAND's source-bias PMOS pair drawn in series, node B floats but is lifted by the stack NMOS to about VDD minus a threshold, so the transient peak stays within its limit and a transient-only check passes the fault.
      - High
      - A settled-state limit of VDD + 0.12 V for every pair after a dwell in every static state. The faulty NAND holds 1.50, 1.34 and 1.64 V at tt, ss and ff there.
-     - The settled headroom of the stress bench (spec rows stress_settled and stress_nand2_1_settled, 20 ns dwell in every input state), whose limit is tested just inside and just past it in tests/test_stress.py. The fault entry nand_series_bias of signoff/dais_ff.toml plants tests/faults/nand_series_bias.patch, which redraws the pair in series in the schematic and the layout. In the faults check of ``signoff run signoff/dais_ff.toml`` in the run of .ci/run at commit b263361 on 2026-12-23 the row stress_nand2_1_settled caught it with -176.3 mV at ff. A local run of ``signoff run signoff/dais.toml`` on 2026-12-23, with the entry in that configuration and before the VDDH NWell of the template moved up by 0.03 um, gave -159.6 mV at tt and -116.3 mV at ss.
+     - The settled headroom of the stress bench (spec rows stress_settled and stress_nand2_1_settled, 20 ns dwell in every input state), whose limit is tested just inside and just past it in tests/test_stress.py. The fault entry nand_series_bias of signoff/dais_ff.toml plants tests/faults/nand_series_bias.patch, which redraws the pair in series in the schematic and the layout. In the faults check of ``signoff run signoff/dais_ff.toml`` in the run of .ci/run at commit 6dcabbb on 2026-12-23 the row stress_nand2_1_settled caught it with -176.3 mV at ff. A local run of ``signoff run signoff/dais.toml`` on 2026-12-23, with the entry in that configuration and before the VDDH NWell of the template moved up by 0.03 um, gave -159.6 mV at tt and -116.3 mV at ss.
    * - R8
      - If OE rises while the far end still holds the pad at VDDH, the stack NMOS holds 1.70 to 2.07 V for as long as the overlap lasts.
      - High

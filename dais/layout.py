@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -97,12 +98,17 @@ def build_cell(cell, root, klayout="klayout", timeout=DEFAULT_TIMEOUT):
                "-r", str(macro.relative_to(root))]
     # Some file systems store mtime in whole seconds, so allow one second.
     started = time.time() - 1.0
-    try:
-        result = subprocess.run(command, cwd=root, env=environment, text=True,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"{cell}: klayout did not finish within {timeout} s") from None
+    # The kit's PCell library writes a preprocessed module under a fixed
+    # name into the temp folder and deletes it after loading, so two runs
+    # at once race on that file. Each run gets a temp folder of its own.
+    with tempfile.TemporaryDirectory(prefix=f"{cell}-") as private:
+        environment["TMPDIR"] = private
+        try:
+            result = subprocess.run(command, cwd=root, env=environment, text=True,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                    timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise LayoutError(f"{cell}: klayout did not finish within {timeout} s") from None
 
     if result.stdout:
         sys.stdout.write(result.stdout)

@@ -2,6 +2,7 @@
 # test_layout.py  Failure and success cases of the layout driver
 # ----------------------------------------------------------------------
 import shutil
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -185,6 +186,18 @@ def test_kit_environment_follows_pdk_root(tmp_path, run_module, pdk_root, monkey
     install(tmp_path, "environment")
     result = run_module("dais.layout", "--root", tmp_path, CELL)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_each_run_has_a_temp_folder_of_its_own(tmp_path, run_module, monkeypatch):
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    monkeypatch.setenv("TMPDIR", str(shared))
+    install(tmp_path, "temp_folder")
+    result = run_module("dais.layout", "--root", tmp_path, CELL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    private = Path((tmp_path / "temp_folder.txt").read_text())
+    assert private != shared and private.name.startswith(f"{CELL}-")
+    assert not private.exists()
 
 
 def test_unset_pdk_root_fails(tmp_path, run_module, monkeypatch):

@@ -8,7 +8,7 @@ Sign-off run times
 1 Run
 -----
 
-`.ci/run` was run once on 2026-12-23 on a clean clone of main at commit 6dcabbb, with an empty environment (``env -i PATH=$PATH HOME= CI=true``) and limited to 2 of the machine's 8 processors by ``taskset -c 0,1``, as on the CI machine. Other jobs of the same session ran on the remaining processors. The library held dais_inv_1, dais_lci_1, dais_nand2_1, dais_nor2_1 and dais_tap, and both configurations ended in SIGNOFF PASS. Lock read N/A, because ../shared is not beside the clone.
+`.ci/run` was run once on 2026-12-23 on a clean clone of main at commit 6dcabbb, with an empty environment (``env -i PATH=$PATH HOME= CI=true``) and limited to 2 of the machine's 8 processors by ``taskset -c 0,1``, as on the CI machine. Other jobs of the same session ran on the remaining processors. The library held dais_inv_1, dais_lci_1, dais_nand2_1, dais_nor2_1 and dais_tap, and both configurations ended in SIGNOFF PASS. The lock check read N/A, because the clone has no copy of the locked files beside it to compare with.
 
 The whole run took 2592 s of wall time (43.2 min) and 4654 CPU-s. The phases below are taken from the modification times of the files that each phase writes last.
 

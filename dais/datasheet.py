@@ -130,10 +130,16 @@ def configuration(name):
     if not path.is_file():
         raise DatasheetError(f"no sign-off configuration {shown(path)}")
     settings = tomllib.loads(path.read_text())
-    corners = [corner["name"] for corner in settings.get("corner", [])]
-    if not corners and "include" in settings:
-        included = tomllib.loads((ROOT / settings["include"]).read_text())
-        corners = [corner["name"] for corner in included.get("corner", [])]
+    # Included files add their corners and rows to the configuration's own
+    included = settings.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        if not (ROOT / name).is_file():
+            raise DatasheetError(f"{shown(path)} includes {name}, which does not exist")
+        for key, value in tomllib.loads((ROOT / name).read_text()).items():
+            if isinstance(value, list):
+                settings[key] = settings.get(key, []) + value
+    # A configuration's own corner entry adds its Liberty to a locked corner
+    corners = list(dict.fromkeys(corner["name"] for corner in settings.get("corner", [])))
     return settings, corners
 
 

@@ -108,7 +108,7 @@ def test_stress_figures_are_read_where_the_run_was_made(tmp_path):
 
 def test_a_stress_file_without_a_row_fails(tmp_path):
     signoff = signoff_folder(tmp_path, "dais", CHAR_CASES / "values_short.csv")
-    with pytest.raises(datasheet.DatasheetError, match="holds 0 figures stress_settled at ss"):
+    with pytest.raises(datasheet.DatasheetError, match="holds 0 figures stress_inv_1_settled at ss"):
         datasheet.stress_rows(CELL, signoff=signoff)
 
 
@@ -338,3 +338,23 @@ def test_skew_table_names_the_input_pair_of_each_row():
                                                      [" BL and BH ", " YL to YH ", " tt     "]]
     assert "50.0" in rows[0] and "-50.0" in rows[0]
     assert "-100.0" in rows[1] and "50.0" in rows[1]
+
+
+# ----------------------------------------------------------------------
+# Configurations with locked limits
+# ----------------------------------------------------------------------
+def test_included_rows_and_corners_join_the_configuration():
+    settings, corners = datasheet.configuration("dais")
+    assert corners == ["tt", "ss"]
+    assert "stress_inv_1_headroom" in [row["name"] for row in settings["spec"]]
+    settings, corners = datasheet.configuration("dais_ff")
+    assert corners == ["tt", "ss", "ff"]
+    assert "stress_nor2_1_forward" in [row["name"] for row in settings["spec"]]
+
+
+def test_a_missing_included_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "dais.toml").write_text('include = "signoff/gone.limits.toml"\n')
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="includes signoff/gone.limits.toml, which does not exist"):
+        datasheet.configuration("dais")

@@ -13,6 +13,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from dais.lef import LefError, read_macros
+
 REPOSITORY_ROOT = Path(__file__).resolve().parent.parent
 GENERATOR       = "python3 -m block.netlist"
 CONFIG          = Path("signoff") / "dais.toml"
@@ -45,28 +47,6 @@ class Stage:
 # ----------------------------------------------------------------------
 # Library from the configuration and the LEF
 # ----------------------------------------------------------------------
-def read_macros(path):
-    """{macro: {pin: direction}} of every MACRO in a LEF file."""
-    macros, macro, pin = {}, None, None
-    for raw in path.read_text().splitlines():
-        words = raw.split("#", 1)[0].replace(";", " ").split()
-        if not words:
-            continue
-        if words[0] == "MACRO" and len(words) > 1:
-            macro = macros.setdefault(words[1], {})
-        elif words[0] == "PIN" and macro is not None and len(words) > 1:
-            pin = words[1]
-            macro[pin] = "INOUT"
-        elif words[0] == "DIRECTION" and pin is not None and len(words) > 1:
-            macro[pin] = words[1].upper()
-        elif words[0] == "END" and len(words) > 1:
-            if words[1] == pin:
-                pin = None
-            elif macro is not None and words[1] in macros and macros[words[1]] is macro:
-                macro = None
-    return macros
-
-
 def read_library(config=CONFIG, root=REPOSITORY_ROOT):
     root = Path(root)
     path = root / config
@@ -85,7 +65,10 @@ def read_library(config=CONFIG, root=REPOSITORY_ROOT):
             lef = root / pattern.format(cell=cell)
             if not lef.is_file():
                 raise NetlistError(f"{cell}: LEF {lef} is missing; build it with make lef-commit")
-            found = read_macros(lef)
+            try:
+                found = read_macros(lef)
+            except LefError as error:
+                raise NetlistError(f"{cell}: {error}") from None
             if cell not in found:
                 raise NetlistError(f"{cell}: LEF {lef} has no MACRO {cell}")
             macros[cell] = found[cell]

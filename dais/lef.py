@@ -34,6 +34,7 @@ METALS          = {
 # Pin rules
 # ----------------------------------------------------------------------
 DIRECTIONS      = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+PIN_DIRECTIONS  = ("INPUT", "OUTPUT", "INOUT", "FEEDTHRU")
 SUPPLY_USE      = {"VSS": "GROUND", "VDD": "POWER", "VDDH": "POWER"}
 PIN_METAL       = {"VDD": "Metal2"}
 SIGNAL_METAL    = "Metal1"
@@ -319,7 +320,7 @@ def cell_lef(cell, gds, cdl, template):
 
 
 # ----------------------------------------------------------------------
-# Site
+# Reading
 # ----------------------------------------------------------------------
 def read_size(path, cell):
     """Width and height in um of one MACRO of a LEF file."""
@@ -343,6 +344,60 @@ def read_size(path, cell):
     raise LefError(f"{path}: no SIZE of MACRO {cell}")
 
 
+def read_macros(path):
+    """{macro: {pin: direction}} of every MACRO in a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"LEF {path} does not exist")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LefError(f"LEF {path} cannot be read ({error})") from None
+
+    # A pin without a DIRECTION statement is read as INOUT. Property
+    # definitions are skipped, because they name MACRO and PIN as object types.
+    macros, macro, pin, definitions = {}, None, None, False
+    for number, raw in enumerate(text.splitlines(), start=1):
+        words = raw.split("#", 1)[0].replace(";", " ").split()
+        if not words:
+            continue
+        unparsed = f"{path}:{number}: unparsed {words[0]} line {raw.strip()!r}"
+        if definitions or words[0] == "PROPERTYDEFINITIONS":
+            definitions = words[:2] != ["END", "PROPERTYDEFINITIONS"]
+        elif words[0] == "MACRO":
+            if len(words) != 2:
+                raise LefError(unparsed)
+            if macro is not None:
+                raise LefError(f"{path}:{number}: MACRO {words[1]} starts before END {macro}")
+            macro = words[1]
+            macros.setdefault(macro, {})
+        elif words[0] == "PIN" and macro is not None:
+            if len(words) != 2:
+                raise LefError(unparsed)
+            if pin is not None:
+                raise LefError(f"{path}:{number}: PIN {words[1]} starts before END {pin}")
+            pin = words[1]
+            macros[macro][pin] = "INOUT"
+        elif words[0] == "DIRECTION" and pin is not None:
+            if len(words) < 2 or words[1].upper() not in PIN_DIRECTIONS:
+                raise LefError(unparsed)
+            macros[macro][pin] = words[1].upper()
+        elif words[0] == "END" and len(words) > 1:
+            if words[1] == pin:
+                pin = None
+            elif words[1] == macro:
+                if pin is not None:
+                    raise LefError(f"{path}:{number}: MACRO {macro} ends inside PIN {pin}")
+                macro = None
+
+    if macro is not None:
+        raise LefError(f"{path}: MACRO {macro} has no END {macro}")
+    return macros
+
+
+# ----------------------------------------------------------------------
+# Site
+# ----------------------------------------------------------------------
 def site_lef(template):
     width = round(template.SITE_WIDTH * 1000)
     height = round(template.CELL_HEIGHT * 1000)

@@ -584,6 +584,13 @@ class TimingArc:
     tables:  dict        # DELAY_TABLES name to Table
 
 
+@dataclass(frozen=True)
+class Timing:
+    pin:     str
+    related: tuple       # related_pin names
+    tables:  dict        # table kind to Table
+
+
 def read_library(path):
     path = Path(path)
     if not path.is_file():
@@ -675,6 +682,33 @@ def timing_arc(library, cell, pin, related):
             raise LibertyError(f"{where} holds {len(found)} {kind} tables")
         tables[kind] = read_table(library, found[0], f"{where} {kind}")
     return TimingArc(sense, tables)
+
+
+def cell_timings(library, cell, kinds=DELAY_TABLES, source="library"):
+    """Every timing group of a cell in pin order, with one table of each kind."""
+    groups = [group for group in library.get_groups("cell")
+              if group.args and group.args[0] == cell]
+    if not groups:
+        raise LibertyError(f"no cell {cell} in {source}")
+    if len(groups) > 1:
+        raise LibertyError(f"{source} holds {len(groups)} cells {cell}")
+
+    timings = []
+    for pin in groups[0].get_groups("pin"):
+        target = pin.args[0]
+        for timing in pin.get_groups("timing"):
+            related = tuple(text_of(timing.get("related_pin", "")).split())
+            where = f"timing of {target} from {' '.join(related) or '?'} in {source}"
+            if not related:
+                raise LibertyError(f"{where} has no related_pin")
+            tables = {}
+            for kind in kinds:
+                found = timing.get_groups(kind)
+                if len(found) != 1:
+                    raise LibertyError(f"{where} holds {len(found)} {kind} tables, not one")
+                tables[kind] = read_table(library, found[0], f"{where}: {kind}")
+            timings.append(Timing(target, related, tables))
+    return timings
 
 
 def segment(index, value, name):

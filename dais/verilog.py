@@ -8,21 +8,19 @@
 """
 
 import argparse
-import functools
 import math
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from dais.lef import DIRECTIONS, LefError, read_ports
-from dais.liberty import text_of
+from dais.liberty import LibertyError, cell_timings, read_library
 
 REPOSITORY_ROOT = Path(__file__).resolve().parent.parent
 GENERATOR       = "python3 -m dais.verilog"
 SUPPLIES        = ("VDD", "VDDH", "VSS")
 VERILOG_WAY     = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
 LIBERTY         = Path("lib") / "dais_tt_1p20V_25C.lib"
+DELAY_KINDS     = ("cell_rise", "cell_fall")
 
 # ----------------------------------------------------------------------
 # Cell table
@@ -86,71 +84,32 @@ class VerilogError(Exception):
 # ----------------------------------------------------------------------
 # Path delays from Liberty
 # ----------------------------------------------------------------------
-def read_liberty(path):
-    path = Path(path).resolve()
-    if not path.is_file():
-        raise VerilogError(f"Liberty {path} is missing")
-    status = path.stat()
-    return parsed_liberty(str(path), status.st_mtime_ns, status.st_size)
-
-
-@functools.lru_cache(maxsize=4)
-def parsed_liberty(path, modified, size):
-    try:
-        return parse_liberty(Path(path).read_text())
-    except Exception as error:
-        raise VerilogError(f"Liberty {path} cannot be read "
-                           f"({str(error).strip() or type(error).__name__})") from None
-
-
-def table_index(library, table, key, where):
-    if key in table:
-        return table.get_array(key).ravel().tolist()
-    templates = [group for kind in ("lu_table_template", "power_lut_template")
-                 for group in library.get_groups(kind)
-                 if table.args and group.args and group.args[0] == table.args[0]]
-    if len(templates) != 1 or key not in templates[0]:
-        raise VerilogError(f"{where} has no {key} and no template that gives one")
-    return templates[0].get_array(key).ravel().tolist()
-
-
-def middle_point(library, table, where):
+def middle_point(table, where):
     """Value at the middle of both axes, with the transition and load there."""
-    values = table.get_array("values")
-    slews = table_index(library, table, "index_1", where)
-    loads = table_index(library, table, "index_2", where)
-    if values.shape != (len(slews), len(loads)):
-        raise VerilogError(f"{where} is {' by '.join(map(str, values.shape))}, "
-                           f"its indexes {len(slews)} by {len(loads)}")
-    row, column = len(slews) // 2, len(loads) // 2
-    value = float(values[row, column])
+    row, column = len(table.slews) // 2, len(table.loads) // 2
+    value = table.values[row][column]
     if not math.isfinite(value) or value < 0:
         raise VerilogError(f"{where} holds {value} at its middle point")
-    return value, (row, column, len(slews), len(loads), slews[row], loads[column])
+    return value, (row, column, len(table.slews), len(table.loads),
+                   table.slews[row], table.loads[column])
 
 
 def path_delays(library, cell, label):
-    groups = [group for group in library.get_groups("cell") if group.args[0] == cell]
-    if not groups:
-        raise VerilogError(f"{cell}: no cell {cell} in Liberty {label}")
+    source = f"Liberty {label}"
+    try:
+        timings = cell_timings(library, cell, DELAY_KINDS, source)
+    except LibertyError as error:
+        raise VerilogError(f"{cell}: {error}") from None
 
     paths, points = [], set()
-    for pin in groups[0].get_groups("pin"):
-        target = pin.args[0]
-        for timing in pin.get_groups("timing"):
-            related = text_of(timing.get("related_pin", "")).split()
-            where = f"{cell}: timing of {target} from {' '.join(related) or '?'} in {label}"
-            if not related:
-                raise VerilogError(f"{where} has no related_pin")
-            delays = []
-            for kind in ("cell_rise", "cell_fall"):
-                tables = timing.get_groups(kind)
-                if len(tables) != 1:
-                    raise VerilogError(f"{where} holds {len(tables)} {kind} tables, not one")
-                value, point = middle_point(library, tables[0], f"{where}: {kind}")
-                delays.append(value)
-                points.add(point)
-            paths += [(source, target, *delays) for source in related]
+    for timing in timings:
+        where = f"{cell}: timing of {timing.pin} from {' '.join(timing.related)} in {source}"
+        delays = []
+        for kind in DELAY_KINDS:
+            value, point = middle_point(timing.tables[kind], f"{where}: {kind}")
+            delays.append(value)
+            points.add(point)
+        paths += [(related, timing.pin, *delays) for related in timing.related]
     return paths, points
 
 
@@ -211,9 +170,9 @@ def model(cell, root, liberty=None):
     liberty = Path(liberty).resolve() if liberty else root / LIBERTY
     label = liberty.relative_to(root) if liberty.is_relative_to(root) else liberty
     try:
-        library = read_liberty(liberty)
-    except VerilogError as error:
-        raise VerilogError(f"{cell}: {error}") from None
+        library = read_library(liberty)
+    except LibertyError as error:
+        raise VerilogError(f"{cell}: Liberty {error}") from None
     paths, points = path_delays(library, cell, label)
     for source, target, _, _ in paths:
         if ways.get(source) != "input" or ways.get(target) != "output":

@@ -10,8 +10,9 @@ import tomllib
 import pytest
 
 from block.merge import CUTS, METALS, MergeError, layer_map_text, merge
-from block.netlist import NetlistError, chain, read_library, read_macros, verilog, write
+from block.netlist import NetlistError, chain, read_library, verilog, write
 from conftest import REPOSITORY_ROOT
+from dais.lef import read_macros
 
 CONFIG        = REPOSITORY_ROOT / "signoff" / "dais.toml"
 INSTANCE      = re.compile(r"^\s+(dais_\w+) (\w+) \($", re.MULTILINE)
@@ -145,6 +146,16 @@ def test_missing_lef_fails_with_its_path(tmp_path):
     root = library_root(tmp_path, ["dais_inv_1", "dais_nor2_1", "dais_tap"],
                         {"dais_inv_1": GATE_PINS, "dais_tap": TAP})
     with pytest.raises(NetlistError, match=r"dais_nor2_1: LEF .*lef/dais_nor2_1\.lef is missing"):
+        read_library(root=root)
+
+
+def test_garbled_lef_fails_with_its_path(tmp_path):
+    root = library_root(tmp_path, ["dais_inv_1", "dais_tap"],
+                        {"dais_inv_1": GATE_PINS, "dais_tap": TAP})
+    lef = root / "lef" / "dais_tap.lef"
+    lef.write_text(lef.read_text().replace("END dais_tap\n", ""))
+    with pytest.raises(NetlistError, match=r"dais_tap: .*lef/dais_tap\.lef: MACRO dais_tap has no "
+                                           r"END dais_tap"):
         read_library(root=root)
 
 

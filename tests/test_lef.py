@@ -7,6 +7,8 @@ import re
 import klayout.db as db
 import pytest
 
+from dais.lef import LefError, read_macros
+
 CELL = "dais_probe"
 
 CDL = """\
@@ -391,6 +393,77 @@ def test_missing_gds_fails(tmp_path, write_lef):
     root = make_root(tmp_path)
     (root / "build" / "gds" / f"{CELL}.gds").unlink()
     assert_failed(*write_lef(root), "missing")
+
+
+# ----------------------------------------------------------------------
+# Macro pins read back
+# ----------------------------------------------------------------------
+PINS_LEF = """\
+VERSION 5.7 ;
+PROPERTYDEFINITIONS
+  MACRO CatenaDesignType STRING ;
+END PROPERTYDEFINITIONS
+
+MACRO dais_probe
+  CLASS CORE ;
+  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.240 1.680 0.480 4.200 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+  END Y
+  PIN VSS
+    USE GROUND ;
+  END VSS
+END dais_probe
+
+END LIBRARY
+"""
+
+
+def test_written_pins_are_read_back(tmp_path, write_lef):
+    result, _ = write_lef(make_root(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert read_macros(tmp_path / "lef" / f"{CELL}.lef") == {
+        CELL: {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VDDH": "INOUT", "VSS": "INOUT"}}
+
+
+def test_pin_without_direction_is_read_as_inout(tmp_path):
+    path = tmp_path / "probe.lef"
+    path.write_text(PINS_LEF)
+    assert read_macros(path) == {CELL: {"A": "INPUT", "Y": "OUTPUT", "VSS": "INOUT"}}
+
+
+def test_missing_lef_fails_to_read(tmp_path):
+    with pytest.raises(LefError, match=r"LEF .*absent\.lef does not exist"):
+        read_macros(tmp_path / "absent.lef")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("END dais_probe\n", "",                 "MACRO dais_probe has no END dais_probe"),
+    ("END dais_probe",   "MACRO dais_other", ":21: MACRO dais_other starts before END dais_probe"),
+    ("  END VSS\n",      "",                 ":20: MACRO dais_probe ends inside PIN VSS"),
+    ("  END Y\n",        "",                 ":17: PIN VSS starts before END Y"),
+    ("PIN Y",            "PIN",              ":15: unparsed PIN line 'PIN'"),
+    ("OUTPUT",           "SIDEWAYS",         ":16: unparsed DIRECTION line 'DIRECTION SIDEWAYS ;'"),
+])
+def test_garbled_lef_fails_to_read(tmp_path, old, new, message):
+    path = tmp_path / "probe.lef"
+    assert PINS_LEF.count(old) == 1
+    path.write_text(PINS_LEF.replace(old, new))
+    with pytest.raises(LefError, match=re.escape(message)):
+        read_macros(path)
+
+
+def test_undecodable_lef_fails_to_read(tmp_path):
+    path = tmp_path / "probe.lef"
+    path.write_bytes(b"MACRO dais_probe\n\xff\xfe\n")
+    with pytest.raises(LefError, match="probe.lef cannot be read"):
+        read_macros(path)
 
 
 # ----------------------------------------------------------------------

@@ -9,7 +9,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES
-from dais.liberty import LibertyError, library_name, load_corner, read_back, write_corner
+from dais.liberty import (LibertyError, cell_timings, library_name, load_corner, read_back,
+                          read_library, write_corner)
 
 LIBERTY_CASES = CASES / "liberty"
 LIBRARY       = "dais_tt_1p20V_25C.lib"
@@ -299,3 +300,52 @@ def test_data_rounded_as_written_reads_back(tmp_path):
     path = write_cases(tmp_path, inverter)
     assert "0.0959123," in path.read_text()
     read_back(path, [inverter])
+
+
+# ----------------------------------------------------------------------
+# Lookup in a library
+# ----------------------------------------------------------------------
+def test_cell_timings_hold_the_data_tables(tmp_path):
+    inverter = case("dais_inv_1")
+    library = read_library(write_cases(tmp_path, inverter, case("dais_tap")))
+    timings = cell_timings(library, "dais_inv_1")
+
+    order = list(inverter["pins"])
+    arcs = sorted(inverter["arcs"], key=lambda arc: order.index(arc["to"]))
+    assert [(timing.related, timing.pin) for timing in timings] == \
+        [((arc["from"],), arc["to"]) for arc in arcs]
+    for timing, arc in zip(timings, arcs):
+        assert list(timing.tables) == ["cell_rise", "cell_fall", "rise_transition",
+                                       "fall_transition"]
+        for kind, table in timing.tables.items():
+            assert (table.slews, table.loads) == (inverter["slews"], inverter["loads"])
+            assert table.values == arc[kind]
+    assert cell_timings(library, "dais_tap") == []
+
+
+def test_missing_library_fails_to_read(tmp_path):
+    with pytest.raises(LibertyError, match=r"absent\.lib does not exist"):
+        read_library(tmp_path / "absent.lib")
+
+
+def test_garbled_library_fails_to_read(tmp_path):
+    path = write_cases(tmp_path, case("dais_inv_1"))
+    path.write_text(path.read_text()[:2000])
+    with pytest.raises(LibertyError, match=r"\.lib: liberty-parser cannot read it"):
+        read_library(path)
+
+
+def test_cell_missing_from_library_fails(tmp_path):
+    library = read_library(write_cases(tmp_path, case("dais_inv_1")))
+    with pytest.raises(LibertyError, match="no cell dais_tap in Liberty x.lib"):
+        cell_timings(library, "dais_tap", source="Liberty x.lib")
+
+
+def test_table_without_its_template_fails(tmp_path):
+    path = write_cases(tmp_path, case("dais_inv_1"))
+    text = path.read_text()
+    path.write_text(text.replace("lu_table_template (delay_template_5x5)",
+                                 "lu_table_template (other_template_5x5)"))
+    with pytest.raises(LibertyError, match="timing of YL from AL in library: cell_rise names 0 "
+                                           "templates delay_template_5x5"):
+        cell_timings(read_library(path), "dais_inv_1")

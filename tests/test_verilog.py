@@ -192,8 +192,15 @@ def test_missing_liberty_fails(tmp_path, run_module):
     result = run_module("dais.verilog", "--out", tmp_path, "--liberty", tmp_path / "none.lib",
                         "dais_inv_1")
     assert result.returncode != 0
-    assert "dais_inv_1: Liberty" in result.stderr and "none.lib is missing" in result.stderr
+    assert "dais_inv_1: Liberty" in result.stderr and "none.lib does not exist" in result.stderr
     assert not list(tmp_path.iterdir())
+
+
+def test_garbled_liberty_fails(liberty):
+    liberty.write_text(liberty.read_text()[:2000])
+    with pytest.raises(VerilogError, match=r"dais_inv_1: Liberty .*\.lib: liberty-parser cannot "
+                                           r"read it"):
+        model("dais_inv_1", REPOSITORY_ROOT, liberty)
 
 
 def test_cell_missing_from_liberty_fails(tmp_path, run_module):

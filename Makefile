@@ -64,8 +64,14 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 
 char: $(LIB_CORNERS:%=build/char/%/done)
 
-build/char/%/done: $(EXTRACTED) dais/char.py dais/ngspice.py dais/spice.py $(SIGNED:%=lef/%.lef)
-	$(PYTHON) -m dais.char $(SIGNED) --corner $*
+# One harness run per cell and corner, so make spreads them over the cores
+define CHAR_RULE
+build/char/$(1)/%.json: build/extracted/%.spice lef/%.lef dais/char.py dais/logic.py dais/ngspice.py dais/spice.py
+	$$(PYTHON) -m dais.char $$* --corner $(1)
+endef
+$(foreach corner,$(LIB_CORNERS),$(eval $(call CHAR_RULE,$(corner))))
+
+build/char/%/done: $$(addprefix build/char/$$*/,$(SIGNED:=.json))
 	touch $@
 
 liberty: $(LIB)

@@ -20,7 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dais import char, kit_bench, lef, ngspice, spice
-from dais.stress_bench import SUPPLIES, signals
+from dais.logic import SUPPLIES, signals
 
 ROOT       = Path(__file__).resolve().parent.parent
 GENERATOR  = "python3 -m dais.datasheet"

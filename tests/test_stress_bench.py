@@ -2,11 +2,14 @@
 # test_stress_bench.py  Plan, decks, picks and failures of the stress bench
 # ----------------------------------------------------------------------
 import itertools
+import math
 import re
+
+import numpy
 
 import pytest
 
-from dais import ngspice, spice, stress, stress_bench
+from dais import ngspice, raw, spice, stress, stress_bench
 from conftest import REPOSITORY_ROOT
 
 INVERTER  = REPOSITORY_ROOT / "cells" / "dais_inv_1" / "dais_inv_1.cdl"
@@ -47,10 +50,39 @@ def test_inverter_pins_group_into_pairs_and_full_swing():
                        stress_bench.Signal("y", full="y")]
 
 
-def test_a_lone_rail_is_full_swing():
+def test_a_lone_low_rail_swings_between_vss_and_vdd_only():
     directions = {"a": "I", "bl": "I", "y": "O"}
     inputs = stress_bench.signals(["a", "bl", "y"], directions, "I")
-    assert [signal.full for signal in inputs] == ["a", "bl"]
+    assert inputs == [stress_bench.Signal("a", full="a"), stress_bench.Signal("b", low="bl")]
+    lone = inputs[1]
+    assert [stress_bench.level(lone, "bl", value) for value in (0, 1)] == ["0", "vdd"]
+
+
+def test_a_low_rail_with_its_partner_is_a_pair_that_reaches_vddh():
+    directions = {"bl": "I", "bh": "I", "y": "O"}
+    inputs = stress_bench.signals(["bl", "bh", "y"], directions, "I")
+    assert inputs == [stress_bench.Signal("b", low="bl", high="bh")]
+    assert stress_bench.level(inputs[0], "bh", 1) == "2 * vdd"
+
+
+def test_switch_deck_of_a_lone_low_rail_never_drives_vddh():
+    circuit = spice.Circuit("lcii", ["al", "yl", "yh", "vdd", "vddh", "vss"])
+    inputs = [stress_bench.Signal("a", low="al")]
+    outputs = [stress_bench.Signal("y", low="yl", high="yh")]
+    run = stress_bench.Run("case", "switch", 20e-12, 20e-15, 1e-15)
+    parts, _ = stress_bench.switch_deck(run, circuit, inputs, outputs, [0, 1, 0])
+    source = re.search(r"^Val\s+al\s+0\s+pwl\((.*)\)$", parts["inputs"], re.MULTILINE).group(1)
+    assert set(source.split()[1::2]) == {"{0}", "{vdd}"}
+    assert "Vah" not in parts["inputs"]
+
+
+@pytest.mark.parametrize("port, message", [
+    ("bh", "high rail without the low rail bl"),
+    ("l", "rail suffix with no signal name"),
+])
+def test_a_garbled_rail_name_fails(port, message):
+    with pytest.raises(stress_bench.LogicError, match=message):
+        stress_bench.signals(["a", port, "y"], {"a": "I", port: "I", "y": "O"}, "I")
 
 
 @pytest.mark.parametrize("pin, low, high", [
@@ -93,11 +125,95 @@ def test_plan_covers_both_edges_against_both_load_extremes():
     assert sorted(switches) == sorted((edge, y, rails) for edge in (20e-12, 300e-12)
                                       for y, rails in ((20e-15, 1e-15), (1e-15, 10e-15)))
     assert [run.kind for run in runs].count("ramp") == 1
+    assert [run.kind for run in runs].count("op") == 1
 
 
-def test_step_is_a_twentieth_of_the_fastest_edge():
-    assert stress_bench.STEP <= min(stress_bench.EDGES) / 20 * (1 + 1e-9)
+def test_step_is_a_twentieth_of_each_runs_edge():
+    for run in stress_bench.plan(stress_bench.FULL_EDGES):
+        if run.kind == "switch":
+            assert run.step == pytest.approx(run.edge / 20)
     assert stress_bench.RAMP_STEP <= stress_bench.RAMP / 20
+
+
+def test_a_study_step_may_be_shorter_but_not_longer_than_a_twentieth():
+    runs = stress_bench.plan(step=1e-12)
+    assert {run.step for run in runs if run.kind == "switch"} == {1e-12}
+    with pytest.raises(stress_bench.BenchError, match="above a twentieth of the 20 ps edge"):
+        stress_bench.plan(step=1.001e-12)
+
+
+def test_a_cell_without_inputs_takes_the_operating_point_and_the_ramp():
+    assert [run.kind for run in stress_bench.plan(switched=False)] == ["op", "ramp"]
+    assert "switch" in [run.kind for run in stress_bench.plan(switched=True)]
+
+
+# ----------------------------------------------------------------------
+# Dwell
+# ----------------------------------------------------------------------
+def test_every_signed_cell_has_its_own_dwell():
+    for cell in ("dais_inv_1", "dais_lci_1", "dais_nand2_1", "dais_nor2_1"):
+        assert stress_bench.dwell_of(cell) >= stress_bench.MIN_DWELL
+
+
+def test_a_cell_without_a_dwell_fails():
+    with pytest.raises(stress_bench.BenchError, match="dais_nokit_1 has no dwell"):
+        stress_bench.dwell_of("dais_nokit_1")
+
+
+def test_a_dwell_just_below_the_least_fails(monkeypatch):
+    monkeypatch.setitem(stress_bench.DWELLS, "dais_nokit_1", 3e-9)
+    assert stress_bench.dwell_of("dais_nokit_1") == 3e-9
+    monkeypatch.setitem(stress_bench.DWELLS, "dais_nokit_1", 2.99e-9)
+    with pytest.raises(stress_bench.BenchError, match="below 3 ns"):
+        stress_bench.dwell_of("dais_nokit_1")
+
+
+def test_a_study_dwell_may_be_longer_but_not_shorter_than_the_cells(monkeypatch):
+    monkeypatch.setitem(stress_bench.DWELLS, "dais_nokit_1", 4e-9)
+    assert stress_bench.dwell_of("dais_nokit_1", 20e-9) == 20e-9
+    with pytest.raises(stress_bench.BenchError, match="below the 4 ns of dais_nokit_1"):
+        stress_bench.dwell_of("dais_nokit_1", 3.9e-9)
+
+
+def settling_case(tau):
+    """A node that settles exponentially after the single edge of a walk."""
+    run = stress_bench.Run("case", "switch", 20e-12, dwell=20e-9, step=1e-12)
+    starts, stop = stress_bench.switch_timeline(run, [0, 1])
+    time = numpy.linspace(0.0, stop, int(round(stop / 1e-12)) + 1)
+    after = numpy.clip(time - starts[0] - run.edge, 0.0, None)
+    node = 1.2 - 1.2 * numpy.exp(-after / tau) * (time >= starts[0] + run.edge)
+    flat = numpy.full_like(time, 0.6)
+    waves = raw.Waveforms(time, {"v(node)": node, "v(flat)": flat})
+    return run, waves
+
+
+def test_settling_finds_the_last_time_a_node_is_away():
+    run, waves = settling_case(1e-9)
+    slowest = stress_bench.settling(run, [0, 1], waves, {"v(node)", "v(flat)"})
+    # 1.2 V exp(-t / 1 ns) falls below 10 mV at 1 ns * ln(120)
+    assert slowest.time == pytest.approx(1e-9 * math.log(120), abs=2e-12)
+    assert slowest.vector == "v(node)" and slowest.transition == (0, 1)
+    assert stress_bench.dwell_from(slowest) == pytest.approx(4.8e-9)
+
+
+def test_a_fast_node_takes_the_least_dwell():
+    run, waves = settling_case(0.2e-9)
+    slowest = stress_bench.settling(run, [0, 1], waves, {"v(node)"})
+    assert slowest.time < 1e-9
+    assert stress_bench.dwell_from(slowest) == stress_bench.MIN_DWELL
+
+
+def test_settling_in_a_short_dwell_fails():
+    run = stress_bench.Run("case", "switch", 20e-12, dwell=3e-9, step=1e-12)
+    with pytest.raises(stress_bench.BenchError, match="needs a dwell of 20 ns"):
+        stress_bench.settling(run, [0, 1], None, set())
+
+
+def test_settling_without_the_reference_point_fails():
+    run, waves = settling_case(1e-9)
+    short = raw.Waveforms(waves.time[:15000], {key: value[:15000] for key, value in waves.vectors.items()})
+    with pytest.raises(stress_bench.BenchError, match="no time point 20 ns after edge 0"):
+        stress_bench.settling(run, [0, 1], short, {"v(node)"})
 
 
 def inverter_circuit():
@@ -115,7 +231,7 @@ def test_switch_deck_drives_both_rails_through_rise_and_fall():
     inputs, outputs = inverter_pins(circuit)
     run = stress_bench.Run("case", "switch", 20e-12, 20e-15, 1e-15)
     parts, instances = stress_bench.switch_deck(run, circuit, inputs, outputs, [0, 1, 0])
-    lead, dwell, edge = stress_bench.LEAD, stress_bench.DWELL, 20e-12
+    lead, dwell, edge = stress_bench.LEAD, run.dwell, 20e-12
     first, second = lead, lead + dwell + edge
     low = re.search(r"^Val\s+al\s+0\s+pwl\((.*)\)$", parts["inputs"], re.MULTILINE).group(1)
     high = re.search(r"^Vah\s+ah\s+0\s+pwl\((.*)\)$", parts["inputs"], re.MULTILINE).group(1)
@@ -141,6 +257,16 @@ def test_ramp_deck_ties_each_state_to_the_supplies():
     assert times["vdd_up"] < times["vddh_start"] < times["vddh_up"] < times["settled"]
 
 
+def test_operating_point_deck_judges_every_state_at_its_first_point():
+    circuit = inverter_circuit()
+    inputs, outputs = inverter_pins(circuit)
+    run = stress_bench.Run("op", "op", step=stress_bench.OP_STEP)
+    parts, instances = stress_bench.op_deck(run, circuit, inputs, outputs)
+    assert (parts["vdd_source"], parts["vddh_source"]) == ("{vdd}", "{2 * vdd}")
+    assert "XSTATE1 vdd vddh yl_1 yh_1 y_1 vdd vddh vss dais_inv_1" in parts["cells"].splitlines()
+    assert [instance.settled for instance in instances] == [(0.0,), (0.0,)]
+
+
 # ----------------------------------------------------------------------
 # Worst picks in both orders
 # ----------------------------------------------------------------------
@@ -151,7 +277,7 @@ def finding(check, headroom, peak, device):
 def result(name, transient, settled, forward):
     limits = stress.Limits.for_vdd(1.2)
     report = stress.Report(limits, {pair: transient for pair in stress.PAIRS}, settled, forward)
-    return stress_bench.Result(stress_bench.Run(name, "switch", 20e-12), 1.0, 10, [("xdut", report)])
+    return stress_bench.Result(stress_bench.Run(name, "switch", 20e-12), 1.0, 10, [("xdut", report)], [0, 1, 0])
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -239,17 +365,18 @@ def device_nets(name):
     pytest.fail(f"no device {name} in {INVERTER}")
 
 
-def test_worst_pair_agrees_with_a_second_ngspice_measurement(tmp_path, pdk_root, monkeypatch):
-    monkeypatch.setattr(stress_bench, "DWELL", 2e-9)
+def test_worst_pair_agrees_with_a_second_ngspice_measurement(tmp_path, pdk_root):
     circuit = inverter_circuit()
     inputs, outputs = inverter_pins(circuit)
     netlist = tmp_path / "dais_inv_1.spice"
     spice.spice_from_cdl(INVERTER, netlist)
     header, vdd = ngspice.corner_header(tmp_path, "tt")
-    run = stress_bench.Run("switch_e20_y20_r1", "switch", 20e-12, 20e-15, 1e-15)
+    run = stress_bench.Run("switch_e20_y20_r1", "switch", 20e-12, 20e-15, 1e-15, 3e-9, 1e-12)
     folder = tmp_path / run.name
     outcome = stress_bench.execute(run, folder, "dais_inv_1", circuit, inputs, outputs, header, netlist, vdd)
     worst = outcome.reports[0][1].worst_transient()
+    # The raw file is gone once analysed, and the deck stays to rerun
+    assert not (folder / "out.raw").exists()
 
     nets = device_nets(worst.device)
     first, second = (nets[terminal] for terminal in worst.pair)
@@ -271,3 +398,189 @@ def test_full_swing_inputs_take_the_full_swing_edges():
     edges = sorted({run.edge for run in runs if run.kind == "switch"})
     assert edges == sorted(stress_bench.FULL_EDGES)
     assert min(edges) < 624e-12
+
+
+# ----------------------------------------------------------------------
+# Transition sets of wide cells
+# ----------------------------------------------------------------------
+FOUR  = [stress_bench.Signal(name, low=f"{name}l", high=f"{name}h") for name in "abcd"]
+THREE = FOUR[:3]
+
+
+def steps_of(walk):
+    return list(zip(walk, walk[1:]))
+
+
+@pytest.mark.parametrize("function", ["!(a|b|c|d)", "!(a&b&c&d)"])
+def test_a_four_input_cell_takes_single_and_switching_multi_input_transitions(monkeypatch, function):
+    monkeypatch.setitem(stress_bench.FUNCTIONS, "dais_nokit4_1", {"y": function})
+    chosen = stress_bench.transition_set("dais_nokit4_1", FOUR)
+    # 64 single-input transitions and 11 multi-input states each way
+    assert len(chosen) == 64 + 22
+    walk = stress_bench.transitions(4, chosen)
+    assert walk[0] == walk[-1] == 0
+    steps = steps_of(walk)
+    assert len(steps) == len(set(steps)) == len(chosen)
+    assert set(steps) == chosen
+    for first, second in stress_bench.all_transitions(4) - chosen:
+        assert bin(first ^ second).count("1") > 1
+        assert stress_bench.output_values("dais_nokit4_1", FOUR, first) == \
+            stress_bench.output_values("dais_nokit4_1", FOUR, second)
+
+
+def test_a_three_input_cell_takes_every_transition(monkeypatch):
+    monkeypatch.setitem(stress_bench.FUNCTIONS, "dais_nokit3_1", {"y": "!(a|b|c)"})
+    assert len(stress_bench.transition_set("dais_nokit3_1", THREE)) == 8 * 7
+
+
+def test_the_full_set_of_a_four_input_cell_has_every_transition(monkeypatch):
+    monkeypatch.setitem(stress_bench.FUNCTIONS, "dais_nokit4_1", {"y": "!(a|b|c|d)"})
+    assert len(stress_bench.transition_set("dais_nokit4_1", FOUR, full=True)) == 16 * 15
+
+
+def test_a_joined_transition_joins_in_both_senses(monkeypatch):
+    monkeypatch.setitem(stress_bench.FUNCTIONS, "dais_nokit4_1", {"y": "!(a|b|c|d)"})
+    chosen = stress_bench.transition_set("dais_nokit4_1", FOUR, joined=[(3, 12)])
+    assert {(3, 12), (12, 3)} <= chosen and len(chosen) == 88
+    assert len(steps_of(stress_bench.transitions(4, chosen))) == 88
+
+
+def test_a_joined_transition_that_is_no_transition_fails(monkeypatch):
+    monkeypatch.setitem(stress_bench.FUNCTIONS, "dais_nokit4_1", {"y": "!(a|b|c|d)"})
+    with pytest.raises(stress_bench.BenchError, match="joined transition 5 to 5"):
+        stress_bench.transition_set("dais_nokit4_1", FOUR, joined=[(5, 5)])
+
+
+def test_a_wide_cell_without_a_function_fails():
+    with pytest.raises(stress_bench.BenchError, match="dais_nokit4_1 has no function"):
+        stress_bench.transition_set("dais_nokit4_1", FOUR)
+
+
+def test_a_garbled_function_fails(monkeypatch):
+    monkeypatch.setitem(stress_bench.FUNCTIONS, "dais_nokit4_1", {"y": "!(a|b|c|e)"})
+    with pytest.raises(stress_bench.LogicError, match=r"unknown signals \['e'\]"):
+        stress_bench.transition_set("dais_nokit4_1", FOUR)
+
+
+def test_an_unbalanced_set_fails():
+    with pytest.raises(stress_bench.BenchError, match="into and out of state 0 differ"):
+        stress_bench.transitions(2, {(0, 1), (1, 2), (2, 3)})
+
+
+def test_a_set_out_of_reach_of_state_0_fails():
+    with pytest.raises(stress_bench.BenchError, match="2 transitions cannot be reached"):
+        stress_bench.transitions(2, {(0, 1), (1, 0), (2, 3), (3, 2)})
+
+
+def test_transition_at_names_the_edge_and_its_dwell():
+    run = stress_bench.Run("case", "switch", 20e-12, dwell=3e-9, step=1e-12)
+    result = stress_bench.Result(run, 0.0, 0, [], [0, 1, 0])
+    starts, stop = stress_bench.switch_timeline(run, [0, 1, 0])
+    assert stress_bench.transition_at(result, 0.0) == (0, 1)
+    assert stress_bench.transition_at(result, starts[1] - 1e-12) == (0, 1)
+    assert stress_bench.transition_at(result, starts[1]) == (1, 0)
+    assert stress_bench.transition_at(result, stop) == (1, 0)
+
+
+# ----------------------------------------------------------------------
+# Cells without inputs
+# ----------------------------------------------------------------------
+TIE = REPOSITORY_ROOT / "tests" / "cases" / "stress" / "tie.cdl"
+
+
+def test_a_tie_is_judged_on_its_operating_point_and_the_ramp(tmp_path, pdk_root, monkeypatch):
+    monkeypatch.setitem(stress_bench.DWELLS, "dais_nokit_tie", 3e-9)
+    result = stress_bench.main(["dais_nokit_tie", "--netlist", str(TIE), "--schematic", str(TIE),
+                                "--out", str(tmp_path), "--corner", "tt"])
+    assert result == 0
+    assert sorted(path.name for path in tmp_path.iterdir() if path.is_dir()) == ["op", "ramp"]
+    table = (tmp_path / "stress.csv").read_text().splitlines()
+    assert {line.split(",")[0] for line in table[1:]} == {"op", "ramp"}
+    assert not list(tmp_path.rglob("*.raw"))
+
+
+# ----------------------------------------------------------------------
+# Full-set records
+# ----------------------------------------------------------------------
+def record_results(headroom):
+    """A switch result whose worst pair lies in the second transition."""
+    run = stress_bench.Run("switch_e20_y20_r1", "switch", 20e-12, dwell=3e-9, step=1e-12)
+    starts, _ = stress_bench.switch_timeline(run, [0, 1, 0])
+    worst = stress.Finding("transient", headroom, 1.5 - headroom, 1.5, "ma", "ds", starts[1] + 1e-9)
+    report = stress.Report(stress.Limits.for_vdd(1.2), {pair: worst for pair in stress.PAIRS},
+                           finding("settled", 0.1, 1.22, "ma"), finding("forward", 0.1, 0.2, "ma"))
+    return [stress_bench.Result(run, 1.0, 10, [("xdut", report)], [0, 1, 0])]
+
+
+def write_record(tmp_path, full, reduced):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* netlist\n")
+    path = tmp_path / "dais_nokit4_1_tt.toml"
+    path.write_text(stress_bench.record_text("dais_nokit4_1", "tt", netlist,
+                                             record_results(full), record_results(reduced)))
+    return path, netlist
+
+
+def test_a_record_joins_the_transition_that_reads_more_than_2_mv_lower(tmp_path):
+    path, netlist = write_record(tmp_path, 0.0479, 0.050)
+    record = stress_bench.check_record(path, "dais_nokit4_1", netlist)
+    assert record["joined"] == [[1, 0]]
+    assert stress_bench.joined_transitions("dais_nokit4_1", tmp_path) == [(1, 0)]
+
+
+def test_a_record_within_2_mv_joins_nothing(tmp_path):
+    path, netlist = write_record(tmp_path, 0.0481, 0.050)
+    assert stress_bench.check_record(path, "dais_nokit4_1", netlist)["joined"] == []
+
+
+def test_a_record_whose_reduced_set_reads_lower_joins_nothing(tmp_path):
+    path, netlist = write_record(tmp_path, 0.050, 0.040)
+    assert stress_bench.check_record(path, "dais_nokit4_1", netlist)["joined"] == []
+
+
+def test_a_record_of_another_netlist_fails(tmp_path):
+    path, netlist = write_record(tmp_path, 0.05, 0.05)
+    netlist.write_text("* netlist \n")
+    with pytest.raises(stress_bench.BenchError, match="another netlist"):
+        stress_bench.check_record(path, "dais_nokit4_1", netlist)
+
+
+def test_a_record_of_another_cell_fails(tmp_path):
+    path, netlist = write_record(tmp_path, 0.05, 0.05)
+    with pytest.raises(stress_bench.BenchError, match="not dais_nor4_1"):
+        stress_bench.check_record(path, "dais_nor4_1", netlist)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cell = \n", "Invalid value"),
+    ('cell = "dais_nokit4_1"\ncorner = "tt"\njoined = []\n', "has no netlist_sha256"),
+    ('cell = "dais_nokit4_1"\ncorner = "tt"\nnetlist_sha256 = "0"\njoined = [[1, 2, 3]]\n', "not a pair of states"),
+])
+def test_a_garbled_record_fails(tmp_path, text, message):
+    path = tmp_path / "dais_nokit4_1_tt.toml"
+    path.write_text(text)
+    with pytest.raises(stress_bench.BenchError, match=message):
+        stress_bench.read_record(path)
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(stress_bench.BenchError, match="no full-set record"):
+        stress_bench.read_record(tmp_path / "dais_nokit4_1_tt.toml")
+
+
+def wide_library_cells():
+    cells = []
+    for folder in sorted((REPOSITORY_ROOT / "cells").iterdir()):
+        schematic = folder / f"{folder.name}.cdl"
+        directions = spice.pin_directions(schematic, folder.name)
+        inputs = stress_bench.signals(list(directions), directions, "I")
+        if len(inputs) >= stress_bench.REDUCED_FROM:
+            cells.append(folder.name)
+    return cells
+
+
+def test_every_wide_cell_has_full_set_records_of_the_current_build():
+    for cell in wide_library_cells():
+        netlist = REPOSITORY_ROOT / "build" / "extracted" / f"{cell}.spice"
+        for corner in ("tt", "ss", "ff"):
+            stress_bench.check_record(stress_bench.record_path(cell, corner), cell, netlist)

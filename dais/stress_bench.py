@@ -42,6 +42,10 @@ FULL_EDGES   = (300e-12, 2.28e-9, 3.6e-9)
 LOAD_EXTREMES = ((20e-15, 1e-15),       # largest Y against smallest rails
                  (1e-15, 10e-15))       # smallest Y against largest rails
 STEP_RATIO   = 20                       # of the run's fastest edge
+# Internal inverters regenerate a slow input edge into a fast one, so the
+# step is capped where a 1 ps step moves no figure by more than 0.6 mV
+# (doc/stress_cost.rst).
+STEP_CAP     = 3e-12
 # The walk starts from the DC operating point, which is settled already,
 # so the first edge comes after a short lead instead of a whole dwell.
 LEAD         = 1e-9
@@ -186,19 +190,20 @@ class Run:
     step:       float = RAMP_STEP
 
 
-def plan(edges=EDGES, dwell=MIN_DWELL, switched=True, step=None):
+def plan(edges=EDGES, dwell=MIN_DWELL, switched=True, cap=None):
     """Switch runs at every edge against both load extremes, the operating
-    point of every state and the supply ramp. A study may take a shorter
-    step than a twentieth of the edge, never a longer one."""
+    point of every state and the supply ramp. A study may cap the step
+    below the bench's own, never above it."""
+    own = STEP_CAP
+    if cap is not None and cap > own * (1 + 1e-9):
+        raise BenchError(f"step cap {cap * 1e12:g} ps is above the bench's {own * 1e12:g} ps")
+    cap = own if cap is None else cap
     runs = []
     for edge in edges if switched else ():
-        longest = edge / STEP_RATIO
-        if step is not None and step > longest * (1 + 1e-9):
-            raise BenchError(f"step {step * 1e12:g} ps is above a twentieth of the {edge * 1e12:g} ps edge")
+        step = min(edge / STEP_RATIO, cap)
         for load_y, load_rails in LOAD_EXTREMES:
             label = f"e{edge * 1e12:.0f}_y{load_y * 1e15:.0f}_r{load_rails * 1e15:.0f}"
-            runs.append(Run(f"switch_{label}", "switch", edge, load_y, load_rails, dwell,
-                            longest if step is None else step))
+            runs.append(Run(f"switch_{label}", "switch", edge, load_y, load_rails, dwell, step))
     load_y, load_rails = LOAD_EXTREMES[0]
     runs.append(Run("op", "op", 0.0, load_y, load_rails, step=OP_STEP))
     runs.append(Run("ramp", "ramp", RAMP, load_y, load_rails, step=RAMP_STEP))
@@ -557,7 +562,7 @@ def arguments_from(argv):
     parser.add_argument("--schematic", type=Path, help="pin directions (default cells/CELL/CELL.cdl)")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--dwell", type=float, help="dwell in ns, never below the cell's own")
-    parser.add_argument("--step", type=float, help="maximum step in ps, never above a twentieth of an edge")
+    parser.add_argument("--step", type=float, help="cap of the maximum step in ps, never above the bench's")
     parser.add_argument("--settling", action="store_true", help="report the slowest node (needs --dwell 20)")
     parser.add_argument("--keep-raw", action="store_true")
     parser.add_argument("--record", action="store_true",
@@ -613,9 +618,9 @@ def main(argv=None):
     inputs = loaded.inputs
 
     dwell = dwell_of(cell, None if arguments.dwell is None else arguments.dwell * 1e-9)
-    step = None if arguments.step is None else arguments.step * 1e-12
+    cap = None if arguments.step is None else arguments.step * 1e-12
     full_swing = bool(inputs) and all(signal.full for signal in inputs)
-    runs = plan(FULL_EDGES if full_swing else EDGES, dwell, bool(inputs), step)
+    runs = plan(FULL_EDGES if full_swing else EDGES, dwell, bool(inputs), cap)
 
     def walk_of(full):
         if not inputs:

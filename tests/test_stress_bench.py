@@ -128,18 +128,20 @@ def test_plan_covers_both_edges_against_both_load_extremes():
     assert [run.kind for run in runs].count("op") == 1
 
 
-def test_step_is_a_twentieth_of_each_runs_edge():
+def test_step_is_a_twentieth_of_each_runs_edge_up_to_the_cap():
     for run in stress_bench.plan(stress_bench.FULL_EDGES):
         if run.kind == "switch":
-            assert run.step == pytest.approx(run.edge / 20)
+            assert run.step == pytest.approx(min(run.edge / 20, stress_bench.STEP_CAP))
+    steps = {run.edge: run.step for run in stress_bench.plan() if run.kind == "switch"}
+    assert steps == {20e-12: pytest.approx(1e-12), 300e-12: pytest.approx(3e-12)}
     assert stress_bench.RAMP_STEP <= stress_bench.RAMP / 20
 
 
-def test_a_study_step_may_be_shorter_but_not_longer_than_a_twentieth():
-    runs = stress_bench.plan(step=1e-12)
+def test_a_study_may_cap_the_step_lower_but_not_higher():
+    runs = stress_bench.plan(cap=1e-12)
     assert {run.step for run in runs if run.kind == "switch"} == {1e-12}
-    with pytest.raises(stress_bench.BenchError, match="above a twentieth of the 20 ps edge"):
-        stress_bench.plan(step=1.001e-12)
+    with pytest.raises(stress_bench.BenchError, match="step cap 3.01 ps is above the bench's 3 ps"):
+        stress_bench.plan(cap=3.01e-12)
 
 
 def test_a_cell_without_inputs_takes_the_operating_point_and_the_ramp():

@@ -475,7 +475,9 @@ def write_table(path, results):
                 for finding in (report.worst_transient(), report.settled, report.forward):
                     transition = ""
                     if result.walk is not None:
-                        transition = "%d-%d" % transition_at(result, finding.time)
+                        # A settled sample closes the dwell of the transition before it
+                        moment = finding.time - (1e-15 if finding.check == "settled" else 0.0)
+                        transition = "%d-%d" % transition_at(result, moment)
                     writer.writerow([result.run.name, instance, finding.check,
                                      f"{finding.peak:.4f}", f"{finding.limit:.4f}",
                                      f"{finding.headroom * 1e3:.1f}", finding.device,

@@ -28,7 +28,7 @@ The findings R1 to R11 come from the design review of the plan, which looked for
      - A level converter I that restores its low rail with an isolated-PWell NMOS whose source is YL forward-biases that diffusion when the input is at 0 V. YL then stays at 0.27 to 0.32 V and 75 to 198 uA flow from VDD into the input.
      - High
      - The low rail is restored by a PMOS keeper in the VDD NWell. Every cell obeys the two well rules, so the VDD NWell holds only PMOS with diffusions between VSS and VDD and the isolated PWell holds only NMOS with diffusions between VDD and VDDH.
-     - The logic check of dais_lci_1 in signoff/dais.toml (YL within 0.1 VDD of its rails), the spec rows leakage_lci_1 (1 nA per supply at tt) and stress_lci_1_forward (forward bias at most 300 mV at tt, ss and ff). The forward-bias rows of dais_inv_1, dais_nand2_1 and dais_nor2_1 (stress_forward, stress_nand2_1_forward, stress_nor2_1_forward) judge the same junctions in the other row cells at the same corners. The well-rule check of the domain deck is not written yet (plan:deck:domains).
+     - The logic check of dais_lci_1 in signoff/dais.toml (YL within 0.1 VDD of its rails), the spec rows leakage_lci_1 (1 nA per supply at tt) and stress_lci_1_forward (forward bias at most 300 mV at tt, ss and ff). The forward-bias rows of dais_inv_1, dais_nand2_1 and dais_nor2_1 (stress_inv_1_forward, stress_nand2_1_forward, stress_nor2_1_forward) judge the same junctions in the other row cells at the same corners. The well-rule check of the domain deck is not written yet (plan:deck:domains).
    * - R3
      - A flip-flop made of split-rail NAND gates holds one state in each half. A data edge between the two sampling instants leaves QL and QH in disagreement for whole periods, so the next gates conduct from VDDH to VSS (50 to 156 uA each) and the two driver halves receive different codes.
      - High
@@ -48,12 +48,12 @@ The findings R1 to R11 come from the design review of the plan, which looked for
      - A cascode with its gate fixed at VDD holds about VDD plus its own gate-source voltage from drain to source as it starts to conduct. With both halves switching together this reached VDD + 0.50 to 0.56 V, and 1.75 to 2.31 V with light rail loads or a large driver, above the 1.5 V maximum drain-source voltage of the kit's lv model file.
      - High
      - One stress margin of 0.30 V above the run's VDD for every terminal pair, capped at 1.50 V from drain to source and 1.65 V across the gate. Every cascode output sequences its halves so that each function device turns on only after the opposite half's source-bias device, and the driver moves the pad to the middle before its function devices turn on.
-     - The stress bench (dais/stress_bench.py, benches/stress/stress.cir) on the extracted dais_inv_1, dais_nand2_1 and dais_nor2_1 at 20 and 300 ps edges against both load extremes, and on dais_lci_1 at the library's full-swing edges, judged by the stress rows of each cell in signoff/dais.toml at tt and ss and in signoff/dais_ff.toml at ff. The limits and caps of the analysis are tested at their edges in tests/test_stress.py, and one reported pair is compared with a second ngspice measurement in tests/test_stress_bench.py. The stack-gate fault (tests/faults/stack_gate_vss.patch) is caught by both rows in the faults check. The chained row chain_stress_headroom and the schematic sweep (doc/inv_sweep.rst) remain. The driver cases are not written yet (plan:bench:stress_driver).
+     - The stress bench (dais/stress_bench.py, benches/stress/stress.cir) on the extracted dais_inv_1, dais_nand2_1 and dais_nor2_1 at 20 and 300 ps edges against both load extremes, and on dais_lci_1 at the library's full-swing edges, judged by the locked stress rows of each cell in signoff/dais.limits.toml at tt and ss and in signoff/dais_ff.limits.toml at ff. Each cell dwells for its own time after every edge (3.0 to 4.4 ns, set at ss from its slowest node), and the settled pairs are judged at the end of every dwell and at the operating point of every state (doc/stress_cost.rst). The limits and caps of the analysis are tested at their edges in tests/test_stress.py, and one reported pair is compared with a second ngspice measurement in tests/test_stress_bench.py. The stack-gate fault (tests/faults/stack_gate_vss.patch) is caught by both rows in the faults check. The chained row chain_stress_headroom and the schematic sweep (doc/inv_sweep.rst) remain. The driver cases are not written yet (plan:bench:stress_driver).
    * - R7
      - With the NAND's source-bias PMOS pair drawn in series, node B floats but is lifted by the stack NMOS to about VDD minus a threshold, so the transient peak stays within its limit and a transient-only check passes the fault.
      - High
      - A settled-state limit of VDD + 0.12 V for every pair after a dwell in every static state. The faulty NAND holds 1.50, 1.34 and 1.64 V at tt, ss and ff there.
-     - The settled headroom of the stress bench (spec rows stress_settled and stress_nand2_1_settled, 20 ns dwell in every input state), whose limit is tested just inside and just past it in tests/test_stress.py. The fault entry nand_series_bias of signoff/dais_ff.toml plants tests/faults/nand_series_bias.patch, which redraws the pair in series in the schematic and the layout. In the faults check of ``signoff run signoff/dais_ff.toml`` in the run of .ci/run at commit 6dcabbb on 2026-12-23 the row stress_nand2_1_settled caught it with -176.3 mV at ff. A local run of ``signoff run signoff/dais.toml`` on 2026-12-23, with the entry in that configuration and before the VDDH NWell of the template moved up by 0.03 um, gave -159.6 mV at tt and -116.3 mV at ss.
+     - The settled headroom of the stress bench (spec rows stress_inv_1_settled and stress_nand2_1_settled, judged at the end of the dwell and at the operating point of every input state), whose limit is tested just inside and just past it in tests/test_stress.py. The fault entry nand_series_bias of signoff/dais_ff.toml plants tests/faults/nand_series_bias.patch, which redraws the pair in series in the schematic and the layout. In the faults check of ``signoff run signoff/dais_ff.toml`` in the run of .ci/run at commit 6dcabbb on 2026-12-23 the row stress_nand2_1_settled caught it with -176.3 mV at ff. A local run of ``signoff run signoff/dais.toml`` on 2026-12-23, with the entry in that configuration and before the VDDH NWell of the template moved up by 0.03 um, gave -159.6 mV at tt and -116.3 mV at ss.
    * - R8
      - If OE rises while the far end still holds the pad at VDDH, the stack NMOS holds 1.70 to 2.07 V for as long as the overlap lasts.
      - High

@@ -586,3 +586,16 @@ def test_every_wide_cell_has_full_set_records_of_the_current_build():
         netlist = REPOSITORY_ROOT / "build" / "extracted" / f"{cell}.spice"
         for corner in ("tt", "ss", "ff"):
             stress_bench.check_record(stress_bench.record_path(cell, corner), cell, netlist)
+
+
+def test_the_table_gives_a_settled_sample_the_transition_whose_dwell_it_closes(tmp_path):
+    run = stress_bench.Run("switch_e20_y20_r1", "switch", 20e-12, dwell=3e-9, step=1e-12)
+    starts, _ = stress_bench.switch_timeline(run, [0, 1, 0])
+    settled = stress.Finding("settled", 0.1, 1.22, 1.32, "ma", "ds", starts[1])
+    transient = stress.Finding("transient", 0.1, 1.4, 1.5, "ma", "ds", starts[1] + 1e-12)
+    report = stress.Report(stress.Limits.for_vdd(1.2), {pair: transient for pair in stress.PAIRS},
+                           settled, finding("forward", 0.1, 0.2, "ma"))
+    result = stress_bench.Result(run, 1.0, 10, [("xdut", report)], [0, 1, 0])
+    stress_bench.write_table(tmp_path / "stress.csv", [result])
+    rows = {row.split(",")[2]: row.split(",")[9] for row in (tmp_path / "stress.csv").read_text().splitlines()[1:]}
+    assert rows == {"transient": "1-0", "settled": "0-1", "forward": "0-1"}

@@ -72,7 +72,7 @@ The peak of each device terminal pair over the schematic sweep (`python3 -m dais
 
 After a dwell in each static state every pair is within VDD, which leaves 120 mV to the settled limit of VDD + 0.12 V at every corner. No junction is forward-biased by more than 213 mV. doc/inv_sweep.rst gives the bench and the cases in full.
 
-The stress bench (`python3 -m dais.stress_bench dais_inv_1`, benches/stress/stress.cir) runs on the netlist that `signoff extract` writes. It takes the inverter through the rise and the fall with a 20 ns dwell in each state, at input edges of 20 and 300 ps, with 20 fF on Y against 1 fF on YL and YH and with 1 fF on Y against 10 fF on the rails, and through a supply ramp in which VDD rises in 1 us with VDDH held to it, VDDH then rises to twice VDD and later falls back to VDD. Each corner takes 5 ngspice runs and 65 to 72 CPU-s. The figures below come from `signoff run signoff/dais.toml` (tt, ss) and `signoff run signoff/dais_ff.toml` (ff) of 2026-12-22.
+The stress bench (`python3 -m dais.stress_bench dais_inv_1`, benches/stress/stress.cir) runs on the netlist that `signoff extract` writes. It takes the inverter through the rise and the fall with a 3 ns dwell after each edge, at input edges of 20 and 300 ps, with 20 fF on Y against 1 fF on YL and YH and with 1 fF on Y against 10 fF on the rails, and through a supply ramp in which VDD rises in 1 us with VDDH held to it, VDDH then rises to twice VDD and later falls back to VDD. The settled pairs are judged at the end of each dwell and at the operating point of each state. Each corner takes 6 ngspice runs and about 7 CPU-s. The figures below come from `signoff run signoff/dais.toml` (tt, ss) and `signoff run signoff/dais_ff.toml` (ff) of 2026-12-22.
 
 | corner | transient headroom (mV) | worst pair | settled headroom (mV) | worst forward bias (mV) |
 |---|---|---|---|---|

@@ -72,15 +72,15 @@ The peak of each device terminal pair over the schematic sweep (`python3 -m dais
 
 After a dwell in each static state every pair is within VDD, which leaves 120 mV to the settled limit of VDD + 0.12 V at every corner. No junction is forward-biased by more than 213 mV. doc/inv_sweep.rst gives the bench and the cases in full.
 
-The stress bench (`python3 -m dais.stress_bench dais_inv_1`, benches/stress/stress.cir) runs on the netlist that `signoff extract` writes. It takes the inverter through the rise and the fall with a 3 ns dwell after each edge, at input edges of 20 and 300 ps, with 20 fF on Y against 1 fF on YL and YH and with 1 fF on Y against 10 fF on the rails, and through a supply ramp in which VDD rises in 1 us with VDDH held to it, VDDH then rises to twice VDD and later falls back to VDD. The settled pairs are judged at the end of each dwell and at the operating point of each state. Each corner takes 6 ngspice runs and about 7 CPU-s. The figures below come from `signoff run signoff/dais.toml` (tt, ss) and `signoff run signoff/dais_ff.toml` (ff) of 2026-12-22.
+The stress bench (`python3 -m dais.stress_bench dais_inv_1`, benches/stress/stress.cir) runs on the netlist that `signoff extract` writes. It takes the inverter through the rise and the fall with a 3 ns dwell after each edge, at input edges of 20 and 300 ps, with 20 fF on Y against 1 fF on YL and YH and with 1 fF on Y against 10 fF on the rails, and through a supply ramp in which VDD rises in 1 us with VDDH held to it, VDDH then rises to twice VDD and later falls back to VDD. The settled pairs are judged at the end of each dwell and at the operating point of each state. Each corner takes 6 ngspice runs and about 7 CPU-s. The figures below come from the runs of the bench at commit cbdb481 on 2026-12-23 that doc/stress_cost.rst lists.
 
 | corner | transient headroom (mV) | worst pair | settled headroom (mV) | worst forward bias (mV) |
 |---|---|---|---|---|
-| tt | 150.2 | G-S of MPDELAYED, 20 ps edge | 120.0 | 194.5 (MPSTACK drain, VDDH falling) |
+| tt | 149.3 | G-S of MPDELAYED, 20 ps edge | 120.0 | 194.5 (MPSTACK drain, VDDH falling) |
 | ss | 142.5 | D-S of MNOUTLOW, 20 ps edge | 120.0 | 165.7 (MPBIAS drain, 20 ps edge) |
-| ff | 21.0 | D-S of MPHIGHSECOND, 20 ps edge | 120.0 | 200.5 (MPSTACK drain, VDDH falling) |
+| ff | 20.1 | D-S of MPHIGHSECOND, 20 ps edge | 120.0 | 200.5 (MPSTACK drain, VDDH falling) |
 
-The fault of a stack gate tied to VSS (tests/faults/stack_gate_vss.patch) gives a transient headroom of -997.5 mV and a settled headroom of -1080 mV at tt in the same run, so both rows catch it.
+The fault of a stack gate tied to VSS (tests/faults/stack_gate_vss.patch) gives a transient headroom of -997.4 mV and a settled headroom of -1080 mV at tt in the same study, so both rows catch it.
 
 On the extracted cell, the spec row chain_stress_headroom of `signoff run signoff/dais.toml` (2026-12-22) keeps 232 to 264 mV on the cascode and series pairs of an inverter driven by an inverter at tt and ss, and the row power_up_forward gives a worst junction forward bias of 251 mV over the supply ramps of Section 4.
 

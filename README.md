@@ -18,13 +18,13 @@ The cells below are built from source today. The remaining cells of the library 
 
 The main job sets up the machine and builds every view (GDS, LEF, the extracted netlists, the characterisation data at tt and ss, Liberty, Verilog and the routed block):
 
-    sh tools/setup.sh && make -j2 views
+    sh tools/setup.sh && make -j"$(nproc)" views
 
 The tests are set up and run by:
 
     sh tools/setup.sh && make test
 
-`.ci/run` runs both, then `signoff run` on each configuration in signoff/ (signoff/dais.toml at tt and ss, signoff/dais_ff.toml at ff), and prints signoff/pending.
+`.ci/run` runs both, then `signoff run` on each configuration in signoff/ (signoff/dais.toml at tt and ss, signoff/dais_ff.toml at ff), the two side by side, and prints signoff/pending. Each configuration includes its locked limits file (signoff/dais.limits.toml and signoff/dais_ff.limits.toml), which are copies of the project's lock and are never edited here.
 
 ## 3 Tools
 

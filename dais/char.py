@@ -33,9 +33,21 @@ LOADS       = (0.005, 0.015, 0.035, 0.07, 0.12)     # pF
 SLEW_SHARE  = 0.6                                   # 20 to 80 % of a straight ramp
 TMAX        = 5e-12                                 # largest step
 START       = 1e-9
-SETTLE      = 9e-9                                  # after each input edge, at no load
-SETTLE_LOAD = 110e-9                                # more per pF of load
 MIDDLE      = 2                                     # grid index of the typical point
+
+# ----------------------------------------------------------------------
+# Settle windows
+# ----------------------------------------------------------------------
+# Time after each input edge in ns at a step input and no load, with the
+# ns added per ns of input ramp and per pF of load. The full-swing stage
+# of each cell sets its own shape, and assemble() holds delay plus
+# transition to half the window at every grid point.
+WINDOWS = {
+    "dais_inv_1":   (5.0, 0.35,  20),
+    "dais_lci_1":   (2.0, 0.80,  15),
+    "dais_nand2_1": (7.2, 0.50,  45),
+    "dais_nor2_1":  (7.5, 0.40, 100),
+}
 
 # ----------------------------------------------------------------------
 # Cell functions
@@ -165,15 +177,32 @@ def ramp(slew):
     return slew * 1e-9 / SLEW_SHARE
 
 
-def window(load):
-    """Time left after each edge for the outputs to settle, load in pF."""
-    return SETTLE + SETTLE_LOAD * load
+def window(shape, slew, load):
+    """Time left after each edge for the outputs to settle, slew in ns
+    and load in pF, from a shape of WINDOWS."""
+    if (not isinstance(shape, tuple) or len(shape) != 3
+            or not all(isinstance(term, (int, float)) and math.isfinite(term) for term in shape)
+            or shape[0] <= 0 or min(shape) < 0):
+        raise CharError(f"settle window {shape!r} is not three finite terms, the first above 0")
+    settle, per_ramp, per_load = shape
+    length = (settle + per_ramp * ramp(slew) * 1e9 + per_load * load) * 1e-9
+
+    # A window of whole steps puts the second edge at the same point of the
+    # step grid at every length. Off the grid, the energy of a fast second
+    # edge moves by up to 3 % with the window.
+    return math.ceil(round(length / TMAX, 6)) * TMAX
 
 
-def timeline(slew, load):
+def settle_shape(cell):
+    if cell not in WINDOWS:
+        raise CharError(f"{cell} has no settle window in the harness")
+    return WINDOWS[cell]
+
+
+def timeline(shape, slew, load):
     first = START
-    second = first + ramp(slew) + window(load)
-    stop = second + ramp(slew) + window(load)
+    second = first + ramp(slew) + window(shape, slew, load)
+    stop = second + ramp(slew) + window(shape, slew, load)
     return first, second, stop
 
 
@@ -234,7 +263,7 @@ def tag(case):
 
 def measure_lines(case, slew, load, vdd, input_pins, output_pins, inputs, cell):
     """Measurements of one transient, echoed as 'key value' lines."""
-    first, second, stop = timeline(slew, load)
+    first, second, stop = timeline(settle_shape(cell), slew, load)
     edge = ramp(slew)
     lines = [f"alterparam slew = {slew * 1e-9!r}", f"alterparam load = {load * 1e-12!r}",
              f"alterparam edge = {edge!r}", f"alterparam first = {first!r}",
@@ -401,7 +430,7 @@ def assemble(cell, corner, vdd, inputs, outputs, input_pins, output_pins, values
                                         (arc["cell_fall"], arc["fall_transition"])):
                 for row, (delay_row, transition_row) in enumerate(zip(delays, transitions)):
                     for column, (delay, transition) in enumerate(zip(delay_row, transition_row)):
-                        span_ns = window(LOADS[column]) * 1e9
+                        span_ns = window(settle_shape(cell), SLEWS[row], LOADS[column]) * 1e9
                         if delay + transition > span_ns / 2:
                             raise CharError(
                                 f"{cell} {corner}: {pin.name} to {output.name} takes {delay + transition:.2f} ns "
@@ -434,7 +463,7 @@ def window_energy(case, edge, row, column, vdd, output_pins, values, leakage, ce
     the state it leaves behind and the energy that the loads take or give
     back: a rising load draws C dV V_high, a falling one returns C dV V_low."""
     key = f"{tag(case)}_s{row}_l{column}"
-    first, second, stop = timeline(SLEWS[row], LOADS[column])
+    first, second, stop = timeline(settle_shape(cell), SLEWS[row], LOADS[column])
     span = (second - first) if edge == "first" else (stop - second)
     value = edge == "first"
     state = {**dict(case.side), case.signal.name: value}
@@ -493,6 +522,7 @@ class Cell:
 def load_cell(cell, netlist):
     if cell not in FUNCTIONS:
         raise CharError(f"{cell} has no function in the harness")
+    settle_shape(cell)
     circuit = spice.read_netlist(netlist, cell)
     directions = spice.pin_directions(ROOT / "cells" / cell / f"{cell}.cdl", cell)
     if list(directions) != circuit.ports:

@@ -31,6 +31,7 @@ KEY        = "arc"
 # ----------------------------------------------------------------------
 SLEW       = char.SLEWS[char.MIDDLE]        # ns, 20 to 80 %
 LOAD       = char.LOADS[char.MIDDLE]        # pF
+WINDOW     = (9.0, 0.0, 110)                # settle window, ns and ns per pF of load
 FIGURES    = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 AGREEMENT  = 0.20                           # largest relative departure from the Liberty
 
@@ -138,7 +139,7 @@ def transient_lines(cell, vdd, side):
     """One transient with the first input rising then falling, measured
     with the thresholds of dais.char: delay from 50 % to 50 % of VDD,
     transition from 20 to 80 % of the output swing."""
-    first, second, stop = char.timeline(SLEW, LOAD)
+    first, second, stop = char.timeline(WINDOW, SLEW, LOAD)
     toggled = cell.inputs[0]
     middle = vdd / 2
     lower, upper = 0.2 * vdd, 0.8 * vdd
@@ -167,7 +168,7 @@ def leakage_lines(cell, vdd, state):
 
 
 def deck_text(cell, header, vdd, side):
-    first, second, stop = char.timeline(SLEW, LOAD)
+    first, second, stop = char.timeline(WINDOW, SLEW, LOAD)
     sources = []
     for pin in cell.inputs:
         sources += [f".param base_{pin} = 0 swing_{pin} = 0",

@@ -172,7 +172,7 @@ def window_values(edge, internal):
     """Charges of a cell that only moves its loads and leaks, plus an
     internal energy drawn from VDDH."""
     load = char.LOADS[COLUMN] * 1e-12
-    first, second, stop = char.timeline(char.SLEWS[ROW], char.LOADS[COLUMN])
+    first, second, stop = char.timeline(char.WINDOWS["dais_inv_1"], char.SLEWS[ROW], char.LOADS[COLUMN])
     if edge == "first":
         # outputs fall, and YH gives C VDD back into VDD
         leak, span = LEAK_HIGH, second - first
@@ -241,7 +241,7 @@ def test_assembly_of_fake_values():
 
 @pytest.mark.parametrize("source, target", ARCS)
 @pytest.mark.parametrize("edge", ["first", "second"])
-@pytest.mark.parametrize("column, half", [(4, 11.1), (0, 4.775)])
+@pytest.mark.parametrize("column, half", [(4, 4.4), (0, 3.25)])
 def test_settle_check_fails_just_past_half_the_window(source, target, edge, column, half):
     values = fake_values()
     entry = values[f"a_s4_l{column}"]
@@ -255,7 +255,7 @@ def test_settle_check_fails_just_past_half_the_window(source, target, edge, colu
 
 @pytest.mark.parametrize("source, target", ARCS)
 @pytest.mark.parametrize("edge", ["first", "second"])
-@pytest.mark.parametrize("column, half", [(4, 11.1), (0, 4.775)])
+@pytest.mark.parametrize("column, half", [(4, 4.4), (0, 3.25)])
 def test_settle_check_passes_just_inside_half_the_window(source, target, edge, column, half):
     values = fake_values()
     entry = values[f"a_s4_l{column}"]
@@ -269,14 +269,72 @@ def test_settle_check_passes_just_inside_half_the_window(source, target, edge, c
 
 def test_a_settle_time_that_fits_the_largest_load_fails_at_the_smallest():
     values = fake_values()
-    values["a_s0_l0"]["t_al_y_first"] = 5e-9
-    values["a_s0_l4"]["t_al_y_first"] = 5e-9
-    with pytest.raises(char.CharError, match=r"al to y takes 5.05 ns at 0.01 ns and 0.005 pF"):
+    values["a_s0_l0"]["t_al_y_first"] = 3e-9
+    values["a_s0_l4"]["t_al_y_first"] = 3e-9
+    with pytest.raises(char.CharError, match=r"al to y takes 3.05 ns at 0.01 ns and 0.005 pF"):
         assemble(values)
 
 
-def test_window_grows_with_the_load():
-    assert [round(char.window(load) * 1e9, 3) for load in char.LOADS] == [9.55, 10.65, 12.85, 16.7, 22.2]
+def test_a_settle_time_that_fits_the_slowest_ramp_fails_at_the_fastest():
+    values = fake_values()
+    values["a_s0_l0"]["t_al_y_first"] = 3.15e-9
+    values["a_s4_l0"]["t_al_y_first"] = 3.15e-9
+    with pytest.raises(char.CharError, match=r"al to y takes 3.20 ns at 0.01 ns and 0.005 pF, "
+                                             r"over half the 5.11 ns window"):
+        assemble(values)
+
+
+# ----------------------------------------------------------------------
+# Settle windows
+# ----------------------------------------------------------------------
+INVERTER_SHAPE = char.WINDOWS["dais_inv_1"]
+
+
+def steps(length):
+    return round(length / char.TMAX)
+
+
+def test_window_grows_with_the_load_and_the_ramp():
+    assert [round(char.window(INVERTER_SHAPE, 0.01, load) * 1e9, 3) for load in char.LOADS] == [
+        5.11, 5.31, 5.71, 6.41, 7.41]
+    assert [round(char.window(INVERTER_SHAPE, slew, 0.005) * 1e9, 3) for slew in char.SLEWS] == [
+        5.11, 5.125, 5.19, 5.45, 6.5]
+
+
+@pytest.mark.parametrize("cell", sorted(char.WINDOWS))
+def test_every_window_is_a_whole_number_of_steps(cell):
+    for slew in char.SLEWS:
+        for load in char.LOADS:
+            length = char.window(char.WINDOWS[cell], slew, load)
+            assert length == pytest.approx(steps(length) * char.TMAX, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("settle, expected", [(5.0, 1000), (5.000001, 1001), (4.999999, 1000)])
+def test_a_window_just_past_a_step_takes_the_next(settle, expected):
+    assert steps(char.window((settle, 0.0, 0.0), 0.01, 0.005)) == expected
+
+
+def test_the_kit_bench_keeps_the_former_window():
+    assert [round(char.window((9.0, 0.0, 110), 0.15, load) * 1e9, 3) for load in char.LOADS] == [
+        9.55, 10.65, 12.85, 16.7, 22.2]
+
+
+def test_every_harness_cell_has_a_window():
+    assert sorted(char.WINDOWS) == sorted(char.FUNCTIONS)
+
+
+def test_a_cell_without_a_window_fails(monkeypatch):
+    monkeypatch.delitem(char.WINDOWS, "dais_inv_1")
+    with pytest.raises(char.CharError, match="dais_inv_1 has no settle window"):
+        char.settle_shape("dais_inv_1")
+
+
+@pytest.mark.parametrize("shape", [(0.0, 0.35, 20), (5.0, -0.1, 20), (5.0, 0.35, -1), (5.0, 0.35),
+                                   (5.0, 0.35, 20, 1), (5.0, "0.35", 20), (float("nan"), 0.35, 20),
+                                   (5.0, 0.35, float("inf")), [5.0, 0.35, 20], "5 0.35 20"])
+def test_a_garbled_window_fails(shape):
+    with pytest.raises(char.CharError, match="is not three finite terms"):
+        char.window(shape, 0.01, 0.005)
 
 
 def test_a_missing_measurement_fails():

@@ -79,7 +79,7 @@ def test_a_first_input_without_one_side_state_fails(function, count):
 def test_deck_takes_the_ramp_and_thresholds_of_the_harness(tmp_path):
     cell = kit_cell("!(a&b)", ("a", "b"))
     text = kit_bench.deck_text(cell, tmp_path / "header.spice", 1.2, {"b": True})
-    first, second, stop = char.timeline(0.15, 0.035)
+    first, second, stop = char.timeline(kit_bench.WINDOW, 0.15, 0.035)
     assert text.splitlines()[0] == "nokit_cell kit cell bench"
     assert f"edge = {char.ramp(0.15)!r}" in text and f"load = {0.035e-12!r}" in text
     assert f"tran {char.TMAX!r} {stop!r} 0 {char.TMAX!r}" in text

@@ -327,8 +327,12 @@ def read_size(path, cell):
     path = Path(path)
     if not path.is_file():
         raise LefError(f"LEF {path} does not exist")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise LefError(f"LEF {path} is not text: {error}") from None
     inside = False
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if fields[:2] == ["MACRO", cell]:
             inside = True

@@ -7,6 +7,8 @@ import re
 import klayout.db as db
 import pytest
 
+from dais import lef
+from conftest import REPOSITORY_ROOT
 from dais.lef import LefError, read_macros
 
 CELL = "dais_probe"
@@ -479,3 +481,26 @@ def test_site_lef_matches_template(tmp_path, run_module, repository_root):
         "SITE dais_site", "CLASS CORE ;", "SYMMETRY Y ;", "SIZE 0.480 BY 12.600 ;",
         "END dais_site", "END LIBRARY"]
     assert (repository_root / "tech" / "dais_site.lef").read_text() == text
+
+
+# ----------------------------------------------------------------------
+# Macro size
+# ----------------------------------------------------------------------
+def test_size_of_a_committed_macro():
+    width, height = lef.read_size(REPOSITORY_ROOT / "lef" / "dais_inv_1.lef", "dais_inv_1")
+    assert height == pytest.approx(12.6)
+    assert width > 0
+
+
+def test_a_size_of_a_binary_file_fails(tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_bytes(b"MACRO cell\n\xff\xfe SIZE 1 BY 2 ;\n")
+    with pytest.raises(lef.LefError, match="is not text"):
+        lef.read_size(path, "cell")
+
+
+def test_a_garbled_size_fails(tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_text("MACRO cell\n  SIZE 1 BY ;\nEND cell\n")
+    with pytest.raises(lef.LefError, match="unparsed SIZE line"):
+        lef.read_size(path, "cell")

@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dais import lef, ngspice, spice
-from dais.stress_bench import SUPPLIES, Signal, signals
+from dais.logic import FUNCTIONS, SUPPLIES, LogicError, Signal, evaluate, signals
 
 ROOT     = Path(__file__).resolve().parent.parent
 OUTPUT   = ROOT / "build" / "char"
@@ -49,34 +49,11 @@ WINDOWS = {
     "dais_nor2_1":  (7.5, 0.40, 100),
 }
 
-# ----------------------------------------------------------------------
-# Cell functions
-# ----------------------------------------------------------------------
-# One logic function per output signal, in the signal names; every rail
-# and the full-swing output of a signal carry the same value.
-FUNCTIONS = {
-    "dais_inv_1":   {"y": "!a"},
-    "dais_nand2_1": {"y": "!(a&b)"},
-    "dais_nor2_1":  {"y": "!(a|b)"},
-    "dais_lci_1":   {"y": "a"},
-}
-
-
 class CharError(Exception):
     """A cell, run or measurement that the harness cannot use."""
 
 
-FAILURES = (CharError, ngspice.NgspiceError, spice.NetlistError, lef.LefError)
-
-
-def evaluate(expression, values):
-    """Value of a function with !, & and | over named signals."""
-    text = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    names = set(re.findall(r"[a-z_][a-z0-9_]*", text)) - {"not", "and", "or"}
-    unknown = names - set(values)
-    if unknown:
-        raise CharError(f"function {expression!r} names unknown signals {sorted(unknown)}")
-    return bool(eval(text, {"__builtins__": {}}, dict(values)))
+FAILURES = (CharError, LogicError, ngspice.NgspiceError, spice.NetlistError, lef.LefError)
 
 
 # ----------------------------------------------------------------------

@@ -46,7 +46,7 @@ def test_evaluate_follows_the_operators():
 
 
 def test_a_function_naming_an_unknown_signal_fails():
-    with pytest.raises(char.CharError, match=r"unknown signals \['c'\]"):
+    with pytest.raises(char.LogicError, match=r"unknown signals \['c'\]"):
         char.evaluate("!(a & c)", {"a": True, "b": True})
 
 

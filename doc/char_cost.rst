@@ -46,7 +46,7 @@ The check of the harness that delay plus transition lies within half the window 
 2 Measurement
 -------------
 
-Every run below was made on 2026-12-23 in build/charstudy/ with PDK_ROOT=/opt/pdk and PDK=ihp-sg13g2, on the extracted netlists of the tree, with at most 3 ngspice sessions of the study at once. Other jobs shared the machine, so the CPU time of one session varies by about 5 % from run to run (the four cells took 378.4 and 393.1 CPU-s at tt in two runs with the former windows). The simulated time, which is summed from the ``tran`` lines of each deck, does not vary and is given beside it.
+Every run below was made on 2026-12-23 in build/charstudy/ with PDK_ROOT set to the machine's kit and PDK=ihp-sg13g2, on the extracted netlists of the tree, with at most 3 ngspice sessions of the study at once. Other jobs shared the machine, so the CPU time of one session varies by about 5 % from run to run (the four cells took 378.4 and 393.1 CPU-s at tt in two runs with the former windows). The simulated time, which is summed from the ``tran`` lines of each deck, does not vary and is given beside it.
 
 The base run was made with
 

@@ -10,7 +10,7 @@ Sign-off run times and budget
 
 `.ci/run` builds the views with ``make -j$(nproc)`` (one harness run per cell and corner), runs the tests, and then runs ``signoff run signoff/dais.toml`` and ``signoff run signoff/dais_ff.toml`` side by side, each in its own build/signoff folder. Every ngspice run keeps one thread.
 
-It was run on 2026-12-23 on a clean clone of main at commit 46e3192, with an empty environment (``env -i PATH=$PATH HOME= CI=true``) and limited to 2 of the machine's 8 processors by ``taskset -c 0,1``, as on the smallest CI machine. No other simulation ran on those two processors. The library held dais_inv_1, dais_lci_1, dais_nand2_1, dais_nor2_1 and dais_tap, both configurations ended in SIGNOFF PASS, and the lock check passed with ../shared beside the clone. The whole run took 743 s of wall time (12.4 min) and 1,421 CPU-s, a packing of 0.96 on 2 cores. The clone held 27 MB after the run, 23 MB of it in build/.
+It was run on 2026-12-23 on a clean clone of main at commit 46e3192, with an empty environment (``env -i PATH=$PATH HOME= CI=true``) and limited to 2 of the machine's 8 processors by ``taskset -c 0,1``, as on the smallest CI machine. No other simulation of the session ran meanwhile. The library held dais_inv_1, dais_lci_1, dais_nand2_1, dais_nor2_1 and dais_tap, both configurations ended in SIGNOFF PASS, and the lock check passed. The whole run took 743 s of wall time (12.4 min) and 1,421 CPU-s, a packing of 0.96 on 2 cores. The clone held 27 MB after the run, 23 MB of it in build/.
 
 The phases below are taken from the modification times of the files that each phase writes last.
 

@@ -619,6 +619,10 @@ def main(argv=None):
     loaded = load(cell, arguments.netlist, schematic, output)
     inputs = loaded.inputs
 
+    if arguments.record and len(inputs) < REDUCED_FROM:
+        raise BenchError(f"{cell} has {len(inputs)} inputs and always takes the full set")
+    if arguments.record and not arguments.corner:
+        raise BenchError("a record names its corner, so --record needs --corner")
     dwell = dwell_of(cell, None if arguments.dwell is None else arguments.dwell * 1e-9)
     cap = None if arguments.step is None else arguments.step * 1e-12
     full_swing = bool(inputs) and all(signal.full for signal in inputs)
@@ -633,10 +637,6 @@ def main(argv=None):
     results = simulate_all(loaded, runs, output, header, vdd, arguments.jobs, walk_of(False),
                            arguments.keep_raw, arguments.settling)
     if arguments.record:
-        if len(inputs) < REDUCED_FROM:
-            raise BenchError(f"{cell} has {len(inputs)} inputs and always takes the full set")
-        if not arguments.corner:
-            raise BenchError("a record names its corner, so --record needs --corner")
         switched = [run for run in runs if run.kind == "switch"]
         full = simulate_all(loaded, switched, output / "full", header, vdd, arguments.jobs, walk_of(True))
         path = record_path(cell, arguments.corner, arguments.records)

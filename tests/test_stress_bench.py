@@ -599,3 +599,10 @@ def test_the_table_gives_a_settled_sample_the_transition_whose_dwell_it_closes(t
     stress_bench.write_table(tmp_path / "stress.csv", [result])
     rows = {row.split(",")[2]: row.split(",")[9] for row in (tmp_path / "stress.csv").read_text().splitlines()[1:]}
     assert rows == {"transient": "1-0", "settled": "0-1", "forward": "0-1"}
+
+
+def test_a_record_of_a_narrow_cell_fails_before_any_run(tmp_path):
+    with pytest.raises(stress_bench.BenchError, match="has 1 inputs and always takes the full set"):
+        stress_bench.main(["dais_inv_1", "--netlist", str(INVERTER), "--out", str(tmp_path),
+                           "--corner", "tt", "--record"])
+    assert not list(tmp_path.rglob("deck.cir"))

@@ -207,4 +207,4 @@ The measured total of this table (1,912 CPU-s) is larger than the 1,421 CPU-s of
 5 All processors
 ----------------
 
-`.ci/run` was also run on 2026-12-23 on a clean clone of main at commit 7b41071 with the same empty environment on all 8 processors, while other simulations of the session shared the machine. It ended in SIGNOFF PASS for both configurations in 387 s of wall time.
+`.ci/run` was also run on 2026-12-23 on a clean clone of main at commit 53fb45a with the same empty environment on all 8 processors, with no other simulation of the session beside it. Both configurations ended in SIGNOFF PASS and 527 tests passed. The run took 362 s of wall time and 1,585 CPU-s, and the clone held 27 MB afterwards. The commits between 46e3192 and 53fb45a change the documents, the pending list and the order of two argument checks of the stress bench.

@@ -114,3 +114,48 @@ A second reading of the plan raised the five cases below. Each was run with the 
      - Held. With VDDH at 0 V while VDD is up, the worst junction is forward-biased by 813 mV at tt, 663 mV at ss and 918 mV at ff. The suggested window of 0.3 V below VDD is not enough, because 0.2 V below already gives 328 mV at tt and 339 mV at ff.
      - While VDD ramps, VDDH must stay between 0.1 V below and 0.3 V above VDD, and VDD falls only after VDDH has fallen back to it. The inverter's worst junction is then 250 mV at tt, 198 mV at ss and 260 mV at ff on the schematic, and 251 mV on the extracted cell. The datasheets state the rule.
      - Row power_up_forward of signoff/dais.toml, at offsets of -0.1 and +0.3 V. The window ends where both supplies fall to 0 V, because from there charge stranded on nodes whose devices are off leaves through a drain junction at nA, as in any CMOS gate.
+
+3 Budget, stress-bench and level converter I review
+---------------------------------------------------
+
+The findings R12 to R17 come from the review of the budget, the stress bench and level converter I, and from second simulations of the signed-off central cells. The table gives each failing case, the change that was made and what covers it. R13, R16 and R17 are not covered yet, and their benches stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The budget text did not agree with 60 minutes on 2 cores, and let a projection up to 120 minutes stand.
+     - High
+     - An allocation per part adds up to 6,500 CPU-s. A projection above 60 minutes on 2 cores is a pending row.
+     - doc/signoff_times.rst, with the 2-core CI run of 2026-12-23 at commit 46e3192 (743 s) and the projection of about 190 minutes, held as plan:budget:ci_two_cores.
+   * - R13
+     - dais_nor2_1 driving A stalls dais_lci_1, and a keeper weak enough for it breaks the pass PMOS's drain-source limit at ss.
+     - High
+     - A may be driven only by the pad, a full-swing block port or the Y of dais_inv_1, dais_inv_2 or dais_buf_1.
+     - Not written yet (plan:bench:lci_drive).
+   * - R14
+     - The worst pairs of dais_nand2_1 and dais_nor2_1 are middle nodes of series stacks that multi-input transitions kick whether or not the output switches, so a one-time full-set check goes stale.
+     - High
+     - The reduced set of a wide cell is a CI cost measure only. A full-set record names its netlist by SHA-256, and transitions that read more than 2 mV lower join the set.
+     - tests/test_stress_bench.py (the set count of a four-input cell, the record comparison and the test over every wide cell of the library). No wide cell is built yet.
+   * - R15
+     - With a 3 ns dwell, low_delayed of dais_nor2_1 is unsettled at ss and the next transition reads more headroom.
+     - High
+     - Each cell's dwell is set at ss from its slowest node, 4.4 ns for dais_nor2_1.
+     - doc/stress_cost.rst, whose old and new figures of the four cells at tt, ss and ff agree to 0.6 mV.
+   * - R16
+     - dais_nand2_1 at ff driven by extracted dais_inv_1 cells reads -8.5 mV, and about -13 mV with a few ps of skew between its inputs, against 25.1 mV from ideal ramps.
+     - High
+     - The stress bench drives inputs through extracted dais_inv_1 cells and with a skew set, and the NAND is redesigned.
+     - Not written yet (plan:bench:stress_driven).
+   * - R17
+     - dais_lci_1 driven by the Y of an extracted dais_inv_1 stalls with A at 1.89 V at tt, and 163 uA flow from VDDH into VDD.
+     - High
+     - As R13.
+     - Not written yet (plan:bench:lci_drive).

@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------
 """Write doc/datasheets/CELL.md from the schematic, the committed LEF, the
 harness data at tt and ss, the stress rows of sign-off, two leakage runs
-and a run of the kit's equivalent cell.
+and the kit Liberty of the kit's equivalent cell.
 
     python3 -m dais.datasheet CELL [--out DIR] [--char DIR] [--signoff DIR]
-                                   [--runs DIR] [--kit DIR] [--netlist FILE]
+                                   [--runs DIR] [--netlist FILE]
 """
 
 import argparse
@@ -28,7 +28,6 @@ OUTPUT     = ROOT / "doc" / "datasheets"
 CHAR       = ROOT / "build" / "char"
 SIGNOFF    = ROOT / "build" / "signoff"
 RUNS       = ROOT / "build" / "datasheet"
-KIT_RUNS   = ROOT / "build" / "kit"
 NETLIST    = "build/extracted/{cell}.spice"
 SCHEMATIC  = "cells/{cell}/{cell}.cdl"
 LEF        = "lef/{cell}.lef"
@@ -220,15 +219,22 @@ def kit_equivalent(cell, inputs):
     return kit_cell
 
 
-def kit_figures(kit_cell, data, folder):
-    """A run of the kit cell at the typical point of the harness data."""
-    kit = kit_bench.run(kit_cell, KIT_CORNER, folder)
+def kit_figures(kit_cell, data):
+    """The kit cell's Liberty figures at the typical point of the harness data."""
+    kit = kit_bench.liberty_data(kit_cell, KIT_CORNER)
     for key, value in (("slew", data["slews"][char.MIDDLE]), ("load", data["loads"][char.MIDDLE]),
                        ("vdd", data["vdd"]), ("temperature", data["temperature"])):
         if kit[key] != value:
-            raise DatasheetError(f"the {kit_cell} run has {key} {kit[key]}, the harness data at "
+            raise DatasheetError(f"the {kit_cell} Liberty has {key} {kit[key]}, the harness data at "
                                  f"{data['corner']} {value}")
     return kit
+
+
+def kit_shown(path):
+    """A path of the kit from PDK_ROOT, which differs between machines."""
+    path = Path(path).resolve()
+    root = ngspice.kit_root().resolve()
+    return f"$PDK_ROOT/{path.relative_to(root)}" if path.is_relative_to(root) else shown(path)
 
 
 # ----------------------------------------------------------------------
@@ -469,20 +475,23 @@ def comparison_section(cell, inputs, outputs, data, data_run, lef_run, kit, kit_
         currents = chosen[0]["currents"]
         rows.append(row(f"leakage {label} (nA)", currents["VDD"] + currents["VDDH"], data_cited,
                         kit_chosen[0]["current"], kit_cited, nanoamperes))
+        rows.append(row(f"leakage power {label} (pW)", chosen[0]["power"], data_cited,
+                        kit_chosen[0]["power"] * 1e12, kit_cited, lambda value: f"{value:.1f}"))
 
     arc = kit["arc"]
     side = " and ".join(f"{pin} at {value}" for pin, value in arc["side"].items())
     held = f" with {side}" if side else ""
     return lines + [
         f"{cell} is compared below with {kit_cell}, the cell of the same function in the kit's "
-        f"sg13g2_stdcell library. The kit cell is simulated from the kit's SPICE netlist at "
-        f"{data['corner']} ({kit['vdd']:.2f} V and {kit['temperature']} C) with the input transition, "
-        f"load and thresholds of Section 4, and its input and output swing from VSS to VDD. Note "
-        f"that {cell} drives that load on each of its outputs at once. The kit cell's "
+        f"sg13g2_stdcell library. The kit cell's figures are read from the kit's own Liberty at "
+        f"{data['corner']} ({kit['vdd']:.2f} V and {kit['temperature']} C), at the input transition "
+        f"and load of Section 4, and its transitions are converted to 20 to 80 % as for a straight "
+        f"edge. Note that {cell} drives that load on each of its outputs at once. The kit cell's "
         f"figures are those of its arc {arc['from']} to {arc['to']}{held}, and its area is the SIZE "
         f"of its macro in the kit's LEF. The leakage of {cell} is the current drawn from VDD and "
-        f"VDDH together, and that of {kit_cell} the current drawn from VDD. The ratio is the figure "
-        f"of {cell} over that of {kit_cell}.", "",
+        f"VDDH together, and its leakage power is that of all supplies and inputs. The kit cell's "
+        f"leakage power is that of its Liberty state, and its current is that power over VDD. The "
+        f"ratio is the figure of {cell} over that of {kit_cell}.", "",
         *table(["figure", cell, "run", kit_cell, "run", "ratio"], rows), ""]
 
 
@@ -504,7 +513,7 @@ def banner(cell):
     return [rule, f"<!-- {title.ljust(70)} -->", rule, ""]
 
 
-def datasheet(cell, char_folder=CHAR, signoff=SIGNOFF, runs=RUNS, netlist=None, kit_folder=KIT_RUNS):
+def datasheet(cell, char_folder=CHAR, signoff=SIGNOFF, runs=RUNS, netlist=None):
     if cell not in char.FUNCTIONS:
         raise DatasheetError(f"{cell} has no function in the harness")
     netlist = Path(netlist or ROOT / NETLIST.format(cell=cell))
@@ -537,8 +546,8 @@ def datasheet(cell, char_folder=CHAR, signoff=SIGNOFF, runs=RUNS, netlist=None, 
     data, data_run = next(pair for pair in zip(corners, corner_runs) if pair[0]["corner"] == KIT_CORNER)
     kit, kit_run = None, None
     if kit_cell is not None:
-        kit = kit_figures(kit_cell, data, kit_folder)
-        kit_run = Run(f"{GENERATOR} {cell}", today, shown(kit_bench.figures_path(kit_cell, KIT_CORNER, kit_folder)))
+        kit = kit_figures(kit_cell, data)
+        kit_run = Run(f"kit Liberty of {kit_cell}", file_date(kit["liberty"]), kit_shown(kit["liberty"]))
 
     ledger = Ledger()
     lines = banner(cell) + [f"# {cell}", ""]
@@ -562,12 +571,11 @@ def main(argv=None):
     parser.add_argument("--char", type=Path, default=CHAR)
     parser.add_argument("--signoff", type=Path, default=SIGNOFF)
     parser.add_argument("--runs", type=Path, default=RUNS)
-    parser.add_argument("--kit", type=Path, default=KIT_RUNS, help="run folders of the kit cells")
     parser.add_argument("--netlist", help="netlist of the leakage runs (default build/extracted/CELL.spice)")
     arguments = parser.parse_args(argv)
     for cell in arguments.cells:
         netlist = arguments.netlist.format(cell=cell) if arguments.netlist else None
-        text = datasheet(cell, arguments.char, arguments.signoff, arguments.runs, netlist, arguments.kit)
+        text = datasheet(cell, arguments.char, arguments.signoff, arguments.runs, netlist)
         arguments.out.mkdir(parents=True, exist_ok=True)
         target = arguments.out / f"{cell}.md"
         target.write_text(text)

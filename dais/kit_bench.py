@@ -262,16 +262,7 @@ def liberty_figures(name, corner="tt", path=None):
     """The bench's four figures as the kit's Liberty gives them at the
     typical point, in ns and in the bench's 20 to 80 % terms."""
     cell = load(name)
-    if path is None:
-        if corner not in LIBERTIES:
-            raise KitError(f"no kit Liberty of corner {corner!r}")
-        path = ngspice.kit_root() / ngspice.KIT / LIBERTIES[corner]
-    library = liberty.read_library(path)
-    for key, value in (("nom_voltage", ngspice.CORNERS[corner]["vdd"]),
-                       ("nom_temperature", ngspice.CORNERS[corner]["temperature"])):
-        if liberty.attribute(library, key) != value:
-            raise KitError(f"{Path(path).name}: {key} is {liberty.attribute(library, key)}, "
-                           f"the bench runs {corner} at {value}")
+    library, path = liberty_library(corner, path)
     levels = liberty.thresholds(library)
     arc = liberty.timing_arc(library, name, cell.output.upper(), cell.inputs[0].upper())
     figures = {}
@@ -294,6 +285,92 @@ def liberty_figures(name, corner="tt", path=None):
             value *= char.SLEW_SHARE * 100 / (target["upper"] - target["lower"]) / target["derate"]
         figures[figure] = value
     return figures
+
+
+POWER_UNITS = {"1pW": 1e-12, "1nW": 1e-9, "1uW": 1e-6, "1mW": 1e-3, "1W": 1.0}
+
+
+def liberty_library(corner="tt", path=None):
+    """The kit's Liberty of a corner, checked against the corner's supply
+    and temperature."""
+    if path is None:
+        if corner not in LIBERTIES:
+            raise KitError(f"no kit Liberty of corner {corner!r}")
+        path = ngspice.kit_root() / ngspice.KIT / LIBERTIES[corner]
+    library = liberty.read_library(path)
+    for key, value in (("nom_voltage", ngspice.CORNERS[corner]["vdd"]),
+                       ("nom_temperature", ngspice.CORNERS[corner]["temperature"])):
+        if liberty.attribute(library, key) != value:
+            raise KitError(f"{Path(path).name}: {key} is {liberty.attribute(library, key)}, "
+                           f"the bench runs {corner} at {value}")
+    return library, Path(path)
+
+
+def state_of(text, cell, where):
+    """Input state of a Liberty when string such as !A&B or A*!B. A term of
+    the output must agree with the cell's function."""
+    state, output = {}, None
+    for term in text.replace("*", "&").split("&"):
+        term = term.strip()
+        pin = term.lstrip("!").strip().lower()
+        value = 0 if term.startswith("!") else 1
+        if term.count("!") > 1 or pin in state or (pin == cell.output and output is not None):
+            raise KitError(f"{where}: when {text!r} is not a state of the inputs {', '.join(cell.inputs)}")
+        if pin == cell.output:
+            output = value
+        elif pin in cell.inputs:
+            state[pin] = value
+        else:
+            raise KitError(f"{where}: when {text!r} is not a state of the inputs {', '.join(cell.inputs)}")
+    if set(state) != set(cell.inputs):
+        raise KitError(f"{where}: when {text!r} leaves out an input")
+    state = {pin: state[pin] for pin in cell.inputs}
+    if output is not None and output != int(char.evaluate(cell.function, state)):
+        raise KitError(f"{where}: when {text!r} gives an output that the function does not")
+    return state
+
+
+def liberty_leakage(name, corner="tt", path=None):
+    """Leakage power in W and current in nA from VDD of every input state,
+    as the kit's Liberty gives them."""
+    cell = load(name)
+    library, path = liberty_library(corner, path)
+    unit = liberty.text_of(library.get("leakage_power_unit"))
+    if unit not in POWER_UNITS:
+        raise KitError(f"{path.name}: leakage_power_unit {unit!r} is not a power unit")
+    groups = [group for group in library.get_groups("cell") if group.args and group.args[0] == name]
+    if len(groups) != 1:
+        raise KitError(f"{path.name} holds {len(groups)} cells {name}")
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    found = {}
+    for group in groups[0].get_groups("leakage_power"):
+        where = f"{path.name} {name}"
+        state = state_of(liberty.text_of(group.get("when")), cell, where)
+        power = liberty.attribute(group, "value") * POWER_UNITS[unit]
+        if not power > 0:
+            raise KitError(f"{where}: leakage of {when(state)} is {power!r} W, which is not positive")
+        if tuple(state.values()) in found:
+            raise KitError(f"{where}: two leakage groups give the state {when(state)}")
+        found[tuple(state.values())] = {"when": when(state), "state": state, "power": power,
+                                        "current": power / vdd * 1e9}
+    missing = [when(state) for state in states(cell) if tuple(int(v) for v in state.values()) not in found]
+    if missing:
+        raise KitError(f"{path.name} gives {name} no leakage of {', '.join(missing)}")
+    return [found[tuple(int(v) for v in state.values())] for state in states(cell)]
+
+
+def liberty_data(name, corner="tt", path=None):
+    """The kit cell's figures at the typical point, all from its Liberty,
+    in the shape of a run's data."""
+    cell = load(name)
+    _, path = liberty_library(corner, path)
+    side = side_state(cell)
+    arc = {"from": cell.inputs[0].upper(), "to": cell.output.upper(),
+           "side": {pin.upper(): int(value) for pin, value in side.items()}}
+    arc.update(liberty_figures(name, corner, path))
+    return {"cell": name, "corner": corner, "vdd": ngspice.CORNERS[corner]["vdd"],
+            "temperature": ngspice.CORNERS[corner]["temperature"], "slew": SLEW, "load": LOAD,
+            "arc": arc, "leakage": liberty_leakage(name, corner, path), "liberty": path}
 
 
 def disagreements(measured, reference, tolerance=AGREEMENT):

@@ -139,7 +139,7 @@ def generated_datasheet(tmp_path):
     netlist = tmp_path / f"{CELL}.spice"
     spice.spice_from_cdl(SCHEMATIC, netlist)
     datasheet.main([CELL, "--char", str(CHAR_CASES), "--signoff", str(tmp_path / "signoff"),
-                    "--runs", str(tmp_path / "runs"), "--kit", str(tmp_path / "kit"),
+                    "--runs", str(tmp_path / "runs"),
                     "--out", str(tmp_path / "doc"), "--netlist", str(netlist)])
     return (tmp_path / "doc" / f"{CELL}.md").read_text()
 
@@ -190,12 +190,12 @@ KIT_ARC    = {"cell_rise": 0.171, "cell_fall": 0.153, "rise_transition": 0.149, 
 FIGURES    = ["area (um²)",
               *(f"{arc} {label} (ps)" for arc in ("AL to Y", "AL to YL")
                 for label in ("rise delay", "fall delay", "rise transition", "fall transition")),
-              "leakage A = 0 (nA)", "leakage A = 1 (nA)"]
+              "leakage A = 0 (nA)", "leakage power A = 0 (pW)", "leakage A = 1 (nA)", "leakage power A = 1 (pW)"]
 
 
 def kit_data(order=1, **changes):
-    leakage = [{"when": "!A", "state": {"a": 0}, "current": 0.034},
-               {"when": "A", "state": {"a": 1}, "current": 0.045}]
+    leakage = [{"when": "!A", "state": {"a": 0}, "current": 0.034, "power": 40.8e-12},
+               {"when": "A", "state": {"a": 1}, "current": 0.045, "power": 54.0e-12}]
     return {"cell": KIT_CELL, "corner": "tt", "vdd": 1.2, "temperature": 25, "slew": 0.15, "load": 0.035,
             "arc": {"from": "A", "to": "Y", "side": {}, **KIT_ARC}, "leakage": leakage[::order], **changes}
 
@@ -235,6 +235,8 @@ def test_comparison_takes_each_figure_from_its_arc_and_state(pdk_root, order):
     # the cell's VDD and VDDH together against the kit's VDD
     assert body["leakage A = 0 (nA)"] == ["0.271", harness, "0.034", kit, "8.0"]
     assert body["leakage A = 1 (nA)"] == ["0.331", harness, "0.045", kit, "7.3"]
+    assert body["leakage power A = 0 (pW)"] == ["596.9", harness, "40.8", kit, "14.6"]
+    assert body["leakage power A = 1 (pW)"] == ["976.7", harness, "54.0", kit, "18.1"]
 
 
 def test_a_cell_without_a_kit_equivalent_says_so(pdk_root):
@@ -271,16 +273,16 @@ def test_a_missing_kit_cell_fails_before_any_run(tmp_path, monkeypatch):
     monkeypatch.setitem(datasheet.KIT_EQUIVALENT, CELL, "nokit_inv_1")
     with pytest.raises(kit_bench.KitError, match="nokit_inv_1 is not a kit cell of the bench"):
         datasheet.main([CELL, "--char", str(CHAR_CASES), "--signoff", str(tmp_path / "signoff"),
-                        "--runs", str(tmp_path / "runs"), "--kit", str(tmp_path / "kit"),
+                        "--runs", str(tmp_path / "runs"),
                         "--out", str(tmp_path / "doc")])
-    assert not any((tmp_path / name).exists() for name in ("runs", "kit", "doc"))
+    assert not any((tmp_path / name).exists() for name in ("runs", "doc"))
 
 
 @pytest.mark.parametrize("key, value", [("slew", 0.04), ("load", 0.07), ("vdd", 1.08), ("temperature", 125)])
-def test_a_kit_run_off_the_harness_point_fails(tmp_path, monkeypatch, key, value):
-    monkeypatch.setattr(kit_bench, "run", lambda *arguments: kit_data(**{key: value}))
-    with pytest.raises(datasheet.DatasheetError, match=f"the {KIT_CELL} run has {key} {value}, the harness data at tt"):
-        datasheet.kit_figures(KIT_CELL, harness_tt(), tmp_path)
+def test_kit_figures_off_the_harness_point_fail(monkeypatch, key, value):
+    monkeypatch.setattr(kit_bench, "liberty_data", lambda *arguments: kit_data(**{key: value}))
+    with pytest.raises(datasheet.DatasheetError, match=f"the {KIT_CELL} Liberty has {key} {value}, the harness data at tt"):
+        datasheet.kit_figures(KIT_CELL, harness_tt())
 
 
 @pytest.mark.parametrize("figure, value", [("cell_fall", 0.0), ("rise_transition", -0.149)])
@@ -305,9 +307,9 @@ def test_a_missing_harness_arc_fails(pdk_root):
         comparison(pdk_root, data, kit_data())
 
 
-def test_generated_comparison_cites_the_kit_run(tmp_path, pdk_root):
+def test_generated_comparison_cites_the_kit_liberty(tmp_path, pdk_root):
     text = generated_datasheet(tmp_path)
-    kit = json.loads(kit_bench.figures_path(KIT_CELL, "tt", tmp_path / "kit").read_text())
+    kit = kit_bench.liberty_data(KIT_CELL, "tt")
 
     rows = [[item.strip() for item in line.strip().strip("|").split("|")]
             for line in section(text, "Comparison with the kit cell") if line.startswith("|")][2:]
@@ -315,10 +317,12 @@ def test_generated_comparison_cites_the_kit_run(tmp_path, pdk_root):
     runs = {row["run"]: row for row in table_rows(section(text, "Runs"))}
     for row in rows[1:]:
         assert runs[row[2]]["output"].endswith(f"char/tt/{CELL}.json")
-        assert runs[row[4]]["output"] == str(kit_bench.figures_path(KIT_CELL, "tt", tmp_path / "kit"))
+        assert runs[row[4]]["output"] == "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+        assert runs[row[4]]["command"] == f"`kit Liberty of {KIT_CELL}`"
     assert runs[rows[0][2]]["output"] == f"lef/{CELL}.lef"
     assert rows[1][3] == f"{kit['arc']['cell_rise'] * 1e3:.1f}"
-    assert rows[-1][3] == f"{kit['leakage'][1]['current']:.3f}"
+    assert rows[-2][3] == f"{kit['leakage'][1]['current']:.3f}"
+    assert rows[-1][3] == f"{kit['leakage'][1]['power'] * 1e12:.1f}"
     assert "## 9 Runs" in text.splitlines()
 
 

@@ -240,3 +240,44 @@ def test_cli_prints_the_liberty_beside(tmp_path, run_module, pdk_root):
     assert result.returncode == 0, result.stderr
     assert "Liberty: agrees within 20%" in result.stdout
     assert (tmp_path / INVERTER / "tt" / "results.txt").is_file()
+
+
+# ----------------------------------------------------------------------
+# Liberty leakage
+# ----------------------------------------------------------------------
+NAND = "sg13g2_nand2_1"
+
+
+def test_liberty_leakage_is_the_state_power_over_vdd(pdk_root):
+    entries = kit_bench.liberty_leakage(NAND, path=KIT_CASES / "leakage.lib")
+    assert [entry["when"] for entry in entries] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    # 49.0589 pW at 1.2 V is 40.88 pA
+    assert entries[0]["power"] == pytest.approx(49.0589e-12)
+    assert entries[0]["current"] == pytest.approx(0.040882, rel=1e-4)
+    assert entries[3]["current"] == pytest.approx(164.789 / 1.2 * 1e-3, rel=1e-6)
+
+
+def test_the_kit_liberty_gives_every_state_of_the_three_cells(pdk_root):
+    for name in kit_bench.FUNCTIONS:
+        entries = kit_bench.liberty_leakage(name)
+        assert len(entries) == 2 ** len(kit_bench.load(name).inputs)
+        assert all(entry["power"] > 0 for entry in entries)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"A*B&!Y"', '"A*B&Y"', "gives an output that the function does not"),
+    ('"A*!B"', '"A*!C"', "is not a state of the inputs"),
+    ('"A*!B"', '"A*A"', "is not a state of the inputs"),
+    ('"A*!B"', '"A"', "leaves out an input"),
+    ('"A*!B"', '"!!A*B"', "is not a state of the inputs"),
+    ('"1pW"', '"1pF"', "is not a power unit"),
+    ('value : 43.355;', 'value : 0;', "which is not positive"),
+    ('when : "A*!B";', 'when : "!A&!B";', "two leakage groups give the state !A&!B"),
+])
+def test_a_garbled_liberty_leakage_fails(pdk_root, tmp_path, old, new, message):
+    text = (KIT_CASES / "leakage.lib").read_text()
+    assert old in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(kit_bench.KitError, match=message):
+        kit_bench.liberty_leakage(NAND, path=path)

@@ -52,6 +52,17 @@ STRESS     = {"headroom_mv": "transient headroom",
               "settled_mv":  "settled headroom",
               "forward_mv":  "junction forward bias"}
 STRESS_COMMAND = "dais.stress_bench"
+
+# cell notes on drivers and on crossings outside the corners
+DRIVER_NOTES = {
+    "dais_lci_1": "A must be driven by the pad or a full-swing block port. The Y output of "
+                  "dais_inv_1, dais_nand2_1 or dais_nor2_1 stalls the cell: A stops below its high "
+                  "level, YH stays at VDD and current flows from VDDH for as long as A is high.",
+}
+CONDITION_NOTES = {
+    "dais_lci_1":   "At slow devices, 1.08 V and -40 C, a 300 ps input edge exceeds the stress limit.",
+    "dais_nand2_1": "At typical devices, 1.32 V and -40 C, 10 ps input edges exceed the stress limit.",
+}
 NOT_RUN    = "not run"
 
 
@@ -295,6 +306,16 @@ def function_section(cell, inputs, outputs):
             *table([name.upper() for name in names], rows), ""]
 
 
+def conditions(cell):
+    corners = [f"{name} ({values['vdd']:.2f} V, {values['temperature']} C)"
+               for name, values in ngspice.CORNERS.items()]
+    text = (f"The cell is specified at the corners {', '.join(corners[:-1])} and {corners[-1]} "
+            "with VDDH at twice VDD, and at no other crossing of supply and temperature.")
+    if cell in CONDITION_NOTES:
+        text += " " + CONDITION_NOTES[cell]
+    return text
+
+
 def pin_section(cell, directions, inputs, outputs, corners, runs, ledger):
     rows = []
     for signal in inputs + outputs:
@@ -306,13 +327,16 @@ def pin_section(cell, directions, inputs, outputs, corners, runs, ledger):
         levels = [f"{supply_level(supply, data['vdd']):.2f}" for data in corners]
         supplies.append([supply.upper(), DIRECTIONS[directions[supply]], *levels])
     cited = " and ".join(ledger.cite(run) for run in runs)
+    drivers = [DRIVER_NOTES[cell], ""] if cell in DRIVER_NOTES else []
     return ["## 2 Pins", "",
             "The signal pins are listed below with the direction of the schematic's PININFO line "
             "and the level of each logic value.", "",
             *table(["pin", "direction", "swing", "logic 0", "logic 1"], rows), "",
+            *drivers,
             f"The supplies take the voltages below at the corners of runs {cited}. "
             "VDD also biases the gates of the cascode. While VDD ramps, VDDH must stay between "
-            "0.1 V below and 0.3 V above VDD, and at power-down VDDH falls back to VDD first.", "",
+            "0.1 V below and 0.3 V above VDD, and at power-down VDDH falls back to VDD first. "
+            + conditions(cell), "",
             *table(["supply", "direction", *(f"{data['corner']} (V)" for data in corners)], supplies), ""]
 
 

@@ -137,7 +137,7 @@ The findings R12 to R17 come from the review of the budget, the stress bench and
    * - R13
      - dais_nor2_1 driving A stalls dais_lci_1, and a keeper weak enough for it breaks the pass PMOS's drain-source limit at ss.
      - High
-     - A may be driven only by the pad, a full-swing block port or the Y of dais_inv_1, dais_inv_2 or dais_buf_1.
+     - A may be driven only by the pad or a full-swing block port. The Y of dais_inv_1 stalls the cell today (R17).
      - Not written yet (plan:bench:lci_drive).
    * - R14
      - The worst pairs of dais_nand2_1 and dais_nor2_1 are middle nodes of series stacks that multi-input transitions kick whether or not the output switches, so a one-time full-set check goes stale.
@@ -157,5 +157,5 @@ The findings R12 to R17 come from the review of the budget, the stress bench and
    * - R17
      - dais_lci_1 driven by the Y of an extracted dais_inv_1 stalls with A at 1.89 V at tt, and 163 uA flow from VDDH into VDD.
      - High
-     - As R13.
+     - A may be driven only by the pad or a full-swing block port. The Y of dais_inv_1 stalls the cell today (R17).
      - Not written yet (plan:bench:lci_drive).

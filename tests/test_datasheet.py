@@ -345,6 +345,35 @@ def test_skew_table_names_the_input_pair_of_each_row():
 
 
 # ----------------------------------------------------------------------
+# Pins and conditions
+# ----------------------------------------------------------------------
+def pin_text(cell, inputs, outputs):
+    directions = {"a": "I", "yl": "O", "yh": "O", "y": "O", "vss": "B", "vdd": "B", "vddh": "B"}
+    corners = [{"corner": "tt", "vdd": 1.2}, {"corner": "ss", "vdd": 1.08}]
+    return "\n".join(datasheet.pin_section(cell, directions, inputs, outputs, corners,
+                                             ["run 1", "run 2"], datasheet.Ledger()))
+
+
+def test_every_cell_is_specified_at_the_three_corners_only():
+    text = pin_text(CELL, [Signal("a", full="a")], [Signal("y", low="yl", high="yh")])
+    assert ("specified at the corners tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C) "
+            "with VDDH at twice VDD, and at no other crossing") in text
+    assert "exceed" not in text and "must be driven" not in text
+
+
+def test_lci_names_its_drivers_and_its_failing_crossing():
+    text = pin_text("dais_lci_1", [Signal("a", full="a")], [Signal("y", low="yl", high="yh")])
+    assert "A must be driven by the pad or a full-swing block port." in text
+    assert "At slow devices, 1.08 V and -40 C, a 300 ps input edge exceeds the stress limit." in text
+    assert text.index("must be driven") < text.index("The supplies take")
+
+
+def test_nand_names_its_failing_crossing():
+    text = pin_text("dais_nand2_1", [Signal("a", full="a")], [Signal("y", low="yl", high="yh")])
+    assert "At typical devices, 1.32 V and -40 C, 10 ps input edges exceed the stress limit." in text
+
+
+# ----------------------------------------------------------------------
 # Configurations with locked limits
 # ----------------------------------------------------------------------
 def test_included_rows_and_corners_join_the_configuration():

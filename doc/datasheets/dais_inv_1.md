@@ -25,7 +25,7 @@ The signal pins are listed below with the direction of the schematic's PININFO l
 | YH  | output    | high rail  | VDD     | VDDH    |
 | Y   | output    | full swing | VSS     | VDDH    |
 
-The supplies take the voltages below at the corners of runs 1 and 2. VDD also biases the gates of the cascode. While VDD ramps, VDDH must stay between 0.1 V below and 0.3 V above VDD, and at power-down VDDH falls back to VDD first.
+The supplies take the voltages below at the corners of runs 1 and 2. VDD also biases the gates of the cascode. While VDD ramps, VDDH must stay between 0.1 V below and 0.3 V above VDD, and at power-down VDDH falls back to VDD first. The cell is specified at the corners tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C) with VDDH at twice VDD, and at no other crossing of supply and temperature.
 
 | supply | direction | tt (V) | ss (V) |
 |--------|-----------|--------|--------|
@@ -98,33 +98,35 @@ Leakage is the current drawn from VDD and VDDH and returned to VSS in each stati
 
 ## 8 Comparison with the kit cell
 
-dais_inv_1 is compared below with sg13g2_inv_1, the cell of the same function in the kit's sg13g2_stdcell library. The kit cell is simulated from the kit's SPICE netlist at tt (1.20 V and 25 C) with the input transition, load and thresholds of Section 4, and its input and output swing from VSS to VDD. Note that dais_inv_1 drives that load on each of its outputs at once. The kit cell's figures are those of its arc A to Y, and its area is the SIZE of its macro in the kit's LEF. The leakage of dais_inv_1 is the current drawn from VDD and VDDH together, and that of sg13g2_inv_1 the current drawn from VDD. The ratio is the figure of dais_inv_1 over that of sg13g2_inv_1.
+dais_inv_1 is compared below with sg13g2_inv_1, the cell of the same function in the kit's sg13g2_stdcell library. The kit cell's figures are read from the kit's own Liberty at tt (1.20 V and 25 C), at the input transition and load of Section 4, and its transitions are converted to 20 to 80 % as for a straight edge. Note that dais_inv_1 drives that load on each of its outputs at once. The kit cell's figures are those of its arc A to Y, and its area is the SIZE of its macro in the kit's LEF. The leakage of dais_inv_1 is the current drawn from VDD and VDDH together, and its leakage power is that of all supplies and inputs. The kit cell's leakage power is that of its Liberty state, and its current is that power over VDD. The ratio is the figure of dais_inv_1 over that of sg13g2_inv_1.
 
 | figure                        | dais_inv_1 | run | sg13g2_inv_1 | run     | ratio |
 |-------------------------------|------------|-----|--------------|---------|-------|
 | area (um²)                    | 108.86     | 3   | 5.44         | kit LEF | 20.0  |
-| AL to Y rise delay (ps)       | 527.2      | 1   | 171.2        | 8       | 3.1   |
-| AL to Y fall delay (ps)       | 736.5      | 1   | 153.5        | 8       | 4.8   |
-| AL to Y rise transition (ps)  | 531.7      | 1   | 148.9        | 8       | 3.6   |
-| AL to Y fall transition (ps)  | 675.1      | 1   | 112.5        | 8       | 6.0   |
-| AL to YL rise delay (ps)      | 145.6      | 1   | 171.2        | 8       | 0.9   |
-| AL to YL fall delay (ps)      | 130.3      | 1   | 153.5        | 8       | 0.8   |
-| AL to YL rise transition (ps) | 115.7      | 1   | 148.9        | 8       | 0.8   |
-| AL to YL fall transition (ps) | 88.0       | 1   | 112.5        | 8       | 0.8   |
-| leakage A = 0 (nA)            | 0.271      | 1   | 0.034        | 8       | 8.0   |
-| leakage A = 1 (nA)            | 0.331      | 1   | 0.045        | 8       | 7.3   |
+| AL to Y rise delay (ps)       | 527.2      | 1   | 186.7        | 8       | 2.8   |
+| AL to Y fall delay (ps)       | 736.5      | 1   | 172.7        | 8       | 4.3   |
+| AL to Y rise transition (ps)  | 531.7      | 1   | 164.0        | 8       | 3.2   |
+| AL to Y fall transition (ps)  | 675.1      | 1   | 133.2        | 8       | 5.1   |
+| AL to YL rise delay (ps)      | 145.6      | 1   | 186.7        | 8       | 0.8   |
+| AL to YL fall delay (ps)      | 130.3      | 1   | 172.7        | 8       | 0.8   |
+| AL to YL rise transition (ps) | 115.7      | 1   | 164.0        | 8       | 0.7   |
+| AL to YL fall transition (ps) | 88.0       | 1   | 133.2        | 8       | 0.7   |
+| leakage A = 0 (nA)            | 0.271      | 1   | 0.036        | 8       | 7.5   |
+| leakage power A = 0 (pW)      | 596.9      | 1   | 43.5         | 8       | 13.7  |
+| leakage A = 1 (nA)            | 0.331      | 1   | 0.069        | 8       | 4.8   |
+| leakage power A = 1 (pW)      | 976.6      | 1   | 82.5         | 8       | 11.8  |
 
 ## 9 Runs
 
 Every figure above names one of the runs below. A date is the modification date of the run's output, and for the runs of the generator it is the day of generation.
 
-| run | command                                       | date       | output                                         |
-|-----|-----------------------------------------------|------------|------------------------------------------------|
-| 1   | `python3 -m dais.char dais_inv_1 --corner tt` | 2026-12-23 | build/char/tt/dais_inv_1.json                  |
-| 2   | `python3 -m dais.char dais_inv_1 --corner ss` | 2026-12-23 | build/char/ss/dais_inv_1.json                  |
-| 3   | `python3 -m dais.lef dais_inv_1`              | 2026-12-23 | lef/dais_inv_1.lef                             |
-| 4   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/values.csv             |
-| 5   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/values.csv          |
-| 6   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-23 | build/datasheet/dais_inv_1/tt_125C/results.txt |
-| 7   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-23 | build/datasheet/dais_inv_1/ss_25C/results.txt  |
-| 8   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-23 | build/kit/sg13g2_inv_1/tt/sg13g2_inv_1.json    |
+| run | command                                       | date       | output                                                                            |
+|-----|-----------------------------------------------|------------|-----------------------------------------------------------------------------------|
+| 1   | `python3 -m dais.char dais_inv_1 --corner tt` | 2026-12-23 | build/char/tt/dais_inv_1.json                                                     |
+| 2   | `python3 -m dais.char dais_inv_1 --corner ss` | 2026-12-23 | build/char/ss/dais_inv_1.json                                                     |
+| 3   | `python3 -m dais.lef dais_inv_1`              | 2026-12-23 | lef/dais_inv_1.lef                                                                |
+| 4   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/values.csv                                                |
+| 5   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/values.csv                                             |
+| 6   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-23 | build/datasheet/dais_inv_1/tt_125C/results.txt                                    |
+| 7   | `python3 -m dais.datasheet dais_inv_1`        | 2026-12-23 | build/datasheet/dais_inv_1/ss_25C/results.txt                                     |
+| 8   | `kit Liberty of sg13g2_inv_1`                 | 1970-01-01 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |

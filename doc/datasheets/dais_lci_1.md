@@ -23,7 +23,9 @@ The signal pins are listed below with the direction of the schematic's PININFO l
 | YL  | output    | low rail   | VSS     | VDD     |
 | YH  | output    | high rail  | VDD     | VDDH    |
 
-The supplies take the voltages below at the corners of runs 1 and 2. VDD also biases the gates of the cascode. While VDD ramps, VDDH must stay between 0.1 V below and 0.3 V above VDD, and at power-down VDDH falls back to VDD first.
+A must be driven by the pad or a full-swing block port. The Y output of dais_inv_1, dais_nand2_1 or dais_nor2_1 stalls the cell: A stops below its high level, YH stays at VDD and current flows from VDDH for as long as A is high.
+
+The supplies take the voltages below at the corners of runs 1 and 2. VDD also biases the gates of the cascode. While VDD ramps, VDDH must stay between 0.1 V below and 0.3 V above VDD, and at power-down VDDH falls back to VDD first. The cell is specified at the corners tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C) with VDDH at twice VDD, and at no other crossing of supply and temperature. At slow devices, 1.08 V and -40 C, a 300 ps input edge exceeds the stress limit.
 
 | supply | direction | tt (V) | ss (V) |
 |--------|-----------|--------|--------|
@@ -67,14 +69,14 @@ The stress rows of sign-off are listed below. Headroom is the distance of the wo
 
 | check                 | corner | figure (mV) | limit (mV)  | run |
 |-----------------------|--------|-------------|-------------|-----|
-| transient headroom    | tt     | 171.9       | at least 0  | 4   |
-| transient headroom    | ss     | 123.2       | at least 0  | 4   |
-| transient headroom    | ff     | 109.8       | at least 0  | 5   |
+| transient headroom    | tt     | 172.2       | at least 0  | 4   |
+| transient headroom    | ss     | 123.6       | at least 0  | 4   |
+| transient headroom    | ff     | 110.4       | at least 0  | 5   |
 | settled headroom      | tt     | 120.0       | at least 0  | 4   |
 | settled headroom      | ss     | 120.0       | at least 0  | 4   |
 | settled headroom      | ff     | 120.0       | at least 0  | 5   |
 | junction forward bias | tt     | 244.1       | at most 300 | 4   |
-| junction forward bias | ss     | 176.8       | at most 300 | 4   |
+| junction forward bias | ss     | 176.4       | at most 300 | 4   |
 | junction forward bias | ff     | 286.7       | at most 300 | 5   |
 
 ## 7 Leakage

@@ -29,7 +29,7 @@ The signal pins are listed below with the direction of the schematic's PININFO l
 | YH  | output    | high rail  | VDD     | VDDH    |
 | Y   | output    | full swing | VSS     | VDDH    |
 
-The supplies take the voltages below at the corners of runs 1 and 2. VDD also biases the gates of the cascode. While VDD ramps, VDDH must stay between 0.1 V below and 0.3 V above VDD, and at power-down VDDH falls back to VDD first.
+The supplies take the voltages below at the corners of runs 1 and 2. VDD also biases the gates of the cascode. While VDD ramps, VDDH must stay between 0.1 V below and 0.3 V above VDD, and at power-down VDDH falls back to VDD first. The cell is specified at the corners tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C) with VDDH at twice VDD, and at no other crossing of supply and temperature.
 
 | supply | direction | tt (V) | ss (V) |
 |--------|-----------|--------|--------|
@@ -118,35 +118,39 @@ Leakage is the current drawn from VDD and VDDH and returned to VSS in each stati
 
 ## 8 Comparison with the kit cell
 
-dais_nor2_1 is compared below with sg13g2_nor2_1, the cell of the same function in the kit's sg13g2_stdcell library. The kit cell is simulated from the kit's SPICE netlist at tt (1.20 V and 25 C) with the input transition, load and thresholds of Section 4, and its input and output swing from VSS to VDD. Note that dais_nor2_1 drives that load on each of its outputs at once. The kit cell's figures are those of its arc A to Y with B at 0, and its area is the SIZE of its macro in the kit's LEF. The leakage of dais_nor2_1 is the current drawn from VDD and VDDH together, and that of sg13g2_nor2_1 the current drawn from VDD. The ratio is the figure of dais_nor2_1 over that of sg13g2_nor2_1.
+dais_nor2_1 is compared below with sg13g2_nor2_1, the cell of the same function in the kit's sg13g2_stdcell library. The kit cell's figures are read from the kit's own Liberty at tt (1.20 V and 25 C), at the input transition and load of Section 4, and its transitions are converted to 20 to 80 % as for a straight edge. Note that dais_nor2_1 drives that load on each of its outputs at once. The kit cell's figures are those of its arc A to Y with B at 0, and its area is the SIZE of its macro in the kit's LEF. The leakage of dais_nor2_1 is the current drawn from VDD and VDDH together, and its leakage power is that of all supplies and inputs. The kit cell's leakage power is that of its Liberty state, and its current is that power over VDD. The ratio is the figure of dais_nor2_1 over that of sg13g2_nor2_1.
 
-| figure                        | dais_nor2_1 | run | sg13g2_nor2_1 | run     | ratio |
-|-------------------------------|-------------|-----|---------------|---------|-------|
-| area (um²)                    | 181.44      | 3   | 7.26          | kit LEF | 25.0  |
-| AL to Y rise delay (ps)       | 1244.5      | 1   | 283.4         | 8       | 4.4   |
-| AL to Y fall delay (ps)       | 1178.0      | 1   | 159.7         | 8       | 7.4   |
-| AL to Y rise transition (ps)  | 1367.0      | 1   | 301.2         | 8       | 4.5   |
-| AL to Y fall transition (ps)  | 1219.4      | 1   | 118.2         | 8       | 10.3  |
-| AL to YL rise delay (ps)      | 398.7       | 1   | 283.4         | 8       | 1.4   |
-| AL to YL fall delay (ps)      | 250.9       | 1   | 159.7         | 8       | 1.6   |
-| AL to YL rise transition (ps) | 116.1       | 1   | 301.2         | 8       | 0.4   |
-| AL to YL fall transition (ps) | 92.1        | 1   | 118.2         | 8       | 0.8   |
-| leakage A = 0, B = 0 (nA)     | 0.246       | 1   | 0.068         | 8       | 3.6   |
-| leakage A = 0, B = 1 (nA)     | 0.353       | 1   | 0.063         | 8       | 5.6   |
-| leakage A = 1, B = 0 (nA)     | 0.359       | 1   | 0.038         | 8       | 9.5   |
-| leakage A = 1, B = 1 (nA)     | 0.306       | 1   | 0.012         | 8       | 26.2  |
+| figure                          | dais_nor2_1 | run | sg13g2_nor2_1 | run     | ratio |
+|---------------------------------|-------------|-----|---------------|---------|-------|
+| area (um²)                      | 181.44      | 3   | 7.26          | kit LEF | 25.0  |
+| AL to Y rise delay (ps)         | 1244.5      | 1   | 290.3         | 8       | 4.3   |
+| AL to Y fall delay (ps)         | 1178.0      | 1   | 178.5         | 8       | 6.6   |
+| AL to Y rise transition (ps)    | 1367.0      | 1   | 303.7         | 8       | 4.5   |
+| AL to Y fall transition (ps)    | 1219.4      | 1   | 137.5         | 8       | 8.9   |
+| AL to YL rise delay (ps)        | 398.7       | 1   | 290.3         | 8       | 1.4   |
+| AL to YL fall delay (ps)        | 250.9       | 1   | 178.5         | 8       | 1.4   |
+| AL to YL rise transition (ps)   | 116.1       | 1   | 303.7         | 8       | 0.4   |
+| AL to YL fall transition (ps)   | 92.1        | 1   | 137.5         | 8       | 0.7   |
+| leakage A = 0, B = 0 (nA)       | 0.246       | 1   | 0.073         | 8       | 3.4   |
+| leakage power A = 0, B = 0 (pW) | 880.2       | 1   | 87.1          | 8       | 10.1  |
+| leakage A = 0, B = 1 (nA)       | 0.353       | 1   | 0.086         | 8       | 4.1   |
+| leakage power A = 0, B = 1 (pW) | 1128.9      | 1   | 103.6         | 8       | 10.9  |
+| leakage A = 1, B = 0 (nA)       | 0.359       | 1   | 0.063         | 8       | 5.7   |
+| leakage power A = 1, B = 0 (pW) | 1123.6      | 1   | 75.3          | 8       | 14.9  |
+| leakage A = 1, B = 1 (nA)       | 0.306       | 1   | 0.055         | 8       | 5.6   |
+| leakage power A = 1, B = 1 (pW) | 1225.9      | 1   | 65.7          | 8       | 18.7  |
 
 ## 9 Runs
 
 Every figure above names one of the runs below. A date is the modification date of the run's output, and for the runs of the generator it is the day of generation.
 
-| run | command                                        | date       | output                                          |
-|-----|------------------------------------------------|------------|-------------------------------------------------|
-| 1   | `python3 -m dais.char dais_nor2_1 --corner tt` | 2026-12-23 | build/char/tt/dais_nor2_1.json                  |
-| 2   | `python3 -m dais.char dais_nor2_1 --corner ss` | 2026-12-23 | build/char/ss/dais_nor2_1.json                  |
-| 3   | `python3 -m dais.lef dais_nor2_1`              | 2026-12-23 | lef/dais_nor2_1.lef                             |
-| 4   | `signoff run signoff/dais.toml`                | 2026-12-23 | build/signoff/dais/spec/values.csv              |
-| 5   | `signoff run signoff/dais_ff.toml`             | 2026-12-23 | build/signoff/dais_ff/spec/values.csv           |
-| 6   | `python3 -m dais.datasheet dais_nor2_1`        | 2026-12-23 | build/datasheet/dais_nor2_1/tt_125C/results.txt |
-| 7   | `python3 -m dais.datasheet dais_nor2_1`        | 2026-12-23 | build/datasheet/dais_nor2_1/ss_25C/results.txt  |
-| 8   | `python3 -m dais.datasheet dais_nor2_1`        | 2026-12-23 | build/kit/sg13g2_nor2_1/tt/sg13g2_nor2_1.json   |
+| run | command                                        | date       | output                                                                            |
+|-----|------------------------------------------------|------------|-----------------------------------------------------------------------------------|
+| 1   | `python3 -m dais.char dais_nor2_1 --corner tt` | 2026-12-23 | build/char/tt/dais_nor2_1.json                                                    |
+| 2   | `python3 -m dais.char dais_nor2_1 --corner ss` | 2026-12-23 | build/char/ss/dais_nor2_1.json                                                    |
+| 3   | `python3 -m dais.lef dais_nor2_1`              | 2026-12-23 | lef/dais_nor2_1.lef                                                               |
+| 4   | `signoff run signoff/dais.toml`                | 2026-12-23 | build/signoff/dais/spec/values.csv                                                |
+| 5   | `signoff run signoff/dais_ff.toml`             | 2026-12-23 | build/signoff/dais_ff/spec/values.csv                                             |
+| 6   | `python3 -m dais.datasheet dais_nor2_1`        | 2026-12-23 | build/datasheet/dais_nor2_1/tt_125C/results.txt                                   |
+| 7   | `python3 -m dais.datasheet dais_nor2_1`        | 2026-12-23 | build/datasheet/dais_nor2_1/ss_25C/results.txt                                    |
+| 8   | `kit Liberty of sg13g2_nor2_1`                 | 1970-01-01 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib |

@@ -14,12 +14,14 @@ import csv
 import datetime
 import json
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from dais import char, kit_bench, lef, ngspice, spice
+from dais.drive_bench import DRIVER
 from dais.logic import SUPPLIES, signals
 
 ROOT       = Path(__file__).resolve().parent.parent
@@ -52,6 +54,10 @@ STRESS     = {"headroom_mv": "transient headroom",
               "settled_mv":  "settled headroom",
               "forward_mv":  "junction forward bias"}
 STRESS_COMMAND = "dais.stress_bench"
+DRIVE_COMMAND  = "dais.drive_bench"
+DRIVE_CELL     = "dais_inv_1"
+DRIVE_LOG      = "command.log"
+FIGURE_LINE    = re.compile(r"^(\w+) = (\S+)$")
 
 # cell notes on drivers and on crossings outside the corners
 DRIVER_NOTES = {
@@ -205,6 +211,49 @@ def stress_rows(cell, signoff=SIGNOFF, configurations=CONFIGURATIONS):
                 rows.append(StressRow(STRESS[figure], corner, value, bound, run))
     order = list(STRESS.values())
     return sorted(rows, key=lambda row: (order.index(row.label), CORNER_ORDER.index(row.corner)))
+
+
+@dataclass(frozen=True)
+class DriveRow:
+    edge:     str
+    corner:   str
+    rising:   float
+    falling:  float
+    headroom: float
+    run:      Run
+
+
+def drive_rows(cell, signoff=SIGNOFF, configurations=CONFIGURATIONS):
+    """Rail skew of the converter and headroom of the dais_inv_1 that it
+    drives, at every A edge of the drive bench. A corner whose sign-off
+    run has not been made has no row."""
+    if cell != DRIVER:
+        return []
+    rows = []
+    for name in configurations:
+        settings, corners = configuration(name)
+        benches = [bench["name"] for bench in settings.get("bench", [])
+                   if bench.get("cell") == DRIVE_CELL and DRIVE_COMMAND in bench.get("command", "")]
+        for bench in benches:
+            for corner in corners:
+                path = Path(signoff) / name / "spec" / bench / corner / DRIVE_LOG
+                if not path.is_file():
+                    continue
+                figures = dict(match.groups() for match in map(FIGURE_LINE.match, path.read_text().splitlines())
+                               if match)
+                run = Run(f"signoff run signoff/{name}.toml", file_date(path), shown(path))
+                edges = sorted({key.split("_")[0] for key in figures if key.endswith("_skew_rise_ps")},
+                               key=lambda edge: int(edge[1:]))
+                if not edges:
+                    raise DatasheetError(f"{shown(path)} holds no rail skew")
+                for edge in edges:
+                    try:
+                        values = [float(figures[f"{edge}_{key}"])
+                                  for key in ("skew_rise_ps", "skew_fall_ps", "cell_headroom_mv")]
+                    except (KeyError, ValueError):
+                        raise DatasheetError(f"{shown(path)} lacks a figure of {edge}") from None
+                    rows.append(DriveRow(edge, corner, *values, run))
+    return sorted(rows, key=lambda row: (int(row.edge[1:]), CORNER_ORDER.index(row.corner)))
 
 
 def leakage_run(cell, corner, temperature, netlist, folder):
@@ -392,7 +441,20 @@ def rail_pairs(data):
     return pairs
 
 
-def skew_section(corners, runs, ledger):
+def drive_lines(rows, ledger):
+    if not rows:
+        return []
+    body = [[f"{int(row.edge[1:]) / 1000:.2f}", row.corner, f"{row.rising:.1f}", f"{row.falling:.1f}",
+             f"{row.headroom:.1f}", ledger.cite(row.run)] for row in rows]
+    return [f"YL follows A below about VDD / 2 and YH above about 1.5 VDD, so the rails switch about "
+            f"half an A edge apart. The rail skew below was measured with {DRIVE_CELL} driven from YL "
+            f"and YH, at each A edge (0 to 100 %) of the drive bench, beside the transient headroom of "
+            f"that {DRIVE_CELL}. A negative headroom exceeds the stress limit.", "",
+            *table(["A edge (ns)", "corner", "A rising (ps)", "A falling (ps)",
+                    f"{DRIVE_CELL} headroom (mV)", "run"], body), ""]
+
+
+def skew_section(corners, runs, ledger, drive=()):
     rows = []
     for data, run in zip(corners, runs):
         for low, high in rail_pairs(data):
@@ -406,7 +468,8 @@ def skew_section(corners, runs, ledger):
             "The skew of the output rails is the delay to the low rail less the delay to the high "
             "rail, with both rails of one input switching together, at the typical point of Section 4. "
             "A negative skew means that the low rail crosses first.", "",
-            *table(["inputs", "outputs", "corner", "output rising (ps)", "output falling (ps)", "run"], rows), ""]
+            *table(["inputs", "outputs", "corner", "output rising (ps)", "output falling (ps)", "run"], rows), "",
+            *drive_lines(drive, ledger)]
 
 
 def stress_section(rows, ledger):
@@ -579,7 +642,7 @@ def datasheet(cell, char_folder=CHAR, signoff=SIGNOFF, runs=RUNS, netlist=None):
     lines += pin_section(cell, directions, inputs, outputs, corners, corner_runs, ledger)
     lines += area_section(cell, schematic, lef_run, ledger)
     lines += timing_section(corners, corner_runs, ledger)
-    lines += skew_section(corners, corner_runs, ledger)
+    lines += skew_section(corners, corner_runs, ledger, drive_rows(cell, signoff))
     lines += stress_section(stress, ledger)
     lines += leakage_section(inputs, sets, ledger)
     lines += comparison_section(cell, inputs, outputs, data, data_run, lef_run, kit, kit_run, ledger,

@@ -118,7 +118,7 @@ A second reading of the plan raised the five cases below. Each was run with the 
 3 Budget, stress-bench and level converter I review
 ---------------------------------------------------
 
-The findings R12 to R17 come from the review of the budget, the stress bench and level converter I, and from second simulations of the signed-off central cells. The table gives each failing case, the change that was made and what covers it. R13, R16 and R17 are not covered yet, and their benches stand in signoff/pending.
+The findings R12 to R18 come from the review of the budget, the stress bench and level converter I, and from second simulations of the signed-off central cells. The table gives each failing case, the change that was made and what covers it. R13, R16 and R17 are not covered yet, and their benches stand in signoff/pending. R18 is covered and unmet.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +159,8 @@ The findings R12 to R17 come from the review of the budget, the stress bench and
      - High
      - A may be driven only by the pad or a full-swing block port. The Y of dais_inv_1 stalls the cell today (R17).
      - Not written yet (plan:bench:lci_drive).
+   * - R18
+     - A rail cell driven by dais_lci_1 reads -387 mV at tt, because YL and YH switch about half an A edge apart.
+     - High
+     - None yet. Each rail senses A only on its own side of VDD.
+     - The lci_drive rows, open in signoff/pending.

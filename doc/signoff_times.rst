@@ -115,6 +115,20 @@ The table below gives the CPU-s of each bench per cell and corner. The stress fi
 
 Each cell's share is its part's allocation of architecture Section 9.1 divided evenly among the cells that the part serves. Eleven row cells take stress and leakage (dais_inv_1, dais_inv_2, dais_buf_1, dais_nand2_1, dais_nor2_1, dais_nor4_1, dais_dff_1, dais_lci_1, level converter II, dais_tiehi and dais_tielo), so each has 1,700 / 11 = 155 CPU-s over three corners. The same eleven cells take Liberty, so each has 1,800 / 11 = 164 CPU-s over two corners. dais_inv_1 and dais_lci_1 lie within both shares. dais_nand2_1 (198 CPU-s of stress, 225 of Liberty) and dais_nor2_1 (238 and 269) exceed both, which is listed in signoff/pending as plan:budget:cell_shares.
 
+The drive bench (``python3 -m dais.drive_bench CELL``) drives the first input of a rail cell from an extracted dais_lci_1 at three A edges, three ngspice runs per corner. Its cpu_s printed on 2026-12-23 on the netlists that ``make extract`` wrote from the cells of commit 95dd1b0 is given below. It joins the stress and leakage part with 96 CPU-s over the three cells and three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell driven by dais_lci_1
+     - Drive tt / ss / ff
+   * - dais_inv_1
+     - 8.0 / 7.8 / 7.4
+   * - dais_nand2_1
+     - 11.7 / 12.0 / 11.4
+   * - dais_nor2_1
+     - 12.1 / 12.4 / 12.2
+
 4 Projection of the whole library
 ---------------------------------
 

@@ -113,6 +113,52 @@ def test_a_stress_file_without_a_row_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Rail skew of dais_lci_1 on slow A edges
+# ----------------------------------------------------------------------
+DRIVE_LOG = CASES / "drive" / "command.log"
+
+
+def drive_folder(root, corners, text=None):
+    for corner in corners:
+        folder = root / "dais" / "spec" / "lci_drive_inv_1" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text if text is not None else DRIVE_LOG.read_text())
+    return root
+
+
+def test_drive_rows_are_read_for_each_edge_and_corner(tmp_path):
+    rows = datasheet.drive_rows("dais_lci_1", drive_folder(tmp_path, ("ss", "tt")), ("dais",))
+    assert [(row.edge, row.corner) for row in rows] == [("a300", "tt"), ("a300", "ss"),
+                                                        ("a3600", "tt"), ("a3600", "ss")]
+    assert (rows[0].rising, rows[0].falling, rows[0].headroom) == (-127.7, 100.7, 157.8)
+    lines = datasheet.drive_lines(rows, datasheet.Ledger())
+    body = table_rows(lines)
+    assert body[2]["A edge (ns)"] == "3.60" and body[2]["dais_inv_1 headroom (mV)"] == "-387.0"
+
+
+def test_only_the_converter_has_drive_rows(tmp_path):
+    assert datasheet.drive_rows("dais_inv_1", drive_folder(tmp_path, ("tt",)), ("dais",)) == []
+
+
+def test_a_drive_log_without_skew_fails(tmp_path):
+    signoff = drive_folder(tmp_path, ("tt",), "headroom_mv = -387.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="holds no rail skew"):
+        datasheet.drive_rows("dais_lci_1", signoff, ("dais",))
+
+
+def test_a_drive_log_missing_a_figure_fails(tmp_path):
+    text = DRIVE_LOG.read_text().replace("a3600_cell_headroom_mv = -387.0\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="lacks a figure of a3600"):
+        datasheet.drive_rows("dais_lci_1", drive_folder(tmp_path, ("tt",), text), ("dais",))
+
+
+def test_a_garbled_drive_figure_fails(tmp_path):
+    text = DRIVE_LOG.read_text().replace("a300_skew_fall_ps = 100.7", "a300_skew_fall_ps = none")
+    with pytest.raises(datasheet.DatasheetError, match="lacks a figure of a300"):
+        datasheet.drive_rows("dais_lci_1", drive_folder(tmp_path, ("tt",), text), ("dais",))
+
+
+# ----------------------------------------------------------------------
 # Leakage table
 # ----------------------------------------------------------------------
 def leakage_sets(drop=None):

@@ -63,21 +63,35 @@ The skew of the output rails is the delay to the low rail less the delay to the 
 | A and A | YL to YH | tt     | -98.2              | 70.5                | 1   |
 | A and A | YL to YH | ss     | -49.1              | 22.2                | 2   |
 
+YL follows A below about VDD / 2 and YH above about 1.5 VDD, so the rails switch about half an A edge apart. The rail skew below was measured with dais_inv_1 driven from YL and YH, at each A edge (0 to 100 %) of the drive bench, beside the transient headroom of that dais_inv_1. A negative headroom exceeds the stress limit.
+
+| A edge (ns) | corner | A rising (ps) | A falling (ps) | dais_inv_1 headroom (mV) | run |
+|-------------|--------|---------------|----------------|--------------------------|-----|
+| 0.30        | tt     | -127.7        | 100.7          | 157.8                    | 4   |
+| 0.30        | ss     | -76.2         | 47.8           | 168.7                    | 5   |
+| 0.30        | ff     | -163.0        | 148.1          | 33.8                     | 6   |
+| 2.28        | tt     | -1350.7       | 1332.1         | -387.0                   | 4   |
+| 2.28        | ss     | -1326.2       | 1321.8         | -336.0                   | 5   |
+| 2.28        | ff     | -1331.2       | 1321.9         | -535.8                   | 6   |
+| 3.60        | tt     | -2138.6       | 2117.6         | -387.0                   | 4   |
+| 3.60        | ss     | -2149.3       | 2156.8         | -336.0                   | 5   |
+| 3.60        | ff     | -2092.9       | 2082.8         | -536.0                   | 6   |
+
 ## 6 Stress
 
 The stress rows of sign-off are listed below. Headroom is the distance of the worst device terminal pair from its limit, which is VDD + 0.30 V during transitions (with the caps of 1.50 V from drain to source and 1.65 V across the gate) and VDD + 0.12 V after a dwell in each state. Forward bias is the worst body-source or body-drain junction over the same runs. A row whose sign-off run has not been made reads not run.
 
 | check                 | corner | figure (mV) | limit (mV)  | run |
 |-----------------------|--------|-------------|-------------|-----|
-| transient headroom    | tt     | 172.2       | at least 0  | 4   |
-| transient headroom    | ss     | 123.6       | at least 0  | 4   |
-| transient headroom    | ff     | 110.4       | at least 0  | 5   |
-| settled headroom      | tt     | 120.0       | at least 0  | 4   |
-| settled headroom      | ss     | 120.0       | at least 0  | 4   |
-| settled headroom      | ff     | 120.0       | at least 0  | 5   |
-| junction forward bias | tt     | 244.1       | at most 300 | 4   |
-| junction forward bias | ss     | 176.4       | at most 300 | 4   |
-| junction forward bias | ff     | 286.7       | at most 300 | 5   |
+| transient headroom    | tt     | 172.2       | at least 0  | 7   |
+| transient headroom    | ss     | 123.6       | at least 0  | 7   |
+| transient headroom    | ff     | 110.4       | at least 0  | 8   |
+| settled headroom      | tt     | 120.0       | at least 0  | 7   |
+| settled headroom      | ss     | 120.0       | at least 0  | 7   |
+| settled headroom      | ff     | 120.0       | at least 0  | 8   |
+| junction forward bias | tt     | 244.1       | at most 300 | 7   |
+| junction forward bias | ss     | 176.4       | at most 300 | 7   |
+| junction forward bias | ff     | 286.7       | at most 300 | 8   |
 
 ## 7 Leakage
 
@@ -86,12 +100,12 @@ Leakage is the current drawn from VDD and VDDH and returned to VSS in each stati
 | state | corner | temperature (C) | VDD (nA) | VDDH (nA) | VSS (nA) | run |
 |-------|--------|-----------------|----------|-----------|----------|-----|
 | A = 0 | tt     | 25              | 0.198    | 0.155     | 0.123    | 1   |
-| A = 0 | tt     | 125             | 2.360    | 8.793     | 6.013    | 6   |
-| A = 0 | ss     | 25              | 0.016    | 0.019     | 0.008    | 7   |
+| A = 0 | tt     | 125             | 2.360    | 8.793     | 6.013    | 9   |
+| A = 0 | ss     | 25              | 0.016    | 0.019     | 0.008    | 10  |
 | A = 0 | ss     | 125             | -0.754   | 4.205     | 0.800    | 2   |
 | A = 1 | tt     | 25              | -0.279   | 0.172     | 0.086    | 1   |
-| A = 1 | tt     | 125             | -9.556   | 9.922     | 2.151    | 6   |
-| A = 1 | ss     | 25              | -0.040   | 0.012     | 0.011    | 7   |
+| A = 1 | tt     | 125             | -9.556   | 9.922     | 2.151    | 9   |
+| A = 1 | ss     | 25              | -0.040   | 0.012     | 0.011    | 10  |
 | A = 1 | ss     | 125             | -1.414   | 1.440     | 0.255    | 2   |
 
 ## 8 Comparison with the kit cell
@@ -102,12 +116,15 @@ The kit's sg13g2_stdcell library holds no cell equivalent to dais_lci_1, so the 
 
 Every figure above names one of the runs below. A date is the modification date of the run's output, and for the runs of the generator it is the day of generation.
 
-| run | command                                       | date       | output                                         |
-|-----|-----------------------------------------------|------------|------------------------------------------------|
-| 1   | `python3 -m dais.char dais_lci_1 --corner tt` | 2026-12-23 | build/char/tt/dais_lci_1.json                  |
-| 2   | `python3 -m dais.char dais_lci_1 --corner ss` | 2026-12-23 | build/char/ss/dais_lci_1.json                  |
-| 3   | `python3 -m dais.lef dais_lci_1`              | 2026-12-23 | lef/dais_lci_1.lef                             |
-| 4   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/values.csv             |
-| 5   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/values.csv          |
-| 6   | `python3 -m dais.datasheet dais_lci_1`        | 2026-12-23 | build/datasheet/dais_lci_1/tt_125C/results.txt |
-| 7   | `python3 -m dais.datasheet dais_lci_1`        | 2026-12-23 | build/datasheet/dais_lci_1/ss_25C/results.txt  |
+| run | command                                       | date       | output                                                    |
+|-----|-----------------------------------------------|------------|-----------------------------------------------------------|
+| 1   | `python3 -m dais.char dais_lci_1 --corner tt` | 2026-12-23 | build/char/tt/dais_lci_1.json                             |
+| 2   | `python3 -m dais.char dais_lci_1 --corner ss` | 2026-12-23 | build/char/ss/dais_lci_1.json                             |
+| 3   | `python3 -m dais.lef dais_lci_1`              | 2026-12-23 | lef/dais_lci_1.lef                                        |
+| 4   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/lci_drive_inv_1/tt/command.log    |
+| 5   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/lci_drive_inv_1/ss/command.log    |
+| 6   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/lci_drive_inv_1/ff/command.log |
+| 7   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/values.csv                        |
+| 8   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/values.csv                     |
+| 9   | `python3 -m dais.datasheet dais_lci_1`        | 2026-12-23 | build/datasheet/dais_lci_1/tt_125C/results.txt            |
+| 10  | `python3 -m dais.datasheet dais_lci_1`        | 2026-12-23 | build/datasheet/dais_lci_1/ss_25C/results.txt             |

@@ -684,6 +684,42 @@ def timing_arc(library, cell, pin, related):
     return TimingArc(sense, tables)
 
 
+def cell_group(library, cell):
+    groups = [group for group in library.get_groups("cell") if group.args and group.args[0] == cell]
+    if len(groups) != 1:
+        raise LibertyError(f"library holds {len(groups)} cells {cell}")
+    return groups[0]
+
+
+def pin_limits(library, cell):
+    """max_capacitance and max_transition of every pin of a cell that
+    states them, in pF and ns."""
+    limits = {}
+    for pin in cell_group(library, cell).get_groups("pin"):
+        stated = {}
+        for name in ("max_capacitance", "max_transition"):
+            if name in pin:
+                value = attribute(pin, name)
+                if value <= 0:
+                    raise LibertyError(f"{cell} pin {pin.args[0]} {name} is {value}")
+                stated[name] = value
+        limits[pin.args[0]] = stated
+    return limits
+
+
+def largest_slew(library, cell):
+    """The slowest input transition of any delay table of a cell, in ns."""
+    slews = []
+    for pin in cell_group(library, cell).get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for kind in DELAY_TABLES:
+                for group in timing.get_groups(kind):
+                    slews.append(read_table(library, group, f"{cell} {pin.args[0]} {kind}").slews[-1])
+    if not slews:
+        raise LibertyError(f"{cell} has no delay table to take a transition from")
+    return max(slews)
+
+
 def cell_timings(library, cell, kinds=DELAY_TABLES, source="library"):
     """Every timing group of a cell in pin order, with one table of each kind."""
     groups = [group for group in library.get_groups("cell")

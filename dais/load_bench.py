@@ -1,0 +1,291 @@
+# ----------------------------------------------------------------------
+# load_bench.py  Terminal stress of a rail cell at its Liberty limits
+# ----------------------------------------------------------------------
+"""Switch each input of a rail cell with the slowest input transition
+that its Liberty states, into the largest load that the Liberty allows on
+Y (and then on YL and YH), from ideal ramps and through extracted
+dais_inv_1 drivers, and report the worst terminal stress.
+
+    python3 -m dais.load_bench CELL [--liberty FILE] [--driver-netlist FILE]
+                                    [--netlist FILE] [--header FILE]
+                                    [--out DIR] [--vdd V] [--corner NAME]
+
+Under signoff the cell's netlist, header, folder and supply come from
+SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD. The
+driver's netlist is the one that make extract writes.
+"""
+
+import string
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from dais import liberty, ngspice, raw, stress
+from dais.drive_bench import Loads, enabling_state, worst, write_table
+from dais.logic import LogicError
+from dais.stress_bench import (DECK, EDGES, LOAD_EXTREMES, STEP_CAP, STEP_RATIO,
+                               BenchError, exact, level, load, load_lines, pwl)
+
+ROOT            = Path(__file__).resolve().parent.parent
+LIBERTY         = ROOT / "lib" / "dais_tt_1p20V_25C.lib"
+DRIVER          = "dais_inv_1"
+DRIVER_NETLIST  = ROOT / "build" / "extracted" / f"{DRIVER}.spice"
+SCHEMATIC       = "cells/{cell}/{cell}.cdl"
+DRIVER_EDGE     = EDGES[0]              # of the driver's own inputs
+LIGHT           = LOAD_EXTREMES[0][1]   # the bench's smallest load
+LEAD            = 1e-9
+DWELL           = 8e-9                  # a heavy Y settles within it
+
+FAILURES = stress.FAILURES + (ngspice.NgspiceError, BenchError, LogicError, liberty.LibertyError)
+
+
+# ----------------------------------------------------------------------
+# Limits of the Liberty
+# ----------------------------------------------------------------------
+@dataclass(frozen=True)
+class Limits:
+    load_y:      float      # F
+    load_rails:  float      # F
+    transition:  float      # s, between the Liberty's slew thresholds
+    ramp:        float      # s, 0 to 100 % of a straight edge
+
+
+def limits_of(path, cell, loaded):
+    """The largest loads and the slowest input transition that the cell's
+    Liberty allows."""
+    library = liberty.read_library(path)
+    found = liberty.pin_limits(library, cell)
+    full = [signal.full for signal in loaded.outputs if signal.full]
+    rails = [pin for signal in loaded.outputs for pin in (signal.low, signal.high) if pin]
+    if len(full) != 1 or not rails:
+        raise BenchError(f"{cell} needs one full-swing output and its rails")
+
+    def capacitance(pin):
+        value = found.get(pin.upper(), {}).get("max_capacitance")
+        if value is None:
+            raise BenchError(f"{path} states no max_capacitance on {cell} pin {pin.upper()}")
+        return value * 1e-12
+
+    inputs = [pin.upper() for signal in loaded.inputs for pin in signal.pins]
+    stated = [found.get(pin, {}).get("max_transition") for pin in inputs]
+    if any(value is None for value in stated):
+        transition = liberty.largest_slew(library, cell)
+    else:
+        transition = max(stated)
+    edge = liberty.thresholds(library)["rise"]
+    share = (edge["upper"] - edge["lower"]) / 100 / edge["derate"]
+    return Limits(capacitance(full[0]), max(capacitance(pin) for pin in rails),
+                  transition * 1e-9, transition * 1e-9 / share)
+
+
+def study_limits(limits, load_y=None, load_rails=None, transition=None):
+    """The Liberty's limits with a study's loads (pF) or transition (ns)."""
+    for name, value in (("Y load", load_y), ("rail load", load_rails), ("transition", transition)):
+        if value is not None and not value > 0:
+            raise BenchError(f"{name} {value} is not positive")
+    share = limits.transition / limits.ramp
+    chosen = limits.transition if transition is None else transition * 1e-9
+    return Limits(limits.load_y if load_y is None else load_y * 1e-12,
+                  limits.load_rails if load_rails is None else load_rails * 1e-12,
+                  chosen, chosen / share)
+
+
+# ----------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------
+@dataclass(frozen=True)
+class Run:
+    name:    str
+    signal:  object         # the input that switches
+    driven:  bool           # through a dais_inv_1, or from ideal ramps
+    loads:   Loads
+    edge:    float          # of the ramps, 0 to 100 %
+    step:    float
+    dwell:   float = DWELL
+
+
+def plan(inputs, limits):
+    heavy_y = Loads(limits.load_y, LIGHT)
+    heavy_rails = Loads(LIGHT, limits.load_rails)
+    runs = []
+    for signal in inputs:
+        ideal_step = min(limits.ramp / STEP_RATIO, STEP_CAP)
+        driven_step = min(DRIVER_EDGE / STEP_RATIO, STEP_CAP)
+        runs += [Run(f"{signal.name}_ideal_y", signal, False, heavy_y, limits.ramp, ideal_step),
+                 Run(f"{signal.name}_ideal_rails", signal, False, heavy_rails, limits.ramp, ideal_step),
+                 Run(f"{signal.name}_driven_y", signal, True, heavy_y, DRIVER_EDGE, driven_step)]
+    return runs
+
+
+def timeline(run):
+    rise = LEAD
+    fall = rise + run.edge + run.dwell
+    stop = fall + run.edge + run.dwell
+    return rise, fall, stop
+
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+def ramp_points(run, low, high):
+    rise, fall, stop = timeline(run)
+    return pwl([(0.0, low), (rise, low), (rise + run.edge, high),
+                (fall, high), (fall + run.edge, low), (stop, low)])
+
+
+def write_deck(run, folder, loaded, driver, header):
+    switched = run.signal
+    enabled = enabling_state(loaded.name, loaded.inputs, switched)
+    _, fall, stop = timeline(run)
+    ties = {"0": "vss", "vdd": "vdd", "2 * vdd": "vddh"}
+
+    nets = {port: port for port in loaded.circuit.ports}
+    for signal in loaded.inputs:
+        if signal is switched:
+            continue
+        for pin in signal.pins:
+            nets[pin] = ties[level(signal, pin, enabled[signal.name])]
+
+    sources, cells, instances = [], [], {}
+    if run.driven:
+        # The driver inverts, so its inputs start high
+        if not (switched.low and switched.high):
+            raise BenchError(f"input {switched.name} of {loaded.name} is not a rail pair")
+        pair = driver.inputs[0]
+        out = next(signal for signal in driver.outputs if signal.low and signal.high)
+        driver_nets = {port: port for port in driver.circuit.ports}
+        driver_nets.update({pair.low: "drive_low", pair.high: "drive_high",
+                            out.low: switched.low, out.high: switched.high})
+        full = next((signal.full for signal in driver.outputs if signal.full), None)
+        if full:
+            driver_nets[full] = "drive_full"
+        connections = [driver_nets[port] for port in driver.circuit.ports]
+        sources += [f"VDRIVELOW  drive_low   0  {ramp_points(run, 'vdd', '0')}",
+                    f"VDRIVEHIGH drive_high  0  {ramp_points(run, '2 * vdd', 'vdd')}"]
+        cells += [f".include {driver.netlist}",
+                  f"XDRIVER {' '.join(connections)} {driver.circuit.name}"]
+        if full:
+            cells.append(f"CDRIVE  drive_full  0  {LIGHT:g}")
+        instances["xdriver"] = (driver.circuit, stress.probe_names(driver.circuit, "xdriver", connections))
+    else:
+        for pin in switched.pins:
+            sources.append(f"V{pin}  {pin}  0  "
+                           f"{ramp_points(run, level(switched, pin, 0), level(switched, pin, 1))}")
+
+    connections = [nets[port] for port in loaded.circuit.ports]
+    cells += [f"XDUT {' '.join(connections)} {loaded.circuit.name}"]
+    cells += load_lines("dut", loaded.outputs, nets, run.loads)
+    instances["xdut"] = (loaded.circuit, stress.probe_names(loaded.circuit, "xdut", connections))
+    vectors = {vector for _, probes in instances.values() for vector in probes.values() if vector}
+    deck = string.Template(DECK.read_text()).substitute(
+        cell=loaded.name, run=f"at the Liberty limits {run.name}", header=header,
+        netlist=loaded.netlist, vdd_source="{vdd}", vddh_source="{2 * vdd}",
+        inputs="\n".join(sources), cells="\n".join(cells),
+        saves="\n".join(stress.save_lines({vector: vector for vector in vectors})),
+        step=f"{run.step:g}", stop=exact(stop))
+    ngspice.prepare(folder)
+    (folder / "deck.cir").write_text(deck)
+    return instances, (0.0, fall, stop)
+
+
+# ----------------------------------------------------------------------
+# One run
+# ----------------------------------------------------------------------
+@dataclass
+class Result:
+    run:      Run
+    cpu:      float
+    points:   int
+    reports:  list
+
+
+def execute(run, folder, loaded, driver, header, vdd, keep_raw=False):
+    instances, settled = write_deck(run, folder, loaded, driver, header)
+    cpu = ngspice.simulate(folder)
+    waves = raw.read_raw(folder / "out.raw")
+    stress.check_steps(run.name, waves.time, run.step)
+    reports = [(name, circuit, stress.analyse(circuit, probes, waves, vdd, settled_times=settled))
+               for name, (circuit, probes) in instances.items()]
+    if not keep_raw:
+        (folder / "out.raw").unlink()
+    return Result(run, cpu, int(waves.time.size), reports)
+
+
+def figures(results, limits):
+    values = {}
+    for check, key in (("headroom", "headroom_mv"), ("settled", "settled_mv")):
+        values[key] = f"{worst(results, check)[3].headroom * 1e3:.1f}"
+        values[f"cell_{key}"] = f"{worst(results, check, 'xdut')[3].headroom * 1e3:.1f}"
+    values["forward_mv"] = f"{worst(results, 'forward')[3].peak * 1e3:.1f}"
+    for result in results:
+        values[f"{result.run.name}_cell_headroom_mv"] = \
+            f"{worst([result], 'headroom', 'xdut')[3].headroom * 1e3:.1f}"
+    values["load_y_pf"] = f"{limits.load_y * 1e12:g}"
+    values["load_rails_pf"] = f"{limits.load_rails * 1e12:g}"
+    values["transition_ns"] = f"{limits.transition * 1e9:g}"
+    values["runs"] = f"{len(results)}"
+    values["points"] = f"{sum(result.points for result in results)}"
+    values["cpu_s"] = f"{sum(result.cpu for result in results):.1f}"
+    return values
+
+
+def describe(results):
+    lines = []
+    for check in ("headroom", "settled", "forward"):
+        run, name, circuit, finding = worst(results, check)
+        device = next(item for item in circuit.devices if item.name == finding.device)
+        nets = " ".join(f"{terminal} {device.net(terminal)}" for terminal in "dgsb")
+        lines.append(f"worst {check}: {finding.peak:.3f} V against {finding.limit:.3f} V, "
+                     f"{name}.{finding.device} ({device.model} {nets}) {finding.pair} "
+                     f"at {finding.time * 1e9:.3f} ns in {run}")
+    return lines
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+def main(argv=None):
+    parser = ngspice.bench_parser("python3 -m dais.load_bench")
+    parser.add_argument("--liberty", type=Path, default=LIBERTY)
+    parser.add_argument("--driver-netlist", type=Path, default=DRIVER_NETLIST)
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--keep-raw", action="store_true")
+    parser.add_argument("--load-y", type=float, help="Y load in pF for a study, in place of the Liberty's")
+    parser.add_argument("--load-rails", type=float, help="rail load in pF for a study")
+    parser.add_argument("--transition", type=float, help="input transition in ns for a study")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        raise BenchError(f"--jobs {arguments.jobs} is not a worker count")
+    if not Path(arguments.driver_netlist).is_file():
+        raise BenchError(f"no driver netlist {arguments.driver_netlist}, run make extract")
+    output, header, vdd = ngspice.bench_setup(arguments)
+
+    loaded = load(arguments.cell, arguments.netlist, ROOT / SCHEMATIC.format(cell=arguments.cell), output)
+    if not loaded.inputs:
+        raise BenchError(f"{arguments.cell} has no input to switch")
+    (output / "driver").mkdir(exist_ok=True)
+    driver = load(DRIVER, arguments.driver_netlist, ROOT / SCHEMATIC.format(cell=DRIVER), output / "driver")
+    limits = study_limits(limits_of(arguments.liberty, arguments.cell, loaded),
+                          arguments.load_y, arguments.load_rails, arguments.transition)
+    runs = plan(loaded.inputs, limits)
+
+    def one(run):
+        return execute(run, output / run.name, loaded, driver, header, vdd, arguments.keep_raw)
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(one, runs))
+
+    write_table(output / "stress.csv", results)
+    for line in describe(results):
+        print(line, file=sys.stderr)
+    for name, value in figures(results, limits).items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except FAILURES as error:
+        sys.exit(f"load_bench: {error}")

@@ -49,6 +49,32 @@ WINDOWS = {
     "dais_nor2_1":  (7.5, 0.40, 100),
 }
 
+# ----------------------------------------------------------------------
+# Pin limits
+# ----------------------------------------------------------------------
+# Largest Y load and rail load in pF and slowest input transition in ns
+# (20 to 80 %) at which the load bench holds the stress limit at tt, ss
+# and ff. A Y load above 0.05 pF leaves dais_nand2_1 under 2 mV of
+# headroom at ff, and one above 0.07 pF puts dais_inv_1 over the limit.
+PIN_LIMITS = {
+    "dais_inv_1":   {"full": 0.07, "rail": 0.12, "transition": 2.4},
+    "dais_nand2_1": {"full": 0.05, "rail": 0.12, "transition": 2.4},
+    "dais_nor2_1":  {"full": 0.12, "rail": 0.12, "transition": 2.4},
+}
+
+
+def pin_limit(cell, kind):
+    """A cell's limit of one kind, or the grid's edge where none is set."""
+    limits = PIN_LIMITS.get(cell)
+    if limits is None:
+        return {"full": LOADS[-1], "rail": LOADS[-1], "transition": None}[kind]
+    value = limits[kind]
+    edge = SLEWS[-1] if kind == "transition" else LOADS[-1]
+    if not 0 < value <= edge:
+        raise CharError(f"{cell}: {kind} limit {value} lies outside the grid's (0, {edge}]")
+    return value
+
+
 class CharError(Exception):
     """A cell, run or measurement that the harness cannot use."""
 
@@ -373,13 +399,16 @@ def assemble(cell, corner, vdd, inputs, outputs, input_pins, output_pins, values
         data["pins"][pin.name.upper()] = {"direction": "input", "power": pin.power.upper(),
                                           "ground": pin.ground.upper(),
                                           "capacitance": sum(charges) / len(charges) / (high - low) * 1e12}
+        transition = pin_limit(cell, "transition")
+        if transition is not None:
+            data["pins"][pin.name.upper()]["max_transition"] = transition
 
     for output in output_pins:
         function = FUNCTIONS[cell][output.signal.name]
         data["pins"][output.name.upper()] = {"direction": "output", "power": output.power.upper(),
                                              "ground": output.ground.upper(),
                                              "function": liberty_function(function, output, inputs),
-                                             "max_capacitance": LOADS[-1]}
+                                             "max_capacitance": pin_limit(cell, "full" if output.kind == "full" else "rail")}
 
     for output in output_pins:
         function = FUNCTIONS[cell][output.signal.name]

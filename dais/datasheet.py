@@ -22,6 +22,7 @@ from pathlib import Path
 
 from dais import char, kit_bench, lef, ngspice, spice
 from dais.drive_bench import DRIVER
+from dais.stress_bench import EDGES, FULL_EDGES, LOAD_EXTREMES
 from dais.logic import SUPPLIES, signals
 
 ROOT       = Path(__file__).resolve().parent.parent
@@ -54,6 +55,7 @@ STRESS     = {"headroom_mv": "transient headroom",
               "settled_mv":  "settled headroom",
               "forward_mv":  "junction forward bias"}
 STRESS_COMMAND = "dais.stress_bench"
+LOAD_COMMAND   = "dais.load_bench"
 DRIVE_COMMAND  = "dais.drive_bench"
 DRIVE_CELL     = "dais_inv_1"
 DRIVE_LOG      = "command.log"
@@ -182,14 +184,14 @@ class StressRow:
     run:    Run
 
 
-def stress_rows(cell, signoff=SIGNOFF, configurations=CONFIGURATIONS):
+def stress_rows(cell, signoff=SIGNOFF, configurations=CONFIGURATIONS, command=STRESS_COMMAND):
     """Figures of every spec row of the cell's own stress bench. A row
     whose sign-off run has not been made has no value and no run."""
     rows = []
     for name in configurations:
         settings, corners = configuration(name)
         benches = [bench["name"] for bench in settings.get("bench", [])
-                   if bench.get("cell") == cell and STRESS_COMMAND in bench.get("command", "")]
+                   if bench.get("cell") == cell and command in bench.get("command", "")]
         path = Path(signoff) / name / "spec" / "values.csv"
         figures, run = None, None
         if path.is_file():
@@ -377,6 +379,13 @@ def pin_section(cell, directions, inputs, outputs, corners, runs, ledger):
         supplies.append([supply.upper(), DIRECTIONS[directions[supply]], *levels])
     cited = " and ".join(ledger.cite(run) for run in runs)
     drivers = [DRIVER_NOTES[cell], ""] if cell in DRIVER_NOTES else []
+    limits = limits_text(corners[0]) if "pins" in corners[0] else None
+    if limits is not None:
+        full, rails, transition = limits
+        drivers = [f"Y may drive at most {full:g} pF and YL and YH at most {rails:g} pF each, and every "
+                   f"input may take transitions up to {transition:g} ns (20 to 80 %). These are the "
+                   "max_capacitance and max_transition of the Liberty, and the load bench holds the "
+                   "stress limit there at tt, ss and ff (Section 6).", ""] + drivers
     return ["## 2 Pins", "",
             "The signal pins are listed below with the direction of the schematic's PININFO line "
             "and the level of each logic value.", "",
@@ -472,20 +481,61 @@ def skew_section(corners, runs, ledger, drive=()):
             *drive_lines(drive, ledger)]
 
 
-def stress_section(rows, ledger):
+def listed(values, unit):
+    texts = [f"{value:g}" for value in values]
+    return (" and ".join(texts) if len(texts) < 3 else ", ".join(texts[:-1]) + " and " + texts[-1]) + f" {unit}"
+
+
+def stimulus(inputs, outputs):
+    """The edges and loads of the stress bench's own runs."""
+    full_swing = bool(inputs) and all(signal.full for signal in inputs)
+    edges = listed([edge * 1e9 for edge in (FULL_EDGES if full_swing else EDGES)], "ns")
+    if any(signal.full for signal in outputs):
+        loads = " and with ".join(f"{load_y * 1e15:g} fF on Y and {load_rails * 1e15:g} fF on each rail"
+                                  for load_y, load_rails in LOAD_EXTREMES)
+    else:
+        loads = f"{listed([load_rails * 1e15 for _, load_rails in LOAD_EXTREMES], 'fF')} on each rail"
+    return (f"The rows of the stress bench switch the inputs through every transition with ideal "
+            f"ramps of {edges} (0 to 100 %), with {loads}.")
+
+
+def limits_text(data):
+    """The loads and input transition that the Liberty allows."""
+    pins = data["pins"]
+    full = [pin["max_capacitance"] for name, pin in pins.items()
+            if pin["direction"] == "output" and not name.endswith(("L", "H"))]
+    rails = [pin["max_capacitance"] for name, pin in pins.items()
+             if pin["direction"] == "output" and name.endswith(("L", "H"))]
+    transitions = [pin["max_transition"] for pin in pins.values()
+                   if pin["direction"] == "input" and "max_transition" in pin]
+    if not full or not rails or not transitions:
+        return None
+    return max(full), max(rails), max(transitions)
+
+
+def stress_section(rows, ledger, limit_rows=(), limits=None, stimulus_text=None):
     lines = ["## 6 Stress", "",
              "The stress rows of sign-off are listed below. Headroom is the distance of the worst "
              "device terminal pair from its limit, which is VDD + 0.30 V during transitions (with "
              "the caps of 1.50 V from drain to source and 1.65 V across the gate) and VDD + 0.12 V "
              "after a dwell in each state. Forward bias is the worst body-source or body-drain "
              f"junction over the same runs. A row whose sign-off run has not been made reads {NOT_RUN}.", ""]
+    if stimulus_text:
+        lines += [stimulus_text, ""]
+    if limits is not None:
+        full, rails, transition = limits
+        lines += [f"The rows of the load bench switch each input with a {transition:g} ns transition "
+                  f"(20 to 80 %) into {full:g} pF on Y with 1 fF on each rail, into {rails:g} pF on each "
+                  f"rail with 1 fF on Y, and through an extracted dais_inv_1 into {full:g} pF on Y. "
+                  "These are the limits of Section 2.", ""]
     body = []
-    for row in rows:
-        value = NOT_RUN if row.value is None else f"{row.value:.1f}"
-        body.append([row.label, row.corner, value, row.limit, ledger.cite(row.run)])
+    for bench, chosen in (("stress", rows), ("load", limit_rows if limits is not None else ())):
+        for row in chosen:
+            value = NOT_RUN if row.value is None else f"{row.value:.1f}"
+            body.append([bench, row.label, row.corner, value, row.limit, ledger.cite(row.run)])
     if not body:
         raise DatasheetError("no stress row names this cell")
-    return lines + table(["check", "corner", "figure (mV)", "limit (mV)", "run"], body) + [""]
+    return lines + table(["bench", "check", "corner", "figure (mV)", "limit (mV)", "run"], body) + [""]
 
 
 def leakage_section(inputs, sets, ledger):
@@ -609,6 +659,7 @@ def datasheet(cell, char_folder=CHAR, signoff=SIGNOFF, runs=RUNS, netlist=None):
     directions, inputs, outputs = pins(cell, schematic.ports)
     kit_cell = kit_equivalent(cell, inputs)
     stress = stress_rows(cell, signoff)
+    limit_rows = stress_rows(cell, signoff, command=LOAD_COMMAND)
     if not netlist.is_file():
         raise DatasheetError(f"no netlist {shown(netlist)}, run make extract")
     lef_path = ROOT / LEF.format(cell=cell)
@@ -643,7 +694,8 @@ def datasheet(cell, char_folder=CHAR, signoff=SIGNOFF, runs=RUNS, netlist=None):
     lines += area_section(cell, schematic, lef_run, ledger)
     lines += timing_section(corners, corner_runs, ledger)
     lines += skew_section(corners, corner_runs, ledger, drive_rows(cell, signoff))
-    lines += stress_section(stress, ledger)
+    limits = limits_text(corners[0])
+    lines += stress_section(stress, ledger, limit_rows, limits, stimulus(inputs, outputs))
     lines += leakage_section(inputs, sets, ledger)
     lines += comparison_section(cell, inputs, outputs, data, data_run, lef_run, kit, kit_run, ledger,
                                 ngspice.kit_root())

@@ -159,6 +159,8 @@ def check_pins(cell, pins):
             raise LibertyError(f"{where}: power and ground are both {pin['power']}")
         if pin["direction"] == "input":
             check_number(pin.get("capacitance"), f"{where}: capacitance")
+            if "max_transition" in pin:
+                check_number(pin["max_transition"], f"{where}: max_transition")
         else:
             check_number(pin.get("max_capacitance"), f"{where}: max_capacitance")
 
@@ -325,6 +327,8 @@ def cell_context(data):
                  "timing": [], "internal_power": []}
         if pin["direction"] == "input":
             entry["capacitance"] = number(pin["capacitance"])
+            if "max_transition" in pin:
+                entry["max_transition"] = number(pin["max_transition"])
         else:
             entry["function"] = pin["function"]
             entry["max_capacitance"] = number(pin["max_capacitance"])
@@ -472,6 +476,11 @@ def compare_cell(check, group, data, templates):
                    expected["ground"])
         if expected["direction"] == "input":
             check.value(f"{where} capacitance", pin.get("capacitance"), expected["capacitance"])
+            if "max_transition" in expected:
+                check.value(f"{where} max_transition", pin.get("max_transition"),
+                            expected["max_transition"])
+            elif "max_transition" in pin:
+                check.mismatches.append(f"{where} states a max_transition that the data do not give")
             continue
         check.text(f"{where} function", pin.get("function"), expected["function"])
         check.value(f"{where} max_capacitance", pin.get("max_capacitance"),

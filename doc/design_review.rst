@@ -118,7 +118,7 @@ A second reading of the plan raised the five cases below. Each was run with the 
 3 Budget, stress-bench and level converter I review
 ---------------------------------------------------
 
-The findings R12 to R18 come from the review of the budget, the stress bench and level converter I, and from second simulations of the signed-off central cells. The table gives each failing case, the change that was made and what covers it. R13, R16 and R17 are not covered yet, and their benches stand in signoff/pending. R18 is covered and unmet.
+The findings R12 to R19 come from the review of the budget, the stress bench and level converter I, and from second simulations of the signed-off central cells. The table gives each failing case, the change that was made and what covers it. R13, R16 and R17 are not covered yet, and their benches stand in signoff/pending. R18 is covered and unmet, and R19 is covered and met.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +164,8 @@ The findings R12 to R18 come from the review of the budget, the stress bench and
      - High
      - None yet. Each rail senses A only on its own side of VDD.
      - The lci_drive rows, open in signoff/pending.
+   * - R19
+     - dais_inv_1 and dais_nand2_1 exceed the stress limit from 0.1 pF on Y, within the Liberty's 0.12 pF.
+     - High
+     - The Liberty allows 0.07 and 0.05 pF on Y, where the load bench holds.
+     - The load rows and doc/load_limits.rst.

@@ -129,6 +129,20 @@ The drive bench (``python3 -m dais.drive_bench CELL``) drives the first input of
    * - dais_nor2_1
      - 12.1 / 12.4 / 12.2
 
+The load bench (``python3 -m dais.load_bench CELL``) switches each input of a rail cell at the Liberty limits, three ngspice runs per input and corner. Its cpu_s printed by signoff/dais.toml and signoff/dais_ff.toml on 2026-12-23, on the cells and Liberty of the commit that set the limits, is given below. It joins the stress and leakage part with 370 CPU-s over the three cells and three corners. With the stress, drive and load benches dais_inv_1 takes about 108 CPU-s, within its share, and dais_nand2_1 and dais_nor2_1 take about 391 and 426 CPU-s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell at its Liberty limits
+     - Load tt / ss / ff
+   * - dais_inv_1
+     - 23.8 / 21.2 / 15.7
+   * - dais_nand2_1
+     - 50.3 / 57.8 / 49.9
+   * - dais_nor2_1
+     - 49.1 / 52.0 / 50.3
+
 4 Projection of the whole library
 ---------------------------------
 

@@ -349,3 +349,21 @@ def test_a_missing_leakage_state_fails():
     del values["leak_1"]
     with pytest.raises(char.CharError, match="no leakage of state leak_1"):
         assemble(values)
+
+
+# ----------------------------------------------------------------------
+# Pin limits
+# ----------------------------------------------------------------------
+def test_each_rail_cell_states_its_own_y_limit_and_a_cell_without_limits_the_grid_edge():
+    assert char.pin_limit("dais_inv_1", "full") == 0.07
+    assert char.pin_limit("dais_nand2_1", "full") == 0.05
+    assert char.pin_limit("dais_nand2_1", "rail") == char.LOADS[-1]
+    assert char.pin_limit("dais_lci_1", "full") == char.LOADS[-1]
+    assert char.pin_limit("dais_lci_1", "transition") is None
+
+
+@pytest.mark.parametrize("value", [0.0, 0.121])
+def test_a_limit_outside_the_grid_fails(monkeypatch, value):
+    monkeypatch.setitem(char.PIN_LIMITS, "dais_inv_1", {"full": value, "rail": 0.12, "transition": 2.4})
+    with pytest.raises(char.CharError, match="outside the grid"):
+        char.pin_limit("dais_inv_1", "full")

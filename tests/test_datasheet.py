@@ -159,6 +159,52 @@ def test_a_garbled_drive_figure_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Stimulus and Liberty limits
+# ----------------------------------------------------------------------
+def test_stimulus_names_the_rail_edges_and_both_load_extremes():
+    text = datasheet.stimulus(INPUTS, OUTPUTS)
+    assert "ideal ramps of 0.02 and 0.3 ns (0 to 100 %)" in text
+    assert "with 20 fF on Y and 1 fF on each rail and with 1 fF on Y and 10 fF on each rail" in text
+
+
+def test_stimulus_of_a_full_swing_input_names_the_pad_edges_and_rail_loads():
+    text = datasheet.stimulus([Signal("a", full="a")], [Signal("y", low="yl", high="yh")])
+    assert "ideal ramps of 0.3, 2.28 and 3.6 ns" in text and "1 and 10 fF on each rail" in text
+
+
+def limit_data(yl, yh, transitions=(2.4, 2.4)):
+    pins = {"AL": {"direction": "input"}, "AH": {"direction": "input"},
+            "YL": {"direction": "output", "max_capacitance": yl},
+            "YH": {"direction": "output", "max_capacitance": yh},
+            "Y": {"direction": "output", "max_capacitance": 0.05}}
+    for name, value in zip(("AL", "AH"), transitions):
+        if value is not None:
+            pins[name]["max_transition"] = value
+    return {"pins": pins}
+
+
+@pytest.mark.parametrize("yl, yh", [(0.12, 0.1), (0.1, 0.12)])
+def test_limits_take_y_and_the_larger_rail_in_either_order(yl, yh):
+    assert datasheet.limits_text(limit_data(yl, yh, (0.6, 2.4))) == (0.05, 0.12, 2.4)
+
+
+def test_a_cell_without_a_stated_transition_states_no_limits():
+    assert datasheet.limits_text(limit_data(0.12, 0.12, (None, None))) is None
+
+
+def test_load_rows_follow_the_stress_rows_with_their_limits():
+    run = datasheet.Run("signoff run signoff/dais.toml", "2026-12-23", "values.csv")
+    stress = [datasheet.StressRow("transient headroom", "tt", 150.2, "at least 0", run)]
+    load = [datasheet.StressRow("transient headroom", "ff", -115.5, "at least 0", run)]
+    lines = datasheet.stress_section(stress, datasheet.Ledger(), load, (0.07, 0.12, 2.4), "stimulus")
+    body = table_rows(lines)
+    assert [(row["bench"], row["corner"], row["figure (mV)"]) for row in body] == \
+        [("stress", "tt", "150.2"), ("load", "ff", "-115.5")]
+    assert any("a 2.4 ns transition (20 to 80 %) into 0.07 pF on Y" in line for line in lines)
+    assert "stimulus" in lines
+
+
+# ----------------------------------------------------------------------
 # Leakage table
 # ----------------------------------------------------------------------
 def leakage_sets(drop=None):

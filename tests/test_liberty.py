@@ -88,6 +88,43 @@ def test_pin_groups_of_the_inverter(tmp_path):
     assert values.tolist() == case("dais_inv_1")["arcs"][2]["cell_rise"]
 
 
+def with_transition(data, value=0.6):
+    for pin in data["pins"].values():
+        if pin["direction"] == "input":
+            pin["max_transition"] = value
+    return data
+
+
+def test_a_stated_input_transition_is_written_and_reads_back(tmp_path):
+    cells = [with_transition(case("dais_inv_1"))]
+    path = write_cases(tmp_path, *cells)
+    pins = {pin.args[0]: pin for pin in cell_group(path, "dais_inv_1").get_groups("pin")}
+    assert pins["AL"]["max_transition"] == pytest.approx(0.6)
+    assert "max_transition" not in pins["Y"]
+    read_back(path, cells)
+
+
+def test_an_altered_input_transition_fails_read_back(tmp_path):
+    cells = [with_transition(case("dais_inv_1"))]
+    path = write_cases(tmp_path, *cells)
+    path.write_text(path.read_text().replace("max_transition : 0.6;", "max_transition : 0.7;", 1))
+    with pytest.raises(LibertyError, match="pin AL max_transition reads 0.7, the data give 0.6"):
+        read_back(path, cells)
+
+
+def test_an_input_transition_that_the_data_do_not_give_fails_read_back(tmp_path):
+    cells = [with_transition(case("dais_inv_1"))]
+    path = write_cases(tmp_path, *cells)
+    with pytest.raises(LibertyError, match="pin AL states a max_transition that the data do not give"):
+        read_back(path, [case("dais_inv_1")])
+
+
+def test_a_negative_input_transition_fails(tmp_path):
+    char = corner_folder(tmp_path, with_transition(case("dais_inv_1"), -0.6))
+    with pytest.raises(LibertyError, match="pin AL: max_transition"):
+        write_corner(char, tmp_path / "lib", "tt")
+
+
 def test_tap_gets_area_and_supply_pins_only(tmp_path):
     path = write_cases(tmp_path, case("dais_tap"))
     group = cell_group(path, "dais_tap")

@@ -25,6 +25,8 @@ The signal pins are listed below with the direction of the schematic's PININFO l
 | YH  | output    | high rail  | VDD     | VDDH    |
 | Y   | output    | full swing | VSS     | VDDH    |
 
+Y may drive at most 0.07 pF and YL and YH at most 0.12 pF each, and every input may take transitions up to 2.4 ns (20 to 80 %). These are the max_capacitance and max_transition of the Liberty, and the load bench holds the stress limit there at tt, ss and ff (Section 6).
+
 The supplies take the voltages below at the corners of runs 1 and 2. VDD also biases the gates of the cascode. While VDD ramps, VDDH must stay between 0.1 V below and 0.3 V above VDD, and at power-down VDDH falls back to VDD first. The cell is specified at the corners tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C) with VDDH at twice VDD, and at no other crossing of supply and temperature.
 
 | supply | direction | tt (V) | ss (V) |
@@ -69,17 +71,30 @@ The skew of the output rails is the delay to the low rail less the delay to the 
 
 The stress rows of sign-off are listed below. Headroom is the distance of the worst device terminal pair from its limit, which is VDD + 0.30 V during transitions (with the caps of 1.50 V from drain to source and 1.65 V across the gate) and VDD + 0.12 V after a dwell in each state. Forward bias is the worst body-source or body-drain junction over the same runs. A row whose sign-off run has not been made reads not run.
 
-| check                 | corner | figure (mV) | limit (mV)  | run |
-|-----------------------|--------|-------------|-------------|-----|
-| transient headroom    | tt     | 149.3       | at least 0  | 4   |
-| transient headroom    | ss     | 142.5       | at least 0  | 4   |
-| transient headroom    | ff     | 20.1        | at least 0  | 5   |
-| settled headroom      | tt     | 120.0       | at least 0  | 4   |
-| settled headroom      | ss     | 120.0       | at least 0  | 4   |
-| settled headroom      | ff     | 120.0       | at least 0  | 5   |
-| junction forward bias | tt     | 194.5       | at most 300 | 4   |
-| junction forward bias | ss     | 165.7       | at most 300 | 4   |
-| junction forward bias | ff     | 200.5       | at most 300 | 5   |
+The rows of the stress bench switch the inputs through every transition with ideal ramps of 0.02 and 0.3 ns (0 to 100 %), with 20 fF on Y and 1 fF on each rail and with 1 fF on Y and 10 fF on each rail.
+
+The rows of the load bench switch each input with a 2.4 ns transition (20 to 80 %) into 0.07 pF on Y with 1 fF on each rail, into 0.12 pF on each rail with 1 fF on Y, and through an extracted dais_inv_1 into 0.07 pF on Y. These are the limits of Section 2.
+
+| bench  | check                 | corner | figure (mV) | limit (mV)  | run |
+|--------|-----------------------|--------|-------------|-------------|-----|
+| stress | transient headroom    | tt     | 149.3       | at least 0  | 4   |
+| stress | transient headroom    | ss     | 142.5       | at least 0  | 4   |
+| stress | transient headroom    | ff     | 20.1        | at least 0  | 5   |
+| stress | settled headroom      | tt     | 120.0       | at least 0  | 4   |
+| stress | settled headroom      | ss     | 120.0       | at least 0  | 4   |
+| stress | settled headroom      | ff     | 120.0       | at least 0  | 5   |
+| stress | junction forward bias | tt     | 194.5       | at most 300 | 4   |
+| stress | junction forward bias | ss     | 165.7       | at most 300 | 4   |
+| stress | junction forward bias | ff     | 200.5       | at most 300 | 5   |
+| load   | transient headroom    | tt     | 141.4       | at least 0  | 4   |
+| load   | transient headroom    | ss     | 142.6       | at least 0  | 4   |
+| load   | transient headroom    | ff     | 20.2        | at least 0  | 5   |
+| load   | settled headroom      | tt     | 120.0       | at least 0  | 4   |
+| load   | settled headroom      | ss     | 120.0       | at least 0  | 4   |
+| load   | settled headroom      | ff     | 120.0       | at least 0  | 5   |
+| load   | junction forward bias | tt     | 150.6       | at most 300 | 4   |
+| load   | junction forward bias | ss     | 165.7       | at most 300 | 4   |
+| load   | junction forward bias | ff     | 159.8       | at most 300 | 5   |
 
 ## 7 Leakage
 

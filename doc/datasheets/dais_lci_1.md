@@ -81,17 +81,19 @@ YL follows A below about VDD / 2 and YH above about 1.5 VDD, so the rails switch
 
 The stress rows of sign-off are listed below. Headroom is the distance of the worst device terminal pair from its limit, which is VDD + 0.30 V during transitions (with the caps of 1.50 V from drain to source and 1.65 V across the gate) and VDD + 0.12 V after a dwell in each state. Forward bias is the worst body-source or body-drain junction over the same runs. A row whose sign-off run has not been made reads not run.
 
-| check                 | corner | figure (mV) | limit (mV)  | run |
-|-----------------------|--------|-------------|-------------|-----|
-| transient headroom    | tt     | 172.2       | at least 0  | 7   |
-| transient headroom    | ss     | 123.6       | at least 0  | 7   |
-| transient headroom    | ff     | 110.4       | at least 0  | 8   |
-| settled headroom      | tt     | 120.0       | at least 0  | 7   |
-| settled headroom      | ss     | 120.0       | at least 0  | 7   |
-| settled headroom      | ff     | 120.0       | at least 0  | 8   |
-| junction forward bias | tt     | 244.1       | at most 300 | 7   |
-| junction forward bias | ss     | 176.4       | at most 300 | 7   |
-| junction forward bias | ff     | 286.7       | at most 300 | 8   |
+The rows of the stress bench switch the inputs through every transition with ideal ramps of 0.3, 2.28 and 3.6 ns (0 to 100 %), with 1 and 10 fF on each rail.
+
+| bench  | check                 | corner | figure (mV) | limit (mV)  | run |
+|--------|-----------------------|--------|-------------|-------------|-----|
+| stress | transient headroom    | tt     | 172.2       | at least 0  | 7   |
+| stress | transient headroom    | ss     | 123.6       | at least 0  | 7   |
+| stress | transient headroom    | ff     | 110.4       | at least 0  | 8   |
+| stress | settled headroom      | tt     | 120.0       | at least 0  | 7   |
+| stress | settled headroom      | ss     | 120.0       | at least 0  | 7   |
+| stress | settled headroom      | ff     | 120.0       | at least 0  | 8   |
+| stress | junction forward bias | tt     | 244.1       | at most 300 | 7   |
+| stress | junction forward bias | ss     | 176.4       | at most 300 | 7   |
+| stress | junction forward bias | ff     | 286.7       | at most 300 | 8   |
 
 ## 7 Leakage
 

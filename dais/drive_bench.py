@@ -62,6 +62,13 @@ def timeline(run):
     return rise, fall, stop
 
 
+def ramp_points(run, low, high):
+    """A wave that rises from low to high and falls back, one edge each."""
+    rise, fall, stop = timeline(run)
+    return pwl([(0.0, low), (rise, low), (rise + run.edge, high),
+                (fall, high), (fall + run.edge, low), (stop, low)])
+
+
 def enabling_state(cell, inputs, driven):
     """Values of the other inputs under which the driven input alone
     switches every output."""
@@ -103,9 +110,8 @@ def write_deck(run, folder, loaded, driver, header):
     if not (driven.low and driven.high):
         raise BenchError(f"input {driven.name} of {loaded.name} is not a rail pair")
     enabled = enabling_state(loaded.name, loaded.inputs, driven)
-    rise, fall, stop = timeline(run)
-    wave = pwl([(0.0, "0"), (rise, "0"), (rise + run.edge, "2 * vdd"),
-                (fall, "2 * vdd"), (fall + run.edge, "0"), (stop, "0")])
+    _, fall, stop = timeline(run)
+    wave = ramp_points(run, "0", "2 * vdd")
 
     # driver
     driver_nets = {port: port for port in driver.circuit.ports}
@@ -183,13 +189,19 @@ class Result:
     skew:     tuple
 
 
-def execute(run, folder, loaded, driver, header, vdd, keep_raw=False):
-    instances, settled = write_deck(run, folder, loaded, driver, header)
+def simulate_instances(run, folder, instances, settled, vdd):
+    """CPU-s, waves and the stress report of every instance of one deck."""
     cpu = ngspice.simulate(folder)
     waves = raw.read_raw(folder / "out.raw")
     stress.check_steps(run.name, waves.time, run.step)
     reports = [(name, circuit, stress.analyse(circuit, probes, waves, vdd, settled_times=settled))
                for name, (circuit, probes) in instances.items()]
+    return cpu, waves, reports
+
+
+def execute(run, folder, loaded, driver, header, vdd, keep_raw=False):
+    instances, settled = write_deck(run, folder, loaded, driver, header)
+    cpu, waves, reports = simulate_instances(run, folder, instances, settled, vdd)
     skew = rail_skew(waves, run, vdd)
     if not keep_raw:
         (folder / "out.raw").unlink()
@@ -214,12 +226,19 @@ def worst(results, check, instance=None):
     return min(found, key=lambda item: item[3].headroom)
 
 
-def figures(results):
+def worst_figures(results):
+    """Worst headroom of every instance and of the cell under test, and
+    the worst forward bias."""
     values = {}
     for check, key in (("headroom", "headroom_mv"), ("settled", "settled_mv")):
         values[key] = f"{worst(results, check)[3].headroom * 1e3:.1f}"
         values[f"cell_{key}"] = f"{worst(results, check, 'xdut')[3].headroom * 1e3:.1f}"
     values["forward_mv"] = f"{worst(results, 'forward')[3].peak * 1e3:.1f}"
+    return values
+
+
+def figures(results):
+    values = worst_figures(results)
     rising = max(results, key=lambda result: abs(result.skew[0])).skew[0]
     falling = max(results, key=lambda result: abs(result.skew[1])).skew[1]
     values["skew_rise_ps"] = f"{rising * 1e12:.1f}"
@@ -235,7 +254,7 @@ def figures(results):
     return values
 
 
-def describe(results):
+def describe_worst(results):
     lines = []
     for check in CHECKS:
         run, name, circuit, finding = worst(results, check)
@@ -244,6 +263,11 @@ def describe(results):
         lines.append(f"worst {check}: {finding.peak:.3f} V against {finding.limit:.3f} V, "
                      f"{name}.{finding.device} ({device.model} {nets}) {finding.pair} "
                      f"at {finding.time * 1e9:.3f} ns in {run}")
+    return lines
+
+
+def describe(results):
+    lines = describe_worst(results)
     for result in results:
         lines.append(f"{result.run.name}: rail skew {result.skew[0] * 1e12:.1f} ps with A rising, "
                      f"{result.skew[1] * 1e12:.1f} ps with A falling")
@@ -274,33 +298,45 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--keep-raw", action="store_true")
     arguments = parser.parse_args(argv)
-    if arguments.jobs < 1:
-        raise BenchError(f"--jobs {arguments.jobs} is not a worker count")
     if arguments.cell == DRIVER:
         raise BenchError(f"{DRIVER} drives the cell under test and is not one")
+    output, header, vdd, loaded, driver = setup(arguments, DRIVER)
+    runs = plan(max(dwell_of(loaded.name), dwell_of(DRIVER)))
+    results = run_all(runs, execute, output, loaded, driver, header, vdd, arguments)
+    report(output, results, describe(results), figures(results))
+    return 0
+
+
+def setup(arguments, driver_name):
+    """Run folder, header, supply, the cell under test and its driver."""
+    if arguments.jobs < 1:
+        raise BenchError(f"--jobs {arguments.jobs} is not a worker count")
     if not Path(arguments.driver_netlist).is_file():
         raise BenchError(f"no driver netlist {arguments.driver_netlist}, run make extract")
     output, header, vdd = ngspice.bench_setup(arguments)
-
     loaded = load(arguments.cell, arguments.netlist, ROOT / SCHEMATIC.format(cell=arguments.cell), output)
-    (output / "driver").mkdir(exist_ok=True)
-    driver = load(DRIVER, arguments.driver_netlist, ROOT / SCHEMATIC.format(cell=DRIVER), output / "driver")
     if not loaded.inputs:
         raise BenchError(f"{arguments.cell} has no input to drive")
-    runs = plan(max(dwell_of(loaded.name), dwell_of(DRIVER)))
+    (output / "driver").mkdir(exist_ok=True)
+    driver = load(driver_name, arguments.driver_netlist, ROOT / SCHEMATIC.format(cell=driver_name),
+                  output / "driver")
+    return output, header, vdd, loaded, driver
 
+
+def run_all(runs, execute_one, output, loaded, driver, header, vdd, arguments):
     def one(run):
-        return execute(run, output / run.name, loaded, driver, header, vdd, arguments.keep_raw)
+        return execute_one(run, output / run.name, loaded, driver, header, vdd, arguments.keep_raw)
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(one, runs))
+        return list(pool.map(one, runs))
 
+
+def report(output, results, lines, values):
     write_table(output / "stress.csv", results)
-    for line in describe(results):
+    for line in lines:
         print(line, file=sys.stderr)
-    for name, value in figures(results).items():
+    for name, value in values.items():
         print(f"{name} = {value}")
-    return 0
 
 
 if __name__ == "__main__":

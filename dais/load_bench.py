@@ -17,24 +17,22 @@ driver's netlist is the one that make extract writes.
 
 import string
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from dais import liberty, ngspice, raw, stress
-from dais.drive_bench import Loads, enabling_state, worst, write_table
+from dais import liberty, ngspice, stress
+from dais.drive_bench import (Loads, describe_worst, enabling_state, ramp_points, report, run_all,
+                               setup, simulate_instances, timeline, worst, worst_figures)
 from dais.logic import LogicError
 from dais.stress_bench import (DECK, EDGES, LOAD_EXTREMES, STEP_CAP, STEP_RATIO,
-                               BenchError, exact, level, load, load_lines, pwl)
+                               BenchError, exact, level, load, load_lines)
 
 ROOT            = Path(__file__).resolve().parent.parent
 LIBERTY         = ROOT / "lib" / "dais_tt_1p20V_25C.lib"
 DRIVER          = "dais_inv_1"
 DRIVER_NETLIST  = ROOT / "build" / "extracted" / f"{DRIVER}.spice"
-SCHEMATIC       = "cells/{cell}/{cell}.cdl"
 DRIVER_EDGE     = EDGES[0]              # of the driver's own inputs
 LIGHT           = LOAD_EXTREMES[0][1]   # the bench's smallest load
-LEAD            = 1e-9
 DWELL           = 8e-9                  # a heavy Y settles within it
 
 FAILURES = stress.FAILURES + (ngspice.NgspiceError, BenchError, LogicError, liberty.LibertyError)
@@ -118,22 +116,9 @@ def plan(inputs, limits):
     return runs
 
 
-def timeline(run):
-    rise = LEAD
-    fall = rise + run.edge + run.dwell
-    stop = fall + run.edge + run.dwell
-    return rise, fall, stop
-
-
 # ----------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------
-def ramp_points(run, low, high):
-    rise, fall, stop = timeline(run)
-    return pwl([(0.0, low), (rise, low), (rise + run.edge, high),
-                (fall, high), (fall + run.edge, low), (stop, low)])
-
-
 def write_deck(run, folder, loaded, driver, header):
     switched = run.signal
     enabled = enabling_state(loaded.name, loaded.inputs, switched)
@@ -202,22 +187,14 @@ class Result:
 
 def execute(run, folder, loaded, driver, header, vdd, keep_raw=False):
     instances, settled = write_deck(run, folder, loaded, driver, header)
-    cpu = ngspice.simulate(folder)
-    waves = raw.read_raw(folder / "out.raw")
-    stress.check_steps(run.name, waves.time, run.step)
-    reports = [(name, circuit, stress.analyse(circuit, probes, waves, vdd, settled_times=settled))
-               for name, (circuit, probes) in instances.items()]
+    cpu, waves, reports = simulate_instances(run, folder, instances, settled, vdd)
     if not keep_raw:
         (folder / "out.raw").unlink()
     return Result(run, cpu, int(waves.time.size), reports)
 
 
 def figures(results, limits):
-    values = {}
-    for check, key in (("headroom", "headroom_mv"), ("settled", "settled_mv")):
-        values[key] = f"{worst(results, check)[3].headroom * 1e3:.1f}"
-        values[f"cell_{key}"] = f"{worst(results, check, 'xdut')[3].headroom * 1e3:.1f}"
-    values["forward_mv"] = f"{worst(results, 'forward')[3].peak * 1e3:.1f}"
+    values = worst_figures(results)
     for result in results:
         values[f"{result.run.name}_cell_headroom_mv"] = \
             f"{worst([result], 'headroom', 'xdut')[3].headroom * 1e3:.1f}"
@@ -228,18 +205,6 @@ def figures(results, limits):
     values["points"] = f"{sum(result.points for result in results)}"
     values["cpu_s"] = f"{sum(result.cpu for result in results):.1f}"
     return values
-
-
-def describe(results):
-    lines = []
-    for check in ("headroom", "settled", "forward"):
-        run, name, circuit, finding = worst(results, check)
-        device = next(item for item in circuit.devices if item.name == finding.device)
-        nets = " ".join(f"{terminal} {device.net(terminal)}" for terminal in "dgsb")
-        lines.append(f"worst {check}: {finding.peak:.3f} V against {finding.limit:.3f} V, "
-                     f"{name}.{finding.device} ({device.model} {nets}) {finding.pair} "
-                     f"at {finding.time * 1e9:.3f} ns in {run}")
-    return lines
 
 
 # ----------------------------------------------------------------------
@@ -255,34 +220,12 @@ def main(argv=None):
     parser.add_argument("--load-rails", type=float, help="rail load in pF for a study")
     parser.add_argument("--transition", type=float, help="input transition in ns for a study")
     arguments = parser.parse_args(argv)
-    if arguments.jobs < 1:
-        raise BenchError(f"--jobs {arguments.jobs} is not a worker count")
-    if not Path(arguments.driver_netlist).is_file():
-        raise BenchError(f"no driver netlist {arguments.driver_netlist}, run make extract")
-    output, header, vdd = ngspice.bench_setup(arguments)
-
-    loaded = load(arguments.cell, arguments.netlist, ROOT / SCHEMATIC.format(cell=arguments.cell), output)
-    if not loaded.inputs:
-        raise BenchError(f"{arguments.cell} has no input to switch")
-    (output / "driver").mkdir(exist_ok=True)
-    driver = load(DRIVER, arguments.driver_netlist, ROOT / SCHEMATIC.format(cell=DRIVER), output / "driver")
+    output, header, vdd, loaded, driver = setup(arguments, DRIVER)
     limits = study_limits(limits_of(arguments.liberty, arguments.cell, loaded),
                           arguments.load_y, arguments.load_rails, arguments.transition)
-    runs = plan(loaded.inputs, limits)
-
-    def one(run):
-        return execute(run, output / run.name, loaded, driver, header, vdd, arguments.keep_raw)
-
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(one, runs))
-
-    write_table(output / "stress.csv", results)
-    for line in describe(results):
-        print(line, file=sys.stderr)
-    for name, value in figures(results, limits).items():
-        print(f"{name} = {value}")
+    results = run_all(plan(loaded.inputs, limits), execute, output, loaded, driver, header, vdd, arguments)
+    report(output, results, describe_worst(results), figures(results, limits))
     return 0
-
 
 if __name__ == "__main__":
     try:

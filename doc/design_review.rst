@@ -163,7 +163,7 @@ The findings R12 to R19 come from the review of the budget, the stress bench and
      - A rail cell driven by dais_lci_1 reads -387 mV at tt, because YL and YH switch about half an A edge apart.
      - High
      - None yet. Each rail senses A only on its own side of VDD.
-     - The lci_drive rows, open in signoff/pending.
+     - The lci_to rows, open in signoff/pending.
    * - R19
      - dais_inv_1 and dais_nand2_1 exceed the stress limit from 0.1 pF on Y, within the Liberty's 0.12 pF.
      - High

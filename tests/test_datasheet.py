@@ -120,7 +120,7 @@ DRIVE_LOG = CASES / "drive" / "command.log"
 
 def drive_folder(root, corners, text=None):
     for corner in corners:
-        folder = root / "dais" / "spec" / "lci_drive_inv_1" / corner
+        folder = root / "dais" / "spec" / "lci_to_inv_1" / corner
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(text if text is not None else DRIVE_LOG.read_text())
     return root

@@ -123,9 +123,9 @@ Every figure above names one of the runs below. A date is the modification date 
 | 1   | `python3 -m dais.char dais_lci_1 --corner tt` | 2026-12-23 | build/char/tt/dais_lci_1.json                             |
 | 2   | `python3 -m dais.char dais_lci_1 --corner ss` | 2026-12-23 | build/char/ss/dais_lci_1.json                             |
 | 3   | `python3 -m dais.lef dais_lci_1`              | 2026-12-23 | lef/dais_lci_1.lef                                        |
-| 4   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/lci_drive_inv_1/tt/command.log    |
-| 5   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/lci_drive_inv_1/ss/command.log    |
-| 6   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/lci_drive_inv_1/ff/command.log |
+| 4   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/lci_to_inv_1/tt/command.log    |
+| 5   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/lci_to_inv_1/ss/command.log    |
+| 6   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/lci_to_inv_1/ff/command.log |
 | 7   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/values.csv                        |
 | 8   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/values.csv                     |
 | 9   | `python3 -m dais.datasheet dais_lci_1`        | 2026-12-23 | build/datasheet/dais_lci_1/tt_125C/results.txt            |

@@ -115,7 +115,7 @@ def test_a_stress_file_without_a_row_fails(tmp_path):
 # ----------------------------------------------------------------------
 # Rail skew of dais_lci_1 on slow A edges
 # ----------------------------------------------------------------------
-DRIVE_LOG = CASES / "drive" / "command.log"
+DRIVE_LOG = CASES / "drive" / "command.txt"
 
 
 def drive_folder(root, corners, text=None):

@@ -60,6 +60,7 @@ DRIVE_COMMAND  = "dais.drive_bench"
 DRIVE_CELL     = "dais_inv_1"
 DRIVE_LOG      = "command.log"
 FIGURE_LINE    = re.compile(r"^(\w+) = (\S+)$")
+EDGE_KEY       = re.compile(r"^(a\d+)_skew_rise_ps$")
 
 # cell notes on drivers and on crossings outside the corners
 DRIVER_NOTES = {
@@ -244,7 +245,7 @@ def drive_rows(cell, signoff=SIGNOFF, configurations=CONFIGURATIONS):
                 figures = dict(match.groups() for match in map(FIGURE_LINE.match, path.read_text().splitlines())
                                if match)
                 run = Run(f"signoff run signoff/{name}.toml", file_date(path), shown(path))
-                edges = sorted({key.split("_")[0] for key in figures if key.endswith("_skew_rise_ps")},
+                edges = sorted({match.group(1) for match in map(EDGE_KEY.match, figures) if match},
                                key=lambda edge: int(edge[1:]))
                 if not edges:
                     raise DatasheetError(f"{shown(path)} holds no rail skew")
@@ -378,19 +379,19 @@ def pin_section(cell, directions, inputs, outputs, corners, runs, ledger):
         levels = [f"{supply_level(supply, data['vdd']):.2f}" for data in corners]
         supplies.append([supply.upper(), DIRECTIONS[directions[supply]], *levels])
     cited = " and ".join(ledger.cite(run) for run in runs)
-    drivers = [DRIVER_NOTES[cell], ""] if cell in DRIVER_NOTES else []
+    notes = [DRIVER_NOTES[cell], ""] if cell in DRIVER_NOTES else []
     limits = limits_text(corners[0]) if "pins" in corners[0] else None
     if limits is not None:
         full, rails, transition = limits
-        drivers = [f"Y may drive at most {full:g} pF and YL and YH at most {rails:g} pF each, and every "
+        notes = [f"Y may drive at most {full:g} pF and YL and YH at most {rails:g} pF each, and every "
                    f"input may take transitions up to {transition:g} ns (20 to 80 %). These are the "
                    "max_capacitance and max_transition of the Liberty, and the load bench holds the "
-                   "stress limit there at tt, ss and ff (Section 6).", ""] + drivers
+                   "stress limit there at tt, ss and ff (Section 6).", ""] + notes
     return ["## 2 Pins", "",
             "The signal pins are listed below with the direction of the schematic's PININFO line "
             "and the level of each logic value.", "",
             *table(["pin", "direction", "swing", "logic 0", "logic 1"], rows), "",
-            *drivers,
+            *notes,
             f"The supplies take the voltages below at the corners of runs {cited}. "
             "VDD also biases the gates of the cascode. While VDD ramps, VDDH must stay between "
             "0.1 V below and 0.3 V above VDD, and at power-down VDDH falls back to VDD first. "

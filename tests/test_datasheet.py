@@ -152,6 +152,12 @@ def test_a_drive_log_missing_a_figure_fails(tmp_path):
         datasheet.drive_rows("dais_lci_1", drive_folder(tmp_path, ("tt",), text), ("dais",))
 
 
+def test_a_figure_of_no_edge_is_not_taken_for_one(tmp_path):
+    text = DRIVE_LOG.read_text() + "ax_skew_rise_ps = 1.0\n"
+    rows = datasheet.drive_rows("dais_lci_1", drive_folder(tmp_path, ("tt",), text), ("dais",))
+    assert [row.edge for row in rows] == ["a300", "a3600"]
+
+
 def test_a_garbled_drive_figure_fails(tmp_path):
     text = DRIVE_LOG.read_text().replace("a300_skew_fall_ps = 100.7", "a300_skew_fall_ps = none")
     with pytest.raises(datasheet.DatasheetError, match="lacks a figure of a300"):

@@ -54,8 +54,8 @@ WINDOWS = {
 # ----------------------------------------------------------------------
 # Largest Y load and rail load in pF and slowest input transition in ns
 # (20 to 80 %) at which the load bench holds the stress limit at tt, ss
-# and ff. A Y load above 0.05 pF leaves dais_nand2_1 under 2 mV of
-# headroom at ff, and one above 0.07 pF puts dais_inv_1 over the limit.
+# and ff. dais_nand2_1 keeps only 1.6 mV at 0.07 pF and ff, and
+# dais_inv_1 exceeds the limit at 0.1 pF (doc/load_limits.rst).
 PIN_LIMITS = {
     "dais_inv_1":   {"full": 0.07, "rail": 0.12, "transition": 2.4},
     "dais_nand2_1": {"full": 0.05, "rail": 0.12, "transition": 2.4},

@@ -670,10 +670,7 @@ def read_table(library, group, where):
 
 def timing_arc(library, cell, pin, related):
     """Delay and transition tables of one combinational arc of a cell."""
-    groups = [group for group in library.get_groups("cell") if group.args[0] == cell]
-    if len(groups) != 1:
-        raise LibertyError(f"library holds {len(groups)} cells {cell}")
-    pins = [group for group in groups[0].get_groups("pin") if group.args[0] == pin]
+    pins = [group for group in cell_group(library, cell).get_groups("pin") if group.args[0] == pin]
     if len(pins) != 1:
         raise LibertyError(f"{cell} holds {len(pins)} pins {pin}")
     timings = [group for group in pins[0].get_groups("timing")

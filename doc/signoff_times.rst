@@ -30,6 +30,8 @@ The phases below are taken from the modification times of the files that each ph
      - build/signoff/dais/report.json
      - 372
 
+The same 2-processor run at commit e00f217, which adds the drive and load benches, took 1,114 s of wall time (18.6 min). Its CPU-s and phases were not measured. Both configurations ended in SIGNOFF OPEN, with only the six lci_to headroom rows of signoff/pending open, and 591 tests passed.
+
 The same run on all 8 processors is given in Section 5.
 
 2 Checks
@@ -215,8 +217,8 @@ The table below sets the projection of every part against its allocation. The me
      - 2,884
    * - stress and leakage of the row cells at tt, ss and ff
      - 1,700
-     - 488
-     - 5,395
+     - 954
+     - 5,861
    * - driver, chain and code benches
      - 600
      - 0
@@ -227,10 +229,10 @@ The table below sets the projection of every part against its allocation. The me
      - 180
    * - total
      - 6,500
-     - 1,912
-     - 21,800
+     - 2,378
+     - 22,266
 
-The measured total of this table (1,912 CPU-s) is larger than the 1,421 CPU-s of the whole 2-processor run, because the check times of Section 2 are wall times that include waiting for a core. At the measured packing of 0.96 the projected 21,800 CPU-s take about 190 minutes on 2 cores, above the 60 minutes of CI and above the 120-minute cut-off. signoff/pending holds this as plan:budget:ci_two_cores. The stress bench of dais_nor4_1 and the code bench make up more than a third of the projection, and the characterisation of dais_nor4_1 and dais_dff_1 another eighth, so these are where the design must be made leaner before those parts are drawn.
+The stress and leakage row adds the 466 CPU-s of the drive and load benches of Section 3 to the 488 CPU-s of the 2-processor run, both to the measured and to the projected figure. The measured total of this table (2,378 CPU-s) is larger than the 1,421 CPU-s of the whole 2-processor run at 46e3192, because the check times of Section 2 are wall times that include waiting for a core. At the measured packing of 0.96 the projected 22,266 CPU-s take about 193 minutes on 2 cores, above the 60 minutes of CI and above the 120-minute cut-off. signoff/pending holds this as plan:budget:ci_two_cores. The stress bench of dais_nor4_1 and the code bench make up more than a third of the projection, and the characterisation of dais_nor4_1 and dais_dff_1 another eighth, so these are where the design must be made leaner before those parts are drawn.
 
 5 All processors
 ----------------

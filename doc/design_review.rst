@@ -133,7 +133,7 @@ The findings R12 to R19 come from the review of the budget, the stress bench and
      - The budget text did not agree with 60 minutes on 2 cores, and let a projection up to 120 minutes stand.
      - High
      - An allocation per part adds up to 6,500 CPU-s. A projection above 60 minutes on 2 cores is a pending row.
-     - doc/signoff_times.rst, with the 2-core CI run of 2026-12-23 at commit 46e3192 (743 s) and the projection of about 190 minutes, held as plan:budget:ci_two_cores.
+     - doc/signoff_times.rst, with the 2-core CI run of 2026-12-23 at commit 46e3192 (743 s) and the projection of about 193 minutes, held as plan:budget:ci_two_cores.
    * - R13
      - dais_nor2_1 driving A stalls dais_lci_1, and a keeper weak enough for it breaks the pass PMOS's drain-source limit at ss.
      - High

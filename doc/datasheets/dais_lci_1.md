@@ -118,15 +118,15 @@ The kit's sg13g2_stdcell library holds no cell equivalent to dais_lci_1, so the 
 
 Every figure above names one of the runs below. A date is the modification date of the run's output, and for the runs of the generator it is the day of generation.
 
-| run | command                                       | date       | output                                                    |
-|-----|-----------------------------------------------|------------|-----------------------------------------------------------|
-| 1   | `python3 -m dais.char dais_lci_1 --corner tt` | 2026-12-23 | build/char/tt/dais_lci_1.json                             |
-| 2   | `python3 -m dais.char dais_lci_1 --corner ss` | 2026-12-23 | build/char/ss/dais_lci_1.json                             |
-| 3   | `python3 -m dais.lef dais_lci_1`              | 2026-12-23 | lef/dais_lci_1.lef                                        |
+| run | command                                       | date       | output                                                 |
+|-----|-----------------------------------------------|------------|--------------------------------------------------------|
+| 1   | `python3 -m dais.char dais_lci_1 --corner tt` | 2026-12-23 | build/char/tt/dais_lci_1.json                          |
+| 2   | `python3 -m dais.char dais_lci_1 --corner ss` | 2026-12-24 | build/char/ss/dais_lci_1.json                          |
+| 3   | `python3 -m dais.lef dais_lci_1`              | 2026-12-23 | lef/dais_lci_1.lef                                     |
 | 4   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/lci_to_inv_1/tt/command.log    |
 | 5   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/lci_to_inv_1/ss/command.log    |
 | 6   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/lci_to_inv_1/ff/command.log |
-| 7   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/values.csv                        |
-| 8   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/values.csv                     |
-| 9   | `python3 -m dais.datasheet dais_lci_1`        | 2026-12-23 | build/datasheet/dais_lci_1/tt_125C/results.txt            |
-| 10  | `python3 -m dais.datasheet dais_lci_1`        | 2026-12-23 | build/datasheet/dais_lci_1/ss_25C/results.txt             |
+| 7   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/values.csv                     |
+| 8   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/values.csv                  |
+| 9   | `python3 -m dais.datasheet dais_lci_1`        | 2026-12-24 | build/datasheet/dais_lci_1/tt_125C/results.txt         |
+| 10  | `python3 -m dais.datasheet dais_lci_1`        | 2026-12-24 | build/datasheet/dais_lci_1/ss_25C/results.txt          |

@@ -27,7 +27,7 @@ import numpy
 from dais import ngspice, raw, stress
 from dais.logic import FUNCTIONS, LogicError, evaluate
 from dais.stress_bench import (DECK, FULL_EDGES, LOAD_EXTREMES, STEP_CAP, STEP_RATIO,
-                               BenchError, dwell_of, exact, level, load, load_lines, pwl)
+                               TIES, BenchError, dwell_of, exact, level, load, load_lines, pwl)
 
 ROOT            = Path(__file__).resolve().parent.parent
 DRIVER          = "dais_lci_1"
@@ -111,7 +111,6 @@ def write_deck(run, folder, loaded, driver, header):
         raise BenchError(f"input {driven.name} of {loaded.name} is not a rail pair")
     enabled = enabling_state(loaded.name, loaded.inputs, driven)
     _, fall, stop = timeline(run)
-    wave = ramp_points(run, "0", "2 * vdd")
 
     # driver
     driver_nets = {port: port for port in driver.circuit.ports}
@@ -119,32 +118,46 @@ def write_deck(run, folder, loaded, driver, header):
     driver_connections = [driver_nets[port] for port in driver.circuit.ports]
 
     # cell under test
-    ties = {"0": "vss", "vdd": "vdd", "2 * vdd": "vddh"}
-    nets = {port: port for port in loaded.circuit.ports}
+    nets = tied_nets(loaded, driven, enabled)
     nets.update({driven.low: "rail_low", driven.high: "rail_high"})
-    for signal in loaded.inputs[1:]:
-        for pin in signal.pins:
-            nets[pin] = ties[level(signal, pin, enabled[signal.name])]
     connections = [nets[port] for port in loaded.circuit.ports]
 
-    loads = Loads(LOAD_Y, LOAD_RAILS)
     cells = [f".include {driver.netlist}",
              f"XDRIVER {' '.join(driver_connections)} {driver.circuit.name}",
-             f"XDUT {' '.join(connections)} {loaded.circuit.name}"] + load_lines("dut", loaded.outputs, nets, loads)
-    settled = (0.0, fall, stop)
+             f"XDUT {' '.join(connections)} {loaded.circuit.name}"]
+    cells += load_lines("dut", loaded.outputs, nets, Loads(LOAD_Y, LOAD_RAILS))
     instances = {"xdriver": (driver.circuit, stress.probe_names(driver.circuit, "xdriver", driver_connections)),
                  "xdut":    (loaded.circuit, stress.probe_names(loaded.circuit, "xdut", connections))}
+    write_pair_deck(folder, loaded, header, f"driven by {driver.name} {run.name}", run, stop,
+                    [f"VPAD  pad  0  {ramp_points(run, '0', '2 * vdd')}"], cells, instances,
+                    ("v(pad)", "v(rail_low)", "v(rail_high)"))
+    return instances, (0.0, fall, stop)
+
+
+def tied_nets(loaded, switched, enabled):
+    """Port nets of the cell under test with every input but the switched
+    one tied to the supply of its enabling value."""
+    nets = {port: port for port in loaded.circuit.ports}
+    for signal in loaded.inputs:
+        if signal is not switched:
+            for pin in signal.pins:
+                nets[pin] = TIES[level(signal, pin, enabled[signal.name])]
+    return nets
+
+
+def write_pair_deck(folder, loaded, header, title, run, stop, sources, cells, instances, extra=()):
+    """Write the stress deck of a driver and the cell under test, saving
+    every net of every instance and the extra vectors."""
     vectors = {vector for _, probes in instances.values() for vector in probes.values() if vector}
-    vectors |= {"v(pad)", "v(rail_low)", "v(rail_high)"}
+    vectors |= set(extra)
     deck = string.Template(DECK.read_text()).substitute(
-        cell=loaded.name, run=f"driven by {driver.name} {run.name}", header=header,
+        cell=loaded.name, run=title, header=header,
         netlist=loaded.netlist, vdd_source="{vdd}", vddh_source="{2 * vdd}",
-        inputs=f"VPAD  pad  0  {wave}", cells="\n".join(cells),
+        inputs="\n".join(sources), cells="\n".join(cells),
         saves="\n".join(stress.save_lines({vector: vector for vector in vectors})),
         step=f"{run.step:g}", stop=exact(stop))
     ngspice.prepare(folder)
     (folder / "deck.cir").write_text(deck)
-    return instances, settled
 
 
 # ----------------------------------------------------------------------

@@ -15,17 +15,17 @@ SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD. The
 driver's netlist is the one that make extract writes.
 """
 
-import string
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from dais import liberty, ngspice, stress
 from dais.drive_bench import (Loads, describe_worst, enabling_state, ramp_points, report, run_all,
-                               setup, simulate_instances, timeline, worst, worst_figures)
+                               setup, simulate_instances, tied_nets, timeline, worst, worst_figures,
+                               write_pair_deck)
 from dais.logic import LogicError
-from dais.stress_bench import (DECK, EDGES, LOAD_EXTREMES, STEP_CAP, STEP_RATIO,
-                               BenchError, exact, level, load, load_lines)
+from dais.stress_bench import (EDGES, LOAD_EXTREMES, STEP_CAP, STEP_RATIO, BenchError, level,
+                               load_lines)
 
 ROOT            = Path(__file__).resolve().parent.parent
 LIBERTY         = ROOT / "lib" / "dais_tt_1p20V_25C.lib"
@@ -106,10 +106,10 @@ class Run:
 def plan(inputs, limits):
     heavy_y = Loads(limits.load_y, LIGHT)
     heavy_rails = Loads(LIGHT, limits.load_rails)
+    ideal_step = min(limits.ramp / STEP_RATIO, STEP_CAP)
+    driven_step = min(DRIVER_EDGE / STEP_RATIO, STEP_CAP)
     runs = []
     for signal in inputs:
-        ideal_step = min(limits.ramp / STEP_RATIO, STEP_CAP)
-        driven_step = min(DRIVER_EDGE / STEP_RATIO, STEP_CAP)
         runs += [Run(f"{signal.name}_ideal_y", signal, False, heavy_y, limits.ramp, ideal_step),
                  Run(f"{signal.name}_ideal_rails", signal, False, heavy_rails, limits.ramp, ideal_step),
                  Run(f"{signal.name}_driven_y", signal, True, heavy_y, DRIVER_EDGE, driven_step)]
@@ -121,16 +121,8 @@ def plan(inputs, limits):
 # ----------------------------------------------------------------------
 def write_deck(run, folder, loaded, driver, header):
     switched = run.signal
-    enabled = enabling_state(loaded.name, loaded.inputs, switched)
+    nets = tied_nets(loaded, switched, enabling_state(loaded.name, loaded.inputs, switched))
     _, fall, stop = timeline(run)
-    ties = {"0": "vss", "vdd": "vdd", "2 * vdd": "vddh"}
-
-    nets = {port: port for port in loaded.circuit.ports}
-    for signal in loaded.inputs:
-        if signal is switched:
-            continue
-        for pin in signal.pins:
-            nets[pin] = ties[level(signal, pin, enabled[signal.name])]
 
     sources, cells, instances = [], [], {}
     if run.driven:
@@ -162,15 +154,8 @@ def write_deck(run, folder, loaded, driver, header):
     cells += [f"XDUT {' '.join(connections)} {loaded.circuit.name}"]
     cells += load_lines("dut", loaded.outputs, nets, run.loads)
     instances["xdut"] = (loaded.circuit, stress.probe_names(loaded.circuit, "xdut", connections))
-    vectors = {vector for _, probes in instances.values() for vector in probes.values() if vector}
-    deck = string.Template(DECK.read_text()).substitute(
-        cell=loaded.name, run=f"at the Liberty limits {run.name}", header=header,
-        netlist=loaded.netlist, vdd_source="{vdd}", vddh_source="{2 * vdd}",
-        inputs="\n".join(sources), cells="\n".join(cells),
-        saves="\n".join(stress.save_lines({vector: vector for vector in vectors})),
-        step=f"{run.step:g}", stop=exact(stop))
-    ngspice.prepare(folder)
-    (folder / "deck.cir").write_text(deck)
+    write_pair_deck(folder, loaded, header, f"at the Liberty limits {run.name}", run, stop,
+                    sources, cells, instances)
     return instances, (0.0, fall, stop)
 
 
@@ -226,6 +211,7 @@ def main(argv=None):
     results = run_all(plan(loaded.inputs, limits), execute, output, loaded, driver, header, vdd, arguments)
     report(output, results, describe_worst(results), figures(results, limits))
     return 0
+
 
 if __name__ == "__main__":
     try:

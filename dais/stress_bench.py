@@ -167,6 +167,10 @@ def transitions(count, chosen=None):
     return walk
 
 
+# Supply net of each input level, for a pin tied to a static value
+TIES = {"0": "vss", "vdd": "vdd", "2 * vdd": "vddh"}
+
+
 def level(signal, pin, value):
     """Parameter expression of one input pin at a logic value."""
     if pin == signal.low:
@@ -284,7 +288,6 @@ def switch_deck(run, circuit, inputs, outputs, walk):
 def state_cells(run, circuit, inputs, outputs, settled):
     """One instance of the cell in every input state, inputs tied to the
     supplies."""
-    ties = {"0": "vss", "vdd": "vdd", "2 * vdd": "vddh"}
     cells, instances = [], []
     for state in range(2 ** len(inputs)):
         name = f"xstate{state}"
@@ -292,7 +295,7 @@ def state_cells(run, circuit, inputs, outputs, settled):
         nets.update({supply: supply for supply in SUPPLIES})
         for bit, signal in enumerate(inputs):
             for pin in signal.pins:
-                nets[pin] = ties[level(signal, pin, state >> bit & 1)]
+                nets[pin] = TIES[level(signal, pin, state >> bit & 1)]
         connections = [nets[port] for port in circuit.ports]
         cells.append(f"{name.upper()} {' '.join(connections)} {circuit.name}")
         cells += load_lines(f"state{state}", outputs, nets, run)

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 import pytest
 
-from dais import liberty, load_bench
+from dais import liberty, load_bench, stress_bench
 from dais.drive_bench import Loads
 from conftest import CASES, REPOSITORY_ROOT
 
@@ -14,7 +14,7 @@ TT_LIBERTY = REPOSITORY_ROOT / "lib" / "dais_tt_1p20V_25C.lib"
 
 
 def inverter(tmp_path):
-    return load_bench.load("dais_inv_1", INVERTER, INVERTER, tmp_path)
+    return stress_bench.load("dais_inv_1", INVERTER, INVERTER, tmp_path)
 
 
 def variant(tmp_path, *replacements):
@@ -54,7 +54,7 @@ def test_an_input_without_a_stated_transition_takes_the_tables_slowest(tmp_path)
 
 def test_the_committed_liberty_allows_0_12_pf_and_2_4_ns_on_every_rail_cell(tmp_path):
     for cell, schematic in (("dais_inv_1", INVERTER), ("dais_nand2_1", NAND)):
-        loaded = load_bench.load(cell, schematic, schematic, tmp_path)
+        loaded = stress_bench.load(cell, schematic, schematic, tmp_path)
         limits = load_bench.limits_of(TT_LIBERTY, cell, loaded)
         assert (limits.load_y, limits.load_rails, limits.transition) == \
             pytest.approx((0.12e-12, 0.12e-12, 2.4e-9))
@@ -112,7 +112,7 @@ def test_a_study_value_that_is_not_positive_fails():
 
 
 def test_each_input_takes_the_heavy_y_the_heavy_rails_and_the_driven_run(tmp_path):
-    loaded = load_bench.load("dais_nand2_1", NAND, NAND, tmp_path)
+    loaded = stress_bench.load("dais_nand2_1", NAND, NAND, tmp_path)
     runs = load_bench.plan(loaded.inputs, load_bench.Limits(0.07e-12, 0.05e-12, 0.6e-9, 1.0e-9))
     assert [run.name for run in runs] == ["a_ideal_y", "a_ideal_rails", "a_driven_y",
                                           "b_ideal_y", "b_ideal_rails", "b_driven_y"]
@@ -122,8 +122,8 @@ def test_each_input_takes_the_heavy_y_the_heavy_rails_and_the_driven_run(tmp_pat
 
 
 def test_a_driven_run_inverts_through_the_driver_and_ties_the_other_input(tmp_path, pdk_root):
-    loaded = load_bench.load("dais_nand2_1", NAND, NAND, tmp_path)
-    driver = load_bench.load("dais_inv_1", INVERTER, INVERTER, tmp_path)
+    loaded = stress_bench.load("dais_nand2_1", NAND, NAND, tmp_path)
+    driver = stress_bench.load("dais_inv_1", INVERTER, INVERTER, tmp_path)
     run = load_bench.plan(loaded.inputs, load_bench.Limits(0.07e-12, 0.05e-12, 0.6e-9, 1.0e-9))[2]
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")

@@ -21,7 +21,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dais import char, kit_bench, lef, ngspice, spice
-from dais.drive_bench import DRIVER
+from dais.drive_bench import DRIVER, LOAD_RAILS, LOAD_Y
 from dais.stress_bench import EDGES, FULL_EDGES, LOAD_EXTREMES
 from dais.logic import SUPPLIES, signals
 
@@ -458,10 +458,13 @@ def drive_lines(rows, ledger):
              f"{row.headroom:.1f}", ledger.cite(row.run)] for row in rows]
     return [f"YL follows A below about VDD / 2 and YH above about 1.5 VDD, so the rails switch about "
             f"half an A edge apart. The rail skew below was measured with {DRIVE_CELL} driven from YL "
-            f"and YH, at each A edge (0 to 100 %) of the drive bench, beside the transient headroom of "
+            f"and YH, with {LOAD_Y * 1e15:g} fF on its Y and {LOAD_RAILS * 1e15:g} fF on each of its "
+            f"rails, at each A edge (0 to 100 %) of the drive bench, beside the transient headroom of "
             f"that {DRIVE_CELL}. A negative headroom exceeds the stress limit.", "",
             *table(["A edge (ns)", "corner", "A rising (ps)", "A falling (ps)",
-                    f"{DRIVE_CELL} headroom (mV)", "run"], body), ""]
+                    f"{DRIVE_CELL} headroom (mV)", "run"], body), "",
+            f"At ff, the 0.3 ns A edge also exceeds the stress limit when the Y of {DRIVE_CELL} carries "
+            f"0.035 pF, and a 0.35 ns edge exceeds it with 20 fF.", ""]
 
 
 def skew_section(corners, runs, ledger, drive=()):

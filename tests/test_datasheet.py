@@ -134,6 +134,10 @@ def test_drive_rows_are_read_for_each_edge_and_corner(tmp_path):
     lines = datasheet.drive_lines(rows, datasheet.Ledger())
     body = table_rows(lines)
     assert body[2]["A edge (ns)"] == "3.60" and body[2]["dais_inv_1 headroom (mV)"] == "-387.0"
+    text = "\n".join(lines)
+    assert "driven from YL and YH, with 20 fF on its Y and 1 fF on each of its rails, at each A edge" in text
+    assert lines[-2] == ("At ff, the 0.3 ns A edge also exceeds the stress limit when the Y of dais_inv_1 "
+                         "carries 0.035 pF, and a 0.35 ns edge exceeds it with 20 fF.")
 
 
 def test_only_the_converter_has_drive_rows(tmp_path):

@@ -63,7 +63,7 @@ The skew of the output rails is the delay to the low rail less the delay to the 
 | A and A | YL to YH | tt     | -98.2              | 70.5                | 1   |
 | A and A | YL to YH | ss     | -49.1              | 22.2                | 2   |
 
-YL follows A below about VDD / 2 and YH above about 1.5 VDD, so the rails switch about half an A edge apart. The rail skew below was measured with dais_inv_1 driven from YL and YH, at each A edge (0 to 100 %) of the drive bench, beside the transient headroom of that dais_inv_1. A negative headroom exceeds the stress limit.
+YL follows A below about VDD / 2 and YH above about 1.5 VDD, so the rails switch about half an A edge apart. The rail skew below was measured with dais_inv_1 driven from YL and YH, with 20 fF on its Y and 1 fF on each of its rails, at each A edge (0 to 100 %) of the drive bench, beside the transient headroom of that dais_inv_1. A negative headroom exceeds the stress limit.
 
 | A edge (ns) | corner | A rising (ps) | A falling (ps) | dais_inv_1 headroom (mV) | run |
 |-------------|--------|---------------|----------------|--------------------------|-----|
@@ -76,6 +76,8 @@ YL follows A below about VDD / 2 and YH above about 1.5 VDD, so the rails switch
 | 3.60        | tt     | -2138.6       | 2117.6         | -387.0                   | 4   |
 | 3.60        | ss     | -2149.3       | 2156.8         | -336.0                   | 5   |
 | 3.60        | ff     | -2092.9       | 2082.8         | -536.0                   | 6   |
+
+At ff, the 0.3 ns A edge also exceeds the stress limit when the Y of dais_inv_1 carries 0.035 pF, and a 0.35 ns edge exceeds it with 20 fF.
 
 ## 6 Stress
 
@@ -120,13 +122,13 @@ Every figure above names one of the runs below. A date is the modification date 
 
 | run | command                                       | date       | output                                                 |
 |-----|-----------------------------------------------|------------|--------------------------------------------------------|
-| 1   | `python3 -m dais.char dais_lci_1 --corner tt` | 2026-12-23 | build/char/tt/dais_lci_1.json                          |
+| 1   | `python3 -m dais.char dais_lci_1 --corner tt` | 2026-12-24 | build/char/tt/dais_lci_1.json                          |
 | 2   | `python3 -m dais.char dais_lci_1 --corner ss` | 2026-12-24 | build/char/ss/dais_lci_1.json                          |
-| 3   | `python3 -m dais.lef dais_lci_1`              | 2026-12-23 | lef/dais_lci_1.lef                                     |
-| 4   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/lci_to_inv_1/tt/command.log    |
-| 5   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/lci_to_inv_1/ss/command.log    |
-| 6   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/lci_to_inv_1/ff/command.log |
-| 7   | `signoff run signoff/dais.toml`               | 2026-12-23 | build/signoff/dais/spec/values.csv                     |
-| 8   | `signoff run signoff/dais_ff.toml`            | 2026-12-23 | build/signoff/dais_ff/spec/values.csv                  |
+| 3   | `python3 -m dais.lef dais_lci_1`              | 2026-12-24 | lef/dais_lci_1.lef                                     |
+| 4   | `signoff run signoff/dais.toml`               | 2026-12-24 | build/signoff/dais/spec/lci_to_inv_1/tt/command.log    |
+| 5   | `signoff run signoff/dais.toml`               | 2026-12-24 | build/signoff/dais/spec/lci_to_inv_1/ss/command.log    |
+| 6   | `signoff run signoff/dais_ff.toml`            | 2026-12-24 | build/signoff/dais_ff/spec/lci_to_inv_1/ff/command.log |
+| 7   | `signoff run signoff/dais.toml`               | 2026-12-24 | build/signoff/dais/spec/values.csv                     |
+| 8   | `signoff run signoff/dais_ff.toml`            | 2026-12-24 | build/signoff/dais_ff/spec/values.csv                  |
 | 9   | `python3 -m dais.datasheet dais_lci_1`        | 2026-12-24 | build/datasheet/dais_lci_1/tt_125C/results.txt         |
 | 10  | `python3 -m dais.datasheet dais_lci_1`        | 2026-12-24 | build/datasheet/dais_lci_1/ss_25C/results.txt          |

@@ -27,7 +27,8 @@ import numpy
 from dais import ngspice, raw, stress
 from dais.logic import FUNCTIONS, LogicError, evaluate
 from dais.stress_bench import (DECK, FULL_EDGES, LOAD_EXTREMES, STEP_CAP, STEP_RATIO,
-                               TIES, BenchError, dwell_of, exact, level, load, load_lines, pwl)
+                               TIES, BenchError, describe_finding, dwell_of, exact, level, load,
+                               load_lines, pwl)
 
 ROOT            = Path(__file__).resolve().parent.parent
 DRIVER          = "dais_lci_1"
@@ -260,23 +261,23 @@ def figures(results):
         name = result.run.name
         values[f"{name}_skew_rise_ps"] = f"{result.skew[0] * 1e12:.1f}"
         values[f"{name}_skew_fall_ps"] = f"{result.skew[1] * 1e12:.1f}"
-        values[f"{name}_cell_headroom_mv"] = f"{worst([result], 'headroom', 'xdut')[3].headroom * 1e3:.1f}"
-    values["runs"] = f"{len(results)}"
-    values["points"] = f"{sum(result.points for result in results)}"
-    values["cpu_s"] = f"{sum(result.cpu for result in results):.1f}"
-    return values
+        values[f"{name}_cell_headroom_mv"] = cell_headroom(result)
+    return values | totals(results)
+
+
+def cell_headroom(result):
+    """Worst transient headroom of the cell under test in one run, mV."""
+    return f"{worst([result], 'headroom', 'xdut')[3].headroom * 1e3:.1f}"
+
+
+def totals(results):
+    return {"runs":   f"{len(results)}",
+            "points": f"{sum(result.points for result in results)}",
+            "cpu_s":  f"{sum(result.cpu for result in results):.1f}"}
 
 
 def describe_worst(results):
-    lines = []
-    for check in CHECKS:
-        run, name, circuit, finding = worst(results, check)
-        device = next(item for item in circuit.devices if item.name == finding.device)
-        nets = " ".join(f"{terminal} {device.net(terminal)}" for terminal in "dgsb")
-        lines.append(f"worst {check}: {finding.peak:.3f} V against {finding.limit:.3f} V, "
-                     f"{name}.{finding.device} ({device.model} {nets}) {finding.pair} "
-                     f"at {finding.time * 1e9:.3f} ns in {run}")
-    return lines
+    return [describe_finding(check, *worst(results, check)) for check in CHECKS]
 
 
 def describe(results):

@@ -20,9 +20,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dais import liberty, ngspice, stress
-from dais.drive_bench import (Loads, describe_worst, enabling_state, ramp_points, report, run_all,
-                               setup, simulate_instances, tied_nets, timeline, worst, worst_figures,
-                               write_pair_deck)
+from dais.drive_bench import (Loads, cell_headroom, describe_worst, enabling_state, ramp_points, report,
+                               run_all, setup, simulate_instances, tied_nets, timeline, totals,
+                               worst_figures, write_pair_deck)
 from dais.logic import LogicError
 from dais.stress_bench import (EDGES, LOAD_EXTREMES, STEP_CAP, STEP_RATIO, BenchError, level,
                                load_lines)
@@ -181,15 +181,11 @@ def execute(run, folder, loaded, driver, header, vdd, keep_raw=False):
 def figures(results, limits):
     values = worst_figures(results)
     for result in results:
-        values[f"{result.run.name}_cell_headroom_mv"] = \
-            f"{worst([result], 'headroom', 'xdut')[3].headroom * 1e3:.1f}"
+        values[f"{result.run.name}_cell_headroom_mv"] = cell_headroom(result)
     values["load_y_pf"] = f"{limits.load_y * 1e12:g}"
     values["load_rails_pf"] = f"{limits.load_rails * 1e12:g}"
     values["transition_ns"] = f"{limits.transition * 1e9:g}"
-    values["runs"] = f"{len(results)}"
-    values["points"] = f"{sum(result.points for result in results)}"
-    values["cpu_s"] = f"{sum(result.cpu for result in results):.1f}"
-    return values
+    return values | totals(results)
 
 
 # ----------------------------------------------------------------------

@@ -458,14 +458,17 @@ def figures(results):
 
 
 def describe(results, circuit):
-    lines = []
-    for key, (run, instance, finding) in summary(results).items():
-        device = next(item for item in circuit.devices if item.name == finding.device)
-        nets = " ".join(f"{terminal} {device.net(terminal)}" for terminal in "dgsb")
-        lines.append(f"worst {key}: {finding.peak:.3f} V against {finding.limit:.3f} V, "
-                     f"{instance}.{finding.device} ({device.model} {nets}) {finding.pair} "
-                     f"at {finding.time * 1e9:.3f} ns in {run}")
-    return lines
+    return [describe_finding(key, run, instance, circuit, finding)
+            for key, (run, instance, finding) in summary(results).items()]
+
+
+def describe_finding(key, run, instance, circuit, finding):
+    """One line naming a worst finding, its device and the device's nets."""
+    device = next(item for item in circuit.devices if item.name == finding.device)
+    nets = " ".join(f"{terminal} {device.net(terminal)}" for terminal in "dgsb")
+    return (f"worst {key}: {finding.peak:.3f} V against {finding.limit:.3f} V, "
+            f"{instance}.{finding.device} ({device.model} {nets}) {finding.pair} "
+            f"at {finding.time * 1e9:.3f} ns in {run}")
 
 
 def write_table(path, results):

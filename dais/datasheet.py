@@ -20,7 +20,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from dais import char, kit_bench, lef, ngspice, spice
+from dais import char, kit_bench, lef, load_bench, ngspice, spice
 from dais.drive_bench import DRIVER, LOAD_RAILS, LOAD_Y
 from dais.stress_bench import EDGES, FULL_EDGES, LOAD_EXTREMES
 from dais.logic import SUPPLIES, signals
@@ -528,9 +528,11 @@ def stress_section(rows, ledger, limit_rows=(), limits=None, stimulus_text=None)
         lines += [stimulus_text, ""]
     if limits is not None:
         full, rails, transition = limits
+        light = load_bench.LIGHT * 1e15
         lines += [f"The rows of the load bench switch each input with a {transition:g} ns transition "
-                  f"(20 to 80 %) into {full:g} pF on Y with 1 fF on each rail, into {rails:g} pF on each "
-                  f"rail with 1 fF on Y, and through an extracted dais_inv_1 into {full:g} pF on Y. "
+                  f"(20 to 80 %) into {full:g} pF on Y with {light:g} fF on each rail, into {rails:g} pF on "
+                  f"each rail with {light:g} fF on Y, and through an extracted {load_bench.DRIVER} into "
+                  f"{full:g} pF on Y. "
                   "These are the limits of Section 2.", ""]
     body = []
     for bench, chosen in (("stress", rows), ("load", limit_rows if limits is not None else ())):
